@@ -1,0 +1,41 @@
+PDK_ROOT ?= /opt/pdk
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PYTHON ?= python3
+
+BUILD := build
+RTL_OUT := $(BUILD)/rtl
+
+.PHONY: all synth sim check test converge clean
+
+all: synth
+
+# synthesis of kf_ctrl
+synth: $(RTL_OUT)/kf_ctrl.spice
+
+# abc hangs when TMPDIR is long, so Yosys gets a short one
+$(RTL_OUT)/kf_ctrl.v: rtl/kf_ctrl.sv scripts/synth.tcl scripts/kf_ctrl_set_map.v
+	mkdir -p $(RTL_OUT)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT_DIR=$(RTL_OUT) yosys -q -l $(RTL_OUT)/kf_ctrl.yosys.log -c scripts/synth.tcl
+
+$(RTL_OUT)/kf_ctrl.spice: $(RTL_OUT)/kf_ctrl.v scripts/mapped_to_spice.py
+	$(PYTHON) scripts/mapped_to_spice.py $< --top kf_ctrl --supply dvdd --ground dvss --max-flip-flops 24 \
+		--kit-spice $(STDCELL)/spice/sg13g2_stdcell.spice \
+		--kit-verilog $(STDCELL)/verilog/sg13g2_stdcell.v -o $@
+
+# whole channel at the typical corner
+sim: synth
+	signoff sim signoff/kaoflux.toml chan --corner typical | grep -E '^chan|rate_error|wake_us|count_error|Not a sign-off'
+
+# the project's own tests, as CI runs them
+check:
+	$(PYTHON) -m pytest -q tests
+
+test: check
+
+# chan at typical with gear and reltol 1e-4 against the default tolerances
+converge: synth
+	sh scripts/converge.sh
+
+clean:
+	rm -rf $(BUILD)

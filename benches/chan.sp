@@ -1,0 +1,64 @@
+Kaoflux whole channel: power-down, wake-up at +1 uA, 40 up strobes, then -1 uA for 10 down strobes
+.include ../build/rtl/kf_ctrl.spice
+.include ../cells/kf_core.spice
+.include ../cells/kf_channel.spice
+
+.param tin=300n ten=353n trev=3.75u
+.param emf='1u*(10Meg+1.6k)'
+
+.include channel_bench.inc
+
+.control
+save v(up) v(dn) v(en) v(dvdd) v(xchan.vout) i(vam_in) i(vvdd) i(vam_cm) i(vam_rp) i(vam_rn) i(vam_th) i(vam_tl) i(vsum_r) i(vam_cint)
+tran 0.5n 4.95u
+
+* power-down current, summed over vdd and every reference pin
+meas tran pd_vdd avg i(vvdd) from=200n to=290n
+meas tran pd_vcm avg i(vam_cm) from=200n to=290n
+meas tran pd_vrefp avg i(vam_rp) from=200n to=290n
+meas tran pd_vrefn avg i(vam_rn) from=200n to=290n
+meas tran pd_vthh avg i(vam_th) from=200n to=290n
+meas tran pd_vthl avg i(vam_tl) from=200n to=290n
+let idd_pd_vdd_na = -pd_vdd*1e9
+let idd_pd_vcm_na = pd_vcm*1e9
+let idd_pd_vrefp_na = pd_vrefp*1e9
+let idd_pd_vrefn_na = pd_vrefn*1e9
+let idd_pd_vthh_na = pd_vthh*1e9
+let idd_pd_vthl_na = pd_vthl*1e9
+let idd_pd_na = abs(idd_pd_vdd_na)+abs(idd_pd_vcm_na)+abs(idd_pd_vrefp_na)+abs(idd_pd_vrefn_na)+abs(idd_pd_vthh_na)+abs(idd_pd_vthl_na)
+echo "idd_pd_na = $&idd_pd_na"
+echo "idd_pd_vdd_na = $&idd_pd_vdd_na"
+echo "idd_pd_vcm_na = $&idd_pd_vcm_na"
+echo "idd_pd_vrefp_na = $&idd_pd_vrefp_na"
+echo "idd_pd_vrefn_na = $&idd_pd_vrefn_na"
+echo "idd_pd_vthh_na = $&idd_pd_vthh_na"
+echo "idd_pd_vthl_na = $&idd_pd_vthl_na"
+
+* replica packet charge; an up packet draws charge out of the summing node
+meas tran q_up integ i(vsum_r) from=99n to=130n
+meas tran q_dn integ i(vsum_r) from=199n to=230n
+let qc_up_ff = -q_up*1e15
+let qc_dn_ff = q_dn*1e15
+let qc = (qc_up_ff+qc_dn_ff)/2*1e-15
+echo "qc_up_ff = $&qc_up_ff"
+echo "qc_dn_ff = $&qc_dn_ff"
+
+* replica Cint from its charge at a 0.8 V step
+meas tran q_cint integ i(vam_cint) from=19n to=200n
+let cint = q_cint/0.8
+let cint_pf = cint*1e12
+echo "cint_pf = $&cint_pf"
+
+let vout = v(xchan.vout)
+let iin = i(vam_in)
+let idd = -i(vvdd)
+set wr_singlescale
+set wr_vecnames
+wrdata chan.dat up dn en vout iin idd
+echo "qc $&qc" > chan.scalars
+echo "cint $&cint" >> chan.scalars
+meas tran dvdd_avg avg v(dvdd) from=0 to=100n
+let vlogic = dvdd_avg/2
+echo "vlogic $&vlogic" >> chan.scalars
+.endc
+.end

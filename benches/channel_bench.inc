@@ -1,0 +1,78 @@
+* supplies
+vvdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* references: source decoupled by 1 nF, 50 Ohm and an ammeter at each pin
+vcm_s vcm_s 0 0.8
+rcm_s vcm_s vcm_d 1
+ccm_d vcm_d 0 1n
+rcm vcm_d vcm_a 50
+vam_cm vcm_a vcm 0
+
+vrp_s vrp_s 0 1.0
+rrp_s vrp_s vrp_d 1
+crp_d vrp_d 0 1n
+rrp vrp_d vrp_a 50
+vam_rp vrp_a vrefp 0
+
+vrn_s vrn_s 0 0.2
+rrn_s vrn_s vrn_d 1
+crn_d vrn_d 0 1n
+rrn vrn_d vrn_a 50
+vam_rn vrn_a vrefn 0
+
+vth_s vth_s 0 0.85
+rth_s vth_s vth_d 1
+cth_d vth_d 0 1n
+rth vth_d vth_a 50
+vam_th vth_a vthh 0
+
+vtl_s vtl_s 0 0.55
+rtl_s vtl_s vtl_d 1
+ctl_d vtl_d 0 1n
+rtl vtl_d vtl_a 50
+vam_tl vtl_a vthl 0
+
+* coil: emf, 1.6 kOhm coil, 10 MOhm off chip, returning to vcm
+vcoil coil vcm_d pwl(0 0 {tin} 0 {tin+10n} {emf} {trev} {emf} {trev+20n} {-emf})
+rcoil coil coil_r 1.6k
+rin coil_r iin_a 10Meg
+vam_in iin_a iin 0
+cpin iin 0 2p
+
+* clock, enable and code through 50 Ohm
+vclk clk_s 0 pulse(0 {dvdd} 2n 100p 100p 4.9n 10n)
+rclk clk_s clk 50
+ven en_s 0 pwl(0 0 {ten} 0 {ten+100p} {dvdd})
+ren en_s en 50
+vq0 q0_s 0 {dvdd}
+rq0 q0_s qsel0 50
+rq1 qsel1 0 50
+rq2 qsel2 0 50
+
+xchan vdd 0 dvdd 0 iin vcm vrefp vrefn vthh vthl clk en qsel0 qsel1 qsel2 up dn rdy kf_channel
+cup up 0 200f
+cdn dn 0 200f
+crdy rdy 0 200f
+
+* replica injector into a bench source at vcm, for Qc
+vddr vddr 0 {vdd}
+vsum_r sum_r 0 0.8
+vcm_r vcm_r 0 0.8
+vrp_rs vrp_rs 0 1.0
+rrp_r vrp_rs vrefp_r 50
+vrn_rs vrn_rs 0 0.2
+rrn_r vrn_rs vrefn_r 50
+vdump_r dump_rs 0 pwl(0 0 100n 0 100.1n {dvdd} 110n {dvdd} 110.1n 0 200n 0 200.1n {dvdd} 210n {dvdd} 210.1n 0)
+vsign_r sign_rs 0 pwl(0 {dvdd} 140n {dvdd} 140.1n 0)
+rdump_r dump_rs dump_rb 50
+rsign_r sign_rs sign_rb 50
+xbdump dump_r dump_rb vddr 0 sg13g2_buf_2
+xbsign sign_r sign_rb vddr 0 sg13g2_buf_2
+xrep sum_r vcm_r vrefp_r vrefn_r dump_r sign_r vddr 0 0 vddr vddr 0 kf_injector
+
+* replica Cint, for the residue correction
+vcint_s cint_s 0 pwl(0 0 20n 0 20.1n 0.8)
+rcint cint_s cint_a 1k
+vam_cint cint_a cint_p 0
+xcint cint_p 0 cap_cmim w=36.46u l=36.46u

@@ -1,0 +1,42 @@
+Kaoflux whole channel at 2 uA: wake-up and 40 up strobes at 40 MHz
+.include ../build/rtl/kf_ctrl.spice
+.include ../cells/kf_core.spice
+.include ../cells/kf_channel.spice
+
+.param tin=300n ten=353n trev=10u
+.param emf='2u*(10Meg+1.6k)'
+
+.include channel_bench.inc
+
+.control
+save v(up) v(dn) v(en) v(dvdd) v(xchan.vout) i(vam_in) i(vvdd) i(vam_cm) i(vam_rp) i(vam_rn) i(vam_th) i(vam_tl) i(vsum_r) i(vam_cint)
+tran 0.5n 2.6u
+
+* replica packet charge; an up packet draws charge out of the summing node
+meas tran q_up integ i(vsum_r) from=99n to=130n
+meas tran q_dn integ i(vsum_r) from=199n to=230n
+let qc_up_ff = -q_up*1e15
+let qc_dn_ff = q_dn*1e15
+let qc = (qc_up_ff+qc_dn_ff)/2*1e-15
+echo "qc_up_ff = $&qc_up_ff"
+echo "qc_dn_ff = $&qc_dn_ff"
+
+* replica Cint from its charge at a 0.8 V step
+meas tran q_cint integ i(vam_cint) from=19n to=200n
+let cint = q_cint/0.8
+let cint_pf = cint*1e12
+echo "cint_pf = $&cint_pf"
+
+let vout = v(xchan.vout)
+let iin = i(vam_in)
+let idd = -i(vvdd)
+set wr_singlescale
+set wr_vecnames
+wrdata rate40.dat up dn en vout iin idd
+echo "qc $&qc" > rate40.scalars
+echo "cint $&cint" >> rate40.scalars
+meas tran dvdd_avg avg v(dvdd) from=0 to=100n
+let vlogic = dvdd_avg/2
+echo "vlogic $&vlogic" >> rate40.scalars
+.endc
+.end

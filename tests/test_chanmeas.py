@@ -1,0 +1,201 @@
+import contextlib
+import io
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import chanmeas  # noqa: E402
+
+QC = 50e-15
+CINT = 2e-12
+STEP = 0.5e-9
+
+
+def ideal_channel(segments, packet=QC, stop=None, enable=100e-9):
+    """Ideal recycling integrator clocked at 100 MHz; segments are (start time, current)."""
+    vout, vcm, low, high = 0.8, 0.8, 0.55, 0.85
+    rows = []
+    pending = None
+    strobe_until = {"up": -1.0, "dn": -1.0}
+    t = 0.0
+    while t <= stop:
+        current = 0.0
+        for start, value in segments:
+            if t >= start:
+                current = value
+        on_edge = abs(t / 10e-9 - round(t / 10e-9)) < 1e-6 and t > enable
+        if on_edge and pending is None and t > strobe_until["up"] + 10e-9 and t > strobe_until["dn"] + 10e-9:
+            if vout < low:
+                strobe_until["up"] = t + 10e-9
+                pending = (t + 3e-9, +1)
+            elif vout > high:
+                strobe_until["dn"] = t + 10e-9
+                pending = (t + 3e-9, -1)
+        if pending and t >= pending[0]:
+            vout += pending[1] * packet / CINT
+            pending = None
+        up = 1.2 if t < strobe_until["up"] and t >= strobe_until["up"] - 10e-9 + 0.2e-9 else 0.0
+        dn = 1.2 if t < strobe_until["dn"] and t >= strobe_until["dn"] - 10e-9 + 0.2e-9 else 0.0
+        en = 1.2 if t >= enable else 0.0
+        rows.append((t, up, dn, vout, current, en, 0.5e-3))
+        vout -= current * STEP / CINT
+        t += STEP
+    del vcm
+    return rows
+
+
+def write_run(folder, rows, bench="chan", scalars=None, header="time up dn vout iin en idd"):
+    with open(os.path.join(folder, f"{bench}.dat"), "w") as handle:
+        handle.write(header + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    values = {"qc": QC, "cint": CINT, "vlogic": 0.6}
+    values.update(scalars or {})
+    with open(os.path.join(folder, f"{bench}.scalars"), "w") as handle:
+        for name, value in values.items():
+            handle.write(f"{name} {value}\n")
+
+
+def measure(rows, bench="chan", scalars=None):
+    with tempfile.TemporaryDirectory() as folder:
+        write_run(folder, rows, bench, scalars)
+        table = chanmeas.read_table(os.path.join(folder, f"{bench}.dat"))
+        values = chanmeas.read_scalars(os.path.join(folder, f"{bench}.scalars"))
+        return chanmeas.figures(chanmeas.Run(table, values), bench)
+
+
+SEGMENTS = [(0.0, 1e-6), (2.9e-6, -1e-6)]
+
+
+class ChannelFigures(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.exact = measure(ideal_channel(SEGMENTS, stop=4.4e-6))
+        rows = ideal_channel(SEGMENTS, packet=1.02 * QC, stop=4.4e-6)
+        cls.large = measure(rows)
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder, rows)
+            cls.large_run = chanmeas.Run(chanmeas.read_table(os.path.join(folder, "chan.dat")),
+                                         chanmeas.read_scalars(os.path.join(folder, "chan.scalars")))
+
+    def test_exact_packets_read_zero(self):
+        self.assertAlmostEqual(self.exact["rate_error_pct"], 0.0, delta=0.05)
+        self.assertAlmostEqual(self.exact["rate_error_dn_pct"], 0.0, delta=0.05)
+        self.assertAlmostEqual(self.exact["count_error_pct"], 0.0, delta=0.05)
+
+    def test_strobes_and_current(self):
+        self.assertEqual(self.exact["up_intervals"], 40)
+        self.assertGreaterEqual(self.exact["dn_strobes"], 10)
+        self.assertAlmostEqual(self.exact["iin_up_na"], 1000.0, delta=0.5)
+        self.assertAlmostEqual(self.exact["iin_dn_na"], -1000.0, delta=0.5)
+        self.assertAlmostEqual(self.exact["idd_ma"], 0.5, delta=1e-6)
+
+    def test_large_packets_read_slow(self):
+        # a 2% larger packet lowers the rate by 1/1.02 on both signs
+        self.assertAlmostEqual(self.large["rate_error_pct"], 100 * (1 / 1.02 - 1), delta=0.05)
+        self.assertAlmostEqual(self.large["rate_error_dn_pct"], 100 * (1 / 1.02 - 1), delta=0.05)
+        self.assertAlmostEqual(self.large["rate_sign_diff_pct"], 0.0, delta=0.05)
+
+    def test_count_error_sign(self):
+        # each real packet is 2% above the nominal Qc, so the count falls short of the input
+        run = self.large_run
+        strobes = sorted(run.up + run.dn)
+        start, stop = strobes[0] - chanmeas.SAMPLE_LEAD, strobes[-1] - chanmeas.SAMPLE_LEAD
+        net = sum(1 for t in run.up if start <= t < stop) - sum(1 for t in run.dn if start <= t < stop)
+        gross = chanmeas.integral(run.time, run.current, start, stop, magnitude=True)
+        expected = -100.0 * 0.02 * net * QC / gross
+        self.assertLess(expected, -0.3)
+        self.assertAlmostEqual(self.large["count_error_pct"], expected, delta=0.03)
+
+    def test_wake_time(self):
+        # the ramp from 0.8 V to 0.55 V takes 500 ns at 1 uA from t = 0, enable at 100 ns
+        self.assertAlmostEqual(self.exact["wake_us"], 0.41, delta=0.011)
+
+    def test_swapped_strobes_read_far_off(self):
+        rows = ideal_channel(SEGMENTS, stop=4.4e-6)
+        swapped = [(t, dn, up, v, i, en, idd) for t, up, dn, v, i, en, idd in rows]
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder, swapped)
+            run = chanmeas.Run(chanmeas.read_table(os.path.join(folder, "chan.dat")),
+                               chanmeas.read_scalars(os.path.join(folder, "chan.scalars")))
+            with self.assertRaises(chanmeas.MeasureError):
+                run.rate_error(run.up, +1)
+            self.assertLess(run.count_error(), -40.0)
+
+    def test_rate40_prints_rate_only(self):
+        rows = ideal_channel([(0.0, 2e-6)], stop=2.6e-6)
+        figures = measure([row for row in rows], bench="rate40")
+        self.assertAlmostEqual(figures["rate_error_pct"], 0.0, delta=0.05)
+        self.assertAlmostEqual(figures["iin_up_na"], 2000.0, delta=1.0)
+        self.assertNotIn("count_error_pct", figures)
+
+
+class Integration(unittest.TestCase):
+    def test_integral_and_magnitude(self):
+        time = [0.0, 1.0, 2.0]
+        signal = [1.0, -1.0, -1.0]
+        self.assertAlmostEqual(chanmeas.integral(time, signal, 0.0, 2.0), -1.0)
+        self.assertAlmostEqual(chanmeas.integral(time, signal, 0.0, 2.0, magnitude=True), 1.5)
+        self.assertAlmostEqual(chanmeas.integral(time, signal, 0.5, 1.5), -0.75)
+
+    def test_rising_edges_only(self):
+        time = [0.0, 1.0, 2.0, 3.0, 4.0]
+        signal = [0.0, 1.0, 0.0, 0.0, 1.0]
+        self.assertEqual(chanmeas.rising_edges(time, signal, 0.5), [0.5, 3.5])
+
+    def test_window_outside_run_fails(self):
+        with self.assertRaises(chanmeas.MeasureError):
+            chanmeas.integral([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+
+
+class BadInput(unittest.TestCase):
+    def test_missing_files_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(chanmeas.main(["chan", "--dir", folder]), 1)
+
+    def test_garbled_line_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder, ideal_channel(SEGMENTS, stop=1e-6))
+            with open(os.path.join(folder, "chan.dat"), "a") as handle:
+                handle.write("1e-6 0 0 nonsense 0 0 0\n")
+            self.assertEqual(chanmeas.main(["chan", "--dir", folder]), 1)
+
+    def test_short_line_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder, ideal_channel(SEGMENTS, stop=1e-6))
+            with open(os.path.join(folder, "chan.dat"), "a") as handle:
+                handle.write("1e-6 0 0\n")
+            self.assertEqual(chanmeas.main(["chan", "--dir", folder]), 1)
+
+    def test_missing_column_fails(self):
+        rows = [row[:4] + row[5:] for row in ideal_channel(SEGMENTS, stop=1e-6)]
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder, rows, header="time up dn vout en idd")
+            self.assertEqual(chanmeas.main(["chan", "--dir", folder]), 1)
+
+    def test_missing_scalar_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder, ideal_channel(SEGMENTS, stop=1e-6))
+            with open(os.path.join(folder, "chan.scalars"), "w") as handle:
+                handle.write("qc 5e-14\nvlogic 0.6\n")
+            self.assertEqual(chanmeas.main(["chan", "--dir", folder]), 1)
+
+    def test_no_strobes_leave_figures_out(self):
+        figures = measure(ideal_channel([(0.0, 0.0)], stop=1e-6))
+        for name in ("rate_error_pct", "rate_error_dn_pct", "rate_sign_diff_pct", "wake_us", "count_error_pct"):
+            self.assertIsInstance(figures[name], chanmeas.MeasureError)
+
+    def test_unmeasured_figure_is_not_printed(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder, ideal_channel([(0.0, 0.0)], stop=1e-6))
+            printed = io.StringIO()
+            with contextlib.redirect_stdout(printed):
+                self.assertEqual(chanmeas.main(["chan", "--dir", folder]), 0)
+        self.assertNotIn("rate_error_pct =", printed.getvalue())
+        self.assertIn("rate_error_pct not measured", printed.getvalue())
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,71 @@
+# Kaoflux
+
+Kaoflux is a one-channel recycling-integrator current-to-frequency converter for IHP SG13G2, built for the B-train readout of a synchrotron. The voltage of a dipole pickup coil reaches the summing node through an off-chip 10 MOhm resistor and is integrated on a 2 pF Cint. Whenever the integrator output leaves the window between vthl and vthh, a charge packet Qc of 50 fC to 350 fC is sent into the summing node and one retimed up or dn strobe leaves the macro. The count rate is I/Qc, 20 MHz at 1 uA and 50 fC. The counter is off the macro.
+
+Both packet signs use one binary-weighted cap_cmim Cinj array and one reference step (vrefp - vrefn = 0.8 V). The sign is chosen only by the level that the bottom plates hold during precharge, so capacitor and reference errors are common to both signs. The comparators decide on the falling clock edge and nothing else on the macro switches on it. The conversion control is synthesised onto sg13g2_stdcell and runs as the kit's transistors in every whole-channel bench.
+
+```
+ coil emf -- 1.6k -- 10M --+-- iin (2 pF pin)
+    |                      |
+   vcm        +--- Cint ---+---------------+
+              |            |               |
+              |  vcm --[+ kf_ota -]        |  top plates (PMOS switches)
+              |            |               |
+              +----- vout -+     kf_injector: Cinj 1/2/4 x 62.5 fF, bottom plates on vrefp/vrefn
+                      |                       ^ dump, sign, csel[2:0]
+         vthh -[kf_comparator]- cmp_hi        |
+         vthl -[kf_comparator]- cmp_lo --> kf_ctrl (sg13g2_stdcell) --> kf_io --> up, dn, rdy
+                      ^ clk                   | pwr_on, int_rst
+                                      kf_bias (beta multiplier, start-up, vdd header) --> bias currents
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| pin | kind | level | use |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 V to 1.32 V | analog supply, always on; vdda behind the header in kf_bias feeds the OTA, comparators and bias core |
+| dvdd, dvss | supply | 1.08 V to 1.32 V | kf_ctrl and kf_io, within 0.1 V of vdd |
+| iin | analog in | vcm | summing node |
+| vcm | reference | 0.80 V | OTA reference, top-plate precharge level, coil return |
+| vrefp, vrefn | reference | 1.00 V, 0.20 V | bottom-plate levels |
+| vthh, vthl | reference | 0.85 V, 0.55 V | integrator output window |
+| clk | digital in | 100 MHz | comparators and kf_ctrl |
+| en | digital in | | high converts, low powers the analog part down and resets the logic |
+| qsel[2:0] | digital in | 1 to 7 | Qc = 50 fC times qsel, read at wake-up |
+| up, dn | digital out | one clock | retimed strobes, one per packet |
+| rdy | digital out | | wake-up done |
+
+## Blocks
+
+| block | file | content |
+|---|---|---|
+| kf_ota | cells/kf_ota.spice | two-stage Miller OTA, NMOS input pair at vcm |
+| kf_injector | cells/kf_injector.spice | Cinj array, PMOS top-plate switches with dummies, bottom-plate switches, local non-overlap generator |
+| kf_core | cells/kf_core.spice | kf_ota, Cint, reset switch and kf_injector (the block to be drawn) |
+| kf_comparator | cells/kf_comparator.spice | NMOS preamplifier, StrongARM latch on the falling edge, SR latch |
+| kf_bias | cells/kf_bias.spice | vdd header, beta multiplier with start-up, mirrored bias outputs |
+| kf_io | cells/kf_io.spice | input buffers, strobe drivers, comparator level clamps |
+| kf_ctrl | rtl/kf_ctrl.sv | enable synchroniser, wake-up timer, packet sequencer, strobe registers |
+| kf_channel | cells/kf_channel.spice | the whole channel |
+
+## Use
+
+The project needs ngspice 45, Yosys with read_slang, Python 3 with pytest, GNU make and the IHP SG13G2 kit under `PDK_ROOT`. It also needs `signoff`, the sign-off command of this workplace, which judges every figure against the specification. Only its last line, `SIGNOFF PASS`, is a sign-off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | synthesises kf_ctrl and writes its transistor-level netlist to build/rtl/kf_ctrl.spice |
+| `make sim` | runs the whole channel at the typical corner and prints its rate error, wake-up time and count error |
+| `make check` | runs the project's own tests (the test command of CI) |
+| `signoff run signoff/kaoflux.toml` | runs every bench at every corner and judges the rows |
+| `signoff sim signoff/kaoflux.toml BENCH --corner typical` | runs one bench at one corner |
+
+CI (`.ci/run`) builds everything from source, runs `signoff run` on each configuration in signoff/, prints the pending list and calls `make check`.
+
+## Documents
+
+doc/datasheet.rst holds the figures and curves, doc/design_review.rst the review of the plan and how each case is covered, doc/runs.rst the recorded runs (CPU time, convergence), and doc/notes/ the design failures met on the way with their causes and fixes.
