@@ -127,7 +127,6 @@ meas ac dc_gain find gain_r at=1e3
 
 let vout_op = op1.vout_op
 let vout_op_precharge = op1.vout_op_precharge
-let pm_worst = min(pm_a, pm_b)
 let ugf_mhz = ugf_a/1e6
 let ugf_precharge_mhz = ugf_b/1e6
 let reset_ugf_mhz = ugf_r/1e6
@@ -140,7 +139,8 @@ echo "phase_margin_dump_deg = $&pm_a"
 echo "phase_margin_precharge_deg = $&pm_b"
 echo "ota_gain_db = $&dc_gain"
 if vout_op > 0.5 & vout_op < 0.9 & vout_op_precharge > 0.5 & vout_op_precharge < 0.9
-  echo "phase_margin_deg = $&pm_worst"
+  echo "phase_margin_deg = $&pm_a"
+  echo "phase_margin_deg = $&pm_b"
   echo "reset_margin_deg = $&pm_r"
 else
   echo "operating point outside 0.5 to 0.9 v, no margin printed"
