@@ -4,12 +4,13 @@ Kaoflux whole channel: power-down, wake-up at +1 uA, 40 up strobes, then -1 uA f
 .include ../cells/kf_channel.spice
 
 .param tin=300n ten=353n trev=3.75u
+.option method=gear
 .param emf='1u*(10Meg+1.6k)'
 
 .include channel_bench.inc
 
 .control
-save v(up) v(dn) v(en) v(dvdd) v(xchan.vout) i(vam_in) i(vvdd) i(vam_cm) i(vam_rp) i(vam_rn) i(vam_th) i(vam_tl) i(vsum_r) i(vam_cint)
+save v(up) v(dn) v(en) v(dvdd) v(xchan.vout) i(vam_in) i(vvdd) i(vam_cm) i(vam_rp) i(vam_rn) i(vam_th) i(vam_tl) v(q_r) v(q_cint)
 tran 0.5n 4.95u
 
 * power-down current, summed over vdd and every reference pin
@@ -35,17 +36,20 @@ echo "idd_pd_vthh_na = $&idd_pd_vthh_na"
 echo "idd_pd_vthl_na = $&idd_pd_vthl_na"
 
 * replica packet charge; an up packet draws charge out of the summing node
-meas tran q_up integ i(vsum_r) from=99n to=130n
-meas tran q_dn integ i(vsum_r) from=199n to=230n
-let qc_up_ff = -q_up*1e15
-let qc_dn_ff = q_dn*1e15
+meas tran q_up0 find v(q_r) at=99n
+meas tran q_up1 find v(q_r) at=130n
+meas tran q_dn0 find v(q_r) at=199n
+meas tran q_dn1 find v(q_r) at=230n
+let qc_up_ff = -(q_up1-q_up0)*1e3
+let qc_dn_ff = (q_dn1-q_dn0)*1e3
 let qc = (qc_up_ff+qc_dn_ff)/2*1e-15
 echo "qc_up_ff = $&qc_up_ff"
 echo "qc_dn_ff = $&qc_dn_ff"
 
 * replica Cint from its charge at a 0.8 V step
-meas tran q_cint integ i(vam_cint) from=19n to=200n
-let cint = q_cint/0.8
+meas tran q_cint0 find v(q_cint) at=19n
+meas tran q_cint1 find v(q_cint) at=200n
+let cint = (q_cint1-q_cint0)*1e-12/0.8
 let cint_pf = cint*1e12
 echo "cint_pf = $&cint_pf"
 

@@ -3,32 +3,27 @@ vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
 * references: source decoupled by 1 nF, 50 Ohm and an ammeter at each pin
-vcm_s vcm_s 0 0.8
-rcm_s vcm_s vcm_d 1
+vcm_s vcm_d 0 0.8
 ccm_d vcm_d 0 1n
 rcm vcm_d vcm_a 50
 vam_cm vcm_a vcm 0
 
-vrp_s vrp_s 0 1.0
-rrp_s vrp_s vrp_d 1
+vrp_s vrp_d 0 1.0
 crp_d vrp_d 0 1n
 rrp vrp_d vrp_a 50
 vam_rp vrp_a vrefp 0
 
-vrn_s vrn_s 0 0.2
-rrn_s vrn_s vrn_d 1
+vrn_s vrn_d 0 0.2
 crn_d vrn_d 0 1n
 rrn vrn_d vrn_a 50
 vam_rn vrn_a vrefn 0
 
-vth_s vth_s 0 0.85
-rth_s vth_s vth_d 1
+vth_s vth_d 0 0.85
 cth_d vth_d 0 1n
 rth vth_d vth_a 50
 vam_th vth_a vthh 0
 
-vtl_s vtl_s 0 0.55
-rtl_s vtl_s vtl_d 1
+vtl_s vtl_d 0 0.55
 ctl_d vtl_d 0 1n
 rtl vtl_d vtl_a 50
 vam_tl vtl_a vthl 0
@@ -71,8 +66,16 @@ xbdump dump_r dump_rb vddr 0 sg13g2_buf_2
 xbsign sign_r sign_rb vddr 0 sg13g2_buf_2
 xrep sum_r vcm_r vrefp_r vrefn_r dump_r sign_r vddr 0 0 vddr vddr 0 kf_injector
 
+* charge meter on the replica's summing node: its current integrated on 1 pF
+fq_r 0 q_r vsum_r 1
+cq_r q_r 0 1p
+rq_r q_r 0 1G
+
 * replica Cint, for the residue correction
 vcint_s cint_s 0 pwl(0 0 20n 0 20.1n 0.8)
 rcint cint_s cint_a 1k
 vam_cint cint_a cint_p 0
 xcint cint_p 0 cap_cmim w=36.46u l=36.46u
+fq_cint 0 q_cint vam_cint 1
+cq_cint q_cint 0 1p
+rq_cint q_cint 0 1G

@@ -155,31 +155,29 @@ class BadInput(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             self.assertEqual(chanmeas.main(["chan", "--dir", folder]), 1)
 
-    def test_garbled_line_fails(self):
+    def damaged_run_fails(self, name, text, mode="a"):
         with tempfile.TemporaryDirectory() as folder:
             write_run(folder, ideal_channel(SEGMENTS, stop=1e-6))
-            with open(os.path.join(folder, "chan.dat"), "a") as handle:
-                handle.write("1e-6 0 0 nonsense 0 0 0\n")
+            with open(os.path.join(folder, name), mode) as handle:
+                handle.write(text)
             self.assertEqual(chanmeas.main(["chan", "--dir", folder]), 1)
 
+    def test_garbled_line_fails(self):
+        self.damaged_run_fails("chan.dat", "1e-6 0 0 nonsense 0 0 0\n")
+
     def test_short_line_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            write_run(folder, ideal_channel(SEGMENTS, stop=1e-6))
-            with open(os.path.join(folder, "chan.dat"), "a") as handle:
-                handle.write("1e-6 0 0\n")
-            self.assertEqual(chanmeas.main(["chan", "--dir", folder]), 1)
+        self.damaged_run_fails("chan.dat", "1e-6 0 0\n")
+
+    def test_missing_scalar_fails(self):
+        self.damaged_run_fails("chan.scalars", "qc 5e-14\nvlogic 0.6\n", mode="w")
+
+    def test_garbled_scalar_fails(self):
+        self.damaged_run_fails("chan.scalars", "cint two\n")
 
     def test_missing_column_fails(self):
         rows = [row[:4] + row[5:] for row in ideal_channel(SEGMENTS, stop=1e-6)]
         with tempfile.TemporaryDirectory() as folder:
             write_run(folder, rows, header="time up dn vout en idd")
-            self.assertEqual(chanmeas.main(["chan", "--dir", folder]), 1)
-
-    def test_missing_scalar_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            write_run(folder, ideal_channel(SEGMENTS, stop=1e-6))
-            with open(os.path.join(folder, "chan.scalars"), "w") as handle:
-                handle.write("qc 5e-14\nvlogic 0.6\n")
             self.assertEqual(chanmeas.main(["chan", "--dir", folder]), 1)
 
     def test_no_strobes_leave_figures_out(self):
