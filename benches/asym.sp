@@ -62,6 +62,9 @@ xcmpl vthl vout clk cmpl cmp_lo vdda 0 kf_comparator
 ccmp_hi cmp_hi 0 10f
 ccmp_lo cmp_lo 0 10f
 
+* the start-up node of kf_bias is undefined in a dc solution with pwr_on high, so the operating point gets its running level as a hint
+.nodeset v(xbias.hdr_gate)=0 v(vdda)={vdd-0.02} v(xbias.sy)={vdd-0.02}
+
 .control
 save v(vout) v(vcm) v(iin) i(vam_ota)
 tran 0.05n 460n 0 0.2n

@@ -73,6 +73,9 @@ xrep_cu ramp_cu 0 cap_cmim w=6.402u l=6.402u
 vramp_cint ramp_cint 0 pwl(0 0 100n 1)
 xrep_cint ramp_cint 0 cap_cmim w=36.46u l=36.46u
 
+* the start-up node of kf_bias is undefined in a dc solution with pwr_on high, so the operating point gets its running level as a hint
+.nodeset v(xbias.hdr_gate)=0 v(vdda)={vdd-0.02} v(xbias.sy)={vdd-0.02}
+
 .control
 save v(vout) i(vramp_cu) i(vramp_cint)
 tran 0.05n 860n 0 0.2n

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the specification and the plan. Each fault below was shown with a concrete failing case and has a fix in the plan or the design. The last column names the deck, printed figure or recorded run that covers it. A part that is not built yet keeps its case in ``signoff/pending``.
+Each fault in this table was found in the plan before design work, shown with a concrete failing case, and fixed in the plan or the design. Cases R1 to R10 come from the first reading of the plan and S1 and S2 from a second one. The last column names the deck, printed figure or recorded run that covers each case. A part that is not built yet keeps its case in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
