@@ -9,6 +9,7 @@ import sys
 CLOCK_PERIOD = 10e-9
 SAMPLE_LEAD = 2e-9
 RATE_INTERVALS = 40
+DOWN_INTERVALS = 9
 
 
 class MeasureError(Exception):
@@ -141,11 +142,11 @@ class Run:
         residue = self.cint * (value_at(self.time, self.vout, stop) - value_at(self.time, self.vout, start))
         return charge, charge + residue
 
-    def rate_error(self, strobes, sign):
-        """Rate error in percent over the last RATE_INTERVALS intervals available (at most)."""
-        intervals = min(RATE_INTERVALS, len(strobes) - 1)
-        if intervals < 1:
-            raise MeasureError("fewer than two strobes of one sign")
+    def rate_error(self, strobes, sign, least, most=None):
+        """Rate error in percent over the last intervals between strobes, with at least `least` of them."""
+        intervals = len(strobes) - 1 if most is None else min(most, len(strobes) - 1)
+        if intervals < max(least, 1):
+            raise MeasureError(f"{len(strobes)} strobes of one sign, {least} intervals needed")
         start = strobes[-intervals - 1] - SAMPLE_LEAD
         stop = strobes[-1] - SAMPLE_LEAD
         charge, corrected = self.balance(start, stop)
@@ -206,7 +207,7 @@ def figures(run, bench):
         out.update(zip(names, values))
 
     def up_rate():
-        rate, current, intervals = run.rate_error(run.up, +1)
+        rate, current, intervals = run.rate_error(run.up, +1, RATE_INTERVALS, RATE_INTERVALS)
         return rate, current * 1e9, intervals, len(run.up)
 
     take(("rate_error_pct", "iin_up_na", "up_intervals", "up_strobes"), up_rate)
@@ -214,7 +215,7 @@ def figures(run, bench):
         return out
 
     def down_rate():
-        rate, current, intervals = run.rate_error(run.dn, -1)
+        rate, current, intervals = run.rate_error(run.dn, -1, DOWN_INTERVALS)
         return rate, current * 1e9, intervals, len(run.dn)
 
     take(("rate_error_dn_pct", "iin_dn_na", "dn_intervals", "dn_strobes"), down_rate)

@@ -121,8 +121,13 @@ class ChannelFigures(unittest.TestCase):
             run = chanmeas.Run(chanmeas.read_table(os.path.join(folder, "chan.dat")),
                                chanmeas.read_scalars(os.path.join(folder, "chan.scalars")))
             with self.assertRaises(chanmeas.MeasureError):
-                run.rate_error(run.up, +1)
+                run.rate_error(run.up, +1, 40, 40)
             self.assertLess(run.count_error(), -40.0)
+
+    def test_too_few_strobes_fail(self):
+        # 0.9 us of ramp gives fewer than 41 up strobes
+        figures = measure(ideal_channel([(0.0, 1e-6)], stop=2.3e-6))
+        self.assertIsInstance(figures["rate_error_pct"], chanmeas.MeasureError)
 
     def test_rate40_prints_rate_only(self):
         rows = ideal_channel([(0.0, 2e-6)], stop=2.6e-6)
