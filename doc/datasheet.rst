@@ -1,0 +1,56 @@
+Kaoflux datasheet
+=================
+
+Kaoflux converts the current from a dipole pickup coil into up and down strobes, one for each charge packet Qc that the channel sends back into its summing node. The count rate is I/Qc, 20 MHz at 1 uA and Qc = 50 fC. Every figure below comes from the schematic with junction areas and estimated wire loads, simulated in ngspice on the IHP SG13G2 models. No layout has been drawn yet, so no figure is extracted, and no figure comes from a model.
+
+Operation
+---------
+
+With en low, the analog supply vdda is off behind the header in kf_bias, kf_ctrl is held in reset, the top plates of the injector hold the summing node at vcm and every strobe is low. After en rises it passes a two-stage synchroniser, pwr_on rises and the integrator is held in reset (vout joined to iin through a resistive switch) for 64 clock periods while the bias and the OTA settle. rdy rises when the reset ends, and the first strobe follows after the first ramp from vcm to the edge of the window.
+
+A positive input current makes vout fall. When vout is below vthl at a falling clock edge, kf_ctrl starts an up packet at the next rising edge: for one clock period the top plates of the selected Cinj units join the summing node while their bottom plates step from vrefp to vrefn, which removes Qc = Cinj (vrefp - vrefn) from the summing node. The next period is a precharge, with the top plates back on vcm. A down packet is the same with the bottom plates precharged on vrefn. The strobe is registered on the edge that starts the dump. Packets of one sign can follow every second clock (50 MHz), and a change of sign costs one more clock.
+
+Conditions
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd, dvdd
+     - Temperature
+     - Passives
+   * - typical
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - -20 C
+     - wcs
+   * - fast
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+
+References come through 50 Ohm from 1 nF decoupled sources: vcm 0.80 V, vrefp 1.00 V, vrefn 0.20 V, vthh 0.85 V, vthl 0.55 V. clk is 100 MHz and clk and en come through 50 Ohm with 100 ps edges. Outputs are loaded with 200 fF. The coil is an EMF in series with 1.6 kOhm and 10 MOhm, returning to the vcm source, and the input current is measured in the coil branch.
+
+Figures
+-------
+
+DATASHEET_TABLE
+
+The rate error is f Qc / I - 1 over the last 40 up strobes (or all down strobes after the first), with I measured in the coil branch and the input charge corrected by Cint times the change of vout over the same interval. Qc is the mean of one up and one down packet of a replica kf_injector in the same deck whose summing side is a bench source at vcm. The count error is the signed strobe count times Qc against the signed coil charge from the first to the last strobe, corrected the same way, over the gross coil charge. The power-down figure is the sum of the magnitudes of the currents into vdd and every reference pin with en low and no input, averaged from 200 ns to 290 ns of a transient. Wake-up is the time from en rising to the first strobe whose interval to the next lies within one clock period of Qc/I.
+
+.. image:: plots/chan_typical.png
+
+The plot shows vout and the strobes of chan at the typical corner: power-down, the reset after en rises, 40 up strobes at +1 uA and the down strobes after the input reverses.
+
+Not yet shown
+-------------
+
+Layout, extraction, the real-number model with its nonlinearity sweep, the logic bench, the OpenROAD flow and the planted faults are not built yet, and the crossings outside CI have not been run. ``signoff/pending`` lists each of them and every figure that misses its limit.
