@@ -11,7 +11,7 @@ Kaoflux whole channel: power-down, wake-up at +1 uA, 40 up strobes, then -1 uA f
 
 .control
 save v(up) v(dn) v(en) v(dvdd) v(xchan.vout) i(vam_in) i(vvdd) i(vam_cm) i(vam_rp) i(vam_rn) i(vam_th) i(vam_tl) v(q_r) v(q_cint)
-tran 0.5n 5.05u
+tran 1n 5.05u
 
 * power-down current, summed over vdd and every reference pin
 meas tran pd_vdd avg i(vvdd) from=200n to=290n

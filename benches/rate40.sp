@@ -11,7 +11,7 @@ Kaoflux whole channel at 2 uA: wake-up and 40 up strobes at 40 MHz
 
 .control
 save v(up) v(dn) v(en) v(dvdd) v(xchan.vout) i(vam_in) i(vvdd) i(vam_cm) i(vam_rp) i(vam_rn) i(vam_th) i(vam_tl) v(q_r) v(q_cint)
-tran 0.5n 2.6u
+tran 1n 2.6u
 
 * replica packet charge; an up packet draws charge out of the summing node
 meas tran q_up0 find v(q_r) at=99n
