@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD := build
 RTL_OUT := $(BUILD)/rtl
 
-.PHONY: all synth sim check test converge clean
+.PHONY: all synth sim plots check test converge clean
 
 all: synth
 
@@ -26,6 +26,10 @@ $(RTL_OUT)/kf_ctrl.spice: $(RTL_OUT)/kf_ctrl.v scripts/mapped_to_spice.py
 # whole channel at the typical corner
 sim: synth
 	signoff sim signoff/kaoflux.toml chan --corner typical | grep -E '^chan|rate_error|wake_us|count_error|Not a sign-off'
+
+# datasheet plot from the last typical chan run (needs matplotlib)
+plots:
+	$(PYTHON) scripts/plot_chan.py build/signoff/kaoflux.sim.chan/spec/chan/typical -o doc/plots/chan_typical.png
 
 # the project's own tests, as CI runs them
 check:

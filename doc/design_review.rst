@@ -26,7 +26,7 @@ Each fault in this table was found in the plan before design work, shown with a 
      - The CPU estimate scaled only the logic. The whole channel at reltol 1e-4 takes about an hour, beyond the CI budget.
      - Blocks the CI time
      - CI runs at default tolerances. ``make converge`` runs chan once at typical with gear and reltol 1e-4 and compares the figures.
-     - ``make converge``, result in ``doc/runs.rst``; ``.ci/run`` prints its own time
+     - ``make converge``, whose result is not recorded yet (``converge`` in ``signoff/pending``); CPU time of chan in ``doc/runs.rst``; ``.ci/run`` prints its own time
    * - R4
      - With a 0.6 V step and pair-only offset sizing, ten mismatch samples all pass with 23% probability, and the rate budget had no offset line.
      - Blocks asymmetry_mismatch

@@ -13,20 +13,20 @@ chan simulates 5.05 us of the whole channel, 1,064 transistors of which 754 are 
      - CPU time
      - Run
    * - typical
-     - CHAN_TYP_CPU
-     - ``signoff sim signoff/kaoflux.toml chan --corner typical``, commit CHAN_COMMIT
+     - 25 min 5 s
+     - ``signoff sim signoff/kaoflux.toml chan --corner typical``, commit 2288ae2
    * - slow
-     - CHAN_SLOW_CPU
-     - ``signoff sim signoff/kaoflux.toml chan --corner slow``, commit CHAN_COMMIT
+     - 24 min 51 s
+     - ``signoff sim signoff/kaoflux.toml chan --corner slow``, commit 2288ae2
    * - fast
-     - CHAN_FAST_CPU
-     - ``signoff sim signoff/kaoflux.toml chan --corner fast``, commit CHAN_COMMIT
+     - 25 min 24 s
+     - ``signoff sim signoff/kaoflux.toml chan --corner fast``, commit 2288ae2
 
-Every corner stays under the 25 minutes allowed for one whole-channel run, so the deck was not shortened. ``.ci/run`` prints its own wall time at the end.
+The three runs shared the machine with two other simulations. The deck of commit 6904135, with 100 ns less of up strobes and a 0.5 ns step limit, took 21 min 27 s at typical with three simulations sharing the machine, and that of commit a498959 took 25 min 39 s with five. Raising the step limit from 0.5 ns to 1 ns (commit 2288ae2) did not shorten the run, since the step is set by the switching of kf_ctrl and the comparators on every clock edge. chan therefore sits at the 25-minute limit of one whole-channel run and is listed in ``signoff/pending`` until the deck or the logic is shortened. ``.ci/run`` prints its own wall time at the end.
 
 Convergence
 -----------
 
 ``make converge`` runs chan at the typical corner with gear at the default reltol and again with reltol = 1e-4, and prints the rate, count and wake-up figures of both.
 
-CONVERGE_RESULT
+The run at reltol 1e-4 was started on the chan deck of commit 2288ae2 and had not finished when this revision was written, so no comparison is recorded yet. It stays open in ``signoff/pending``.

@@ -21,7 +21,30 @@ Both packet signs use one binary-weighted cap_cmim Cinj array and one reference 
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (hand-written blocks with junction areas and estimated wire loads, kf_ctrl as the kit's transistors) in ngspice 45. None is extracted and none comes from the model, since neither exists yet. Each was printed by `signoff sim signoff/kaoflux.toml DECK --corner CORNER` at the commit named under the table, and CI's `signoff run` prints the same rows on every landing. A row marked pending is in `signoff/pending`.
+
+| row | figure (deck) | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|---|
+| function_typical, function_corners | count error, % (chan) | -1 to 1 | 0.074 | 0.233 | -0.111 | met |
+| count_rate_1uA | rate error over 40 up strobes at 1 uA, % (chan) | -1 to 1 | -0.141 | 0.012 | -0.358 | met on the schematic; the extracted core is pending |
+| count_rate_down | rate error over the down strobes at -1 uA, % (chan) | -1 to 1 | 0.062 | -0.032 | 0.313 | met |
+| count_rate_sign_difference | down less up rate error, % (chan) | -1 to 1 | 0.204 | -0.044 | 0.671 | met |
+| count_rate_2uA (stretch) | rate error at 2 uA, 40 MHz, % (rate40) | -1 to 1 | -0.222 | | | met, gates nothing |
+| wake_up | en to the first valid count, us (chan) | 2 max | 1.130 | 1.170 | 1.089 | met |
+| powerdown_current | vdd and reference pins, en low, nA (chan) | 200 max, fast | 13.1 | 4.8 | 140.2 | met |
+| active_current | vdd while counting at 20 MHz, mA (chan) | 0.9 max, typical | 0.623 | 0.414 | 0.920 | met (held at typical only) |
+| asymmetry | up against down packet at code 1, % (asym) | -1 to 1 | 0.066 | -0.061 | 0.689 | met on the schematic; the extracted core is pending |
+| asymmetry_mismatch | the same, 10 fixed-seed samples, % (asym) | -1 to 1 | -0.356 to 0.689 | -0.384 to 0.668 | -0.239 to 1.198 | missed at fast, pending |
+| packet_charge_code1_up to _code7_down | packet charge at codes 1, 2, 4, 7 against 50 fC times the code, worst of eight, % (qc) | -1 to 1 | -0.446 | -0.687 | -0.659 | met |
+| phase_margin | integrator loop, dump and precharge, deg (pm) | 55 min | 65.2 | 67.6 | 63.1 | met on the schematic; the extracted core is pending |
+| phase_margin_reset | OTA in the wake-up reset, deg (pm) | 45 min | 64.1 | 66.7 | 61.4 | met on the schematic; the extracted core is pending |
+| bias_startup | pwr_on to bias within 5%, us (startup) | 1 max | 0.090 | 0.094 | 0.082 | met |
+| model_agreement, nonlinearity | model (model) | 1%, 0.5% | | | | not built, pending |
+| logic_bench, logic_reset | logic bench and reset test (logic) | 0 | | | | not built, pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | OpenROAD flow on kf_ctrl (flow) | 0, 0 ns | | | | not built, pending |
+| core_area (reported) | drawn kf_core, um2 | | | | | not drawn yet |
+
+The chan and rate40 figures are from commit 2288ae2. Those of pm, startup, qc and asym are from commit 6904135, except asym and qc at the slow corner, which are from commit ac5caa8 after their operating-point hint was added. Each chan run also prints the input current measured in the coil branch beside its rate figures (999.9 nA and -1000.0 nA at typical), the replica packet (50.08 fC up and 49.93 fC down at typical) and the current of each pin in power-down.
 
 ## Pins
 
