@@ -26,12 +26,12 @@ Each fault in this table was found in the plan before design work, shown with a 
      - The CPU estimate scaled only the logic. The whole channel at reltol 1e-4 takes about an hour, beyond the CI budget.
      - Blocks the CI time
      - CI runs at default tolerances. ``make converge`` runs chan once at typical with gear and reltol 1e-4 and compares the figures.
-     - ``make converge``, whose result is not recorded yet (``converge`` in ``signoff/pending``); CPU time of chan in ``doc/runs.rst``; ``.ci/run`` prints its own time
+     - ``make converge``, recorded in ``doc/runs.rst`` (rate and count errors move by under 0.05%); CPU time of chan in ``doc/runs.rst``; ``.ci/run`` prints its own time
    * - R4
      - With a 0.6 V step and pair-only offset sizing, ten mismatch samples all pass with 23% probability, and the rate budget had no offset line.
      - Blocks asymmetry_mismatch
      - Vstep of 0.8 V (vrefn 0.2 V, Cu 62.5 fF). The whole OTA input offset is sized for 0.8 mV sigma. The rate budget carries 0.1% for offset.
-     - Row asymmetry_mismatch (10 samples); ``asym.vos_mv`` prints each sample's offset
+     - Row asymmetry_mismatch (10 samples at typical in CI); ``asym.vos_mv`` prints each sample's offset; the same samples at the fast corner miss (``asymmetry-mismatch-fast`` in ``signoff/pending``)
    * - R5
      - A coil returned to vss gives an input current 17% low and a false input at zero dB/dt.
      - Blocks rows that take I as nominal

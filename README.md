@@ -34,7 +34,7 @@ Every figure is from the schematic (hand-written blocks with junction areas and 
 | powerdown_current | vdd and reference pins, en low, nA (chan) | 200 max, fast | 13.1 | 4.8 | 140.2 | met |
 | active_current | vdd while counting at 20 MHz, mA (chan) | 0.9 max, typical | 0.623 | 0.414 | 0.920 | met (held at typical only) |
 | asymmetry | up against down packet at code 1, % (asym) | -1 to 1 | 0.066 | -0.061 | 0.689 | met on the schematic; the extracted core is pending |
-| asymmetry_mismatch | the same, 10 fixed-seed samples, % (asym) | -1 to 1 | -0.356 to 0.689 | -0.384 to 0.668 | -0.239 to 1.198 | missed at fast, pending |
+| asymmetry_mismatch | the same, 10 fixed-seed samples, % (asym) | -1 to 1 | -0.356 to 0.689 | -0.384 to 0.668 | -0.239 to 1.198 | met at typical, where CI draws the samples; missed at fast in sample 6, pending as asymmetry-mismatch-fast |
 | packet_charge_code1_up to _code7_down | packet charge at codes 1, 2, 4, 7 against 50 fC times the code, worst of eight, % (qc) | -1 to 1 | -0.446 | -0.687 | -0.659 | met |
 | phase_margin | integrator loop, dump and precharge, deg (pm) | 55 min | 65.2 | 67.6 | 63.1 | met on the schematic; the extracted core is pending |
 | phase_margin_reset | OTA in the wake-up reset, deg (pm) | 45 min | 64.1 | 66.7 | 61.4 | met on the schematic; the extracted core is pending |
