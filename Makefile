@@ -25,7 +25,8 @@ $(RTL_OUT)/kf_ctrl.spice: $(RTL_OUT)/kf_ctrl.v scripts/mapped_to_spice.py
 
 # whole channel at the typical corner
 sim: synth
-	signoff sim signoff/kaoflux.toml chan --corner typical | grep -E '^chan|rate_error|wake_us|count_error|Not a sign-off'
+	signoff sim signoff/kaoflux.toml chan --corner typical > build/sim.chan.txt
+	grep -E '^(rate_error_pct|wake_us|count_error_pct) = ' build/signoff/kaoflux.sim.chan/spec/chan/typical/post.log
 
 # datasheet plot from the last typical chan run (needs matplotlib)
 plots:

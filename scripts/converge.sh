@@ -1,8 +1,9 @@
 #!/bin/sh
 # Runs chan at typical at the default reltol and again at reltol 1e-4, both with gear, and prints both sets of figures.
 set -eu
-signoff sim signoff/kaoflux.toml chan --corner typical > build/converge.default.txt
+signoff sim signoff/kaoflux.toml chan --corner typical > build/converge.sim.txt
 run=build/signoff/kaoflux.sim.chan/spec/chan/typical
+cp "$run"/post.log build/converge.default.txt
 tight=build/converge
 rm -rf "$tight"
 mkdir -p "$tight"
