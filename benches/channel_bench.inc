@@ -75,7 +75,7 @@ rq_r q_r 0 1G
 vcint_s cint_s 0 pwl(0 0 20n 0 20.1n 0.8)
 rcint cint_s cint_a 1k
 vam_cint cint_a cint_p 0
-xcint cint_p 0 cap_cmim w=36.46u l=36.46u
+xcint cint_p 0 kf_cint
 fq_cint 0 q_cint vam_cint 1
 cq_cint q_cint 0 1p
 rq_cint q_cint 0 1G

@@ -69,9 +69,9 @@ ccmp_lo cmp_lo 0 10f
 
 * replica cu and cint on a 10 mv/ns ramp, for this corner's cap_cmim
 vramp_cu ramp_cu 0 pwl(0 0 100n 1)
-xrep_cu ramp_cu 0 cap_cmim w=6.402u l=6.402u
+xrep_cu ramp_cu 0 kf_injector_unit
 vramp_cint ramp_cint 0 pwl(0 0 100n 1)
-xrep_cint ramp_cint 0 cap_cmim w=36.46u l=36.46u
+xrep_cint ramp_cint 0 kf_cint
 
 * the start-up node of kf_bias is undefined in a dc solution with pwr_on high, so the operating point gets its running level as a hint
 .nodeset v(xbias.hdr_gate)=0 v(vdda)={vdd-0.02} v(xbias.sy)={vdd-0.02}

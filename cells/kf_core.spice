@@ -1,8 +1,12 @@
+.subckt kf_cint plus minus
+xc plus minus cap_cmim w=36.46u l=36.46u ; 2 pf
+.ends kf_cint
+
 .subckt kf_core iin vo vout vcm vrefp vrefn dump sign csel0 csel1 csel2 int_rst pwr_on ibias vdda vdd vss
 
 * integrator
 xota iin vcm vo ibias vdda vdd vss kf_ota
-xc_int iin vout cap_cmim w=36.46u l=36.46u ; 2 pf, bottom plate on the driven side
+xc_int iin vout kf_cint ; bottom plate on the driven side
 
 * reset switch drivers, on while int_rst and pwr_on
 xp_rst_nand_a rst_b int_rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-06 ps=3.08e-06

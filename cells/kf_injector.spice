@@ -50,6 +50,10 @@ xna2 nmid a2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.6
 xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07 ; minimum width, on in power-down
 .ends kf_injector_aoi21
 
+.subckt kf_injector_unit plus minus
+xc plus minus cap_cmim w=6.402u l=6.402u ; 62.5 fF, 50 fC on the 0.8 V step
+.ends kf_injector_unit
+
 .subckt kf_injector sum vcm vrefp vrefn dump sign csel0 csel1 csel2 pwr_on vdd vss
 
 * power-down
@@ -91,7 +95,7 @@ xp_sum_dt0 top0 gsumb0 top0 vdd sg13_lv_pmos w=0.73u l=0.13u ng=1 ad=2.482e-13 a
 xp_sum_ds0 sum gsumb0 sum vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=2.55e-13 as=2.55e-13 pd=2.18e-06 ps=2.18e-06 ; half-size dummy
 xp_vcm0 top0 gvcm0 vcm vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 ; matches p_sum
 xp_vcm_dt0 top0 gvcmb0 top0 vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=2.55e-13 as=2.55e-13 pd=2.18e-06 ps=2.18e-06 ; half-size dummy
-xc_b0u0 top0 bot0 cap_cmim w=6.402u l=6.402u
+xc_b0u0 top0 bot0 kf_injector_unit
 cparasitic_top0 top0 vss 4f
 
 * bit 1
@@ -109,8 +113,8 @@ xp_sum_dt1 top1 gsumb1 top1 vdd sg13_lv_pmos w=1.46u l=0.13u ng=2 ad=2.774e-13 a
 xp_sum_ds1 sum gsumb1 sum vdd sg13_lv_pmos w=1.5u l=0.13u ng=2 ad=2.85e-13 as=5.1e-13 pd=2.26e-06 ps=4.36e-06 ; half-size dummy
 xp_vcm1 top1 gvcm1 vcm vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=5.7e-13 as=1.02e-12 pd=3.76e-06 ps=7.36e-06 ; matches p_sum
 xp_vcm_dt1 top1 gvcmb1 top1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=2 ad=2.85e-13 as=5.1e-13 pd=2.26e-06 ps=4.36e-06 ; half-size dummy
-xc_b1u0 top1 bot1 cap_cmim w=6.402u l=6.402u
-xc_b1u1 top1 bot1 cap_cmim w=6.402u l=6.402u
+xc_b1u0 top1 bot1 kf_injector_unit
+xc_b1u1 top1 bot1 kf_injector_unit
 cparasitic_top1 top1 vss 8f
 
 * bit 2
@@ -128,15 +132,15 @@ xp_sum_dt2 top2 gsumb2 top2 vdd sg13_lv_pmos w=2.92u l=0.13u ng=4 ad=5.548e-13 a
 xp_sum_ds2 sum gsumb2 sum vdd sg13_lv_pmos w=3u l=0.13u ng=4 ad=5.7e-13 as=7.95e-13 pd=4.52e-06 ps=6.62e-06 ; half-size dummy
 xp_vcm2 top2 gvcm2 vcm vdd sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.14e-12 as=1.59e-12 pd=7.52e-06 ps=1.112e-05 ; matches p_sum
 xp_vcm_dt2 top2 gvcmb2 top2 vdd sg13_lv_pmos w=3u l=0.13u ng=4 ad=5.7e-13 as=7.95e-13 pd=4.52e-06 ps=6.62e-06 ; half-size dummy
-xc_b2u0 top2 bot2 cap_cmim w=6.402u l=6.402u
-xc_b2u1 top2 bot2 cap_cmim w=6.402u l=6.402u
-xc_b2u2 top2 bot2 cap_cmim w=6.402u l=6.402u
-xc_b2u3 top2 bot2 cap_cmim w=6.402u l=6.402u
+xc_b2u0 top2 bot2 kf_injector_unit
+xc_b2u1 top2 bot2 kf_injector_unit
+xc_b2u2 top2 bot2 kf_injector_unit
+xc_b2u3 top2 bot2 kf_injector_unit
 cparasitic_top2 top2 vss 16f
 
 * dummy units
-xc_dummy0 vss vss cap_cmim w=6.402u l=6.402u
-xc_dummy1 vss vss cap_cmim w=6.402u l=6.402u
+xc_dummy0 vss vss kf_injector_unit
+xc_dummy1 vss vss kf_injector_unit
 
 * reference decoupling
 xc_dec_refp vrefp vss cap_cmim w=50u l=50u
