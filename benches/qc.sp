@@ -26,8 +26,11 @@ vtl_s vtl_s 0 0.55
 ctl_d vtl_s 0 1n
 rtl vtl_s vthl 50
 
-* coil with no emf, 2 pf pin
-rcoil vcm coil_r 1.6k
+* coil, driven by a bench servo that walks vout to the edge of the window before each packet
+vset vset 0 pwl(0 0.8 309.9n 0.8 310n 0.87 449.9n 0.87 450n 0.53 589.9n 0.53 590n 0.87 729.9n 0.87 730n 0.53 869.9n 0.53 870n 0.87 1009.9n 0.87 1010n 0.53 1149.9n 0.53 1150n 0.87 1289.9n 0.87 1290n 0.53)
+vwin win 0 pwl(0 0 310n 0 310.1n 1 385n 1 385.1n 0 450n 0 450.1n 1 525n 1 525.1n 0 590n 0 590.1n 1 665n 1 665.1n 0 730n 0 730.1n 1 805n 1 805.1n 0 870n 0 870.1n 1 945n 1 945.1n 0 1010n 0 1010.1n 1 1085n 1 1085.1n 0 1150n 0 1150.1n 1 1225n 1 1225.1n 0 1290n 0 1290.1n 1 1365n 1 1365.1n 0)
+bcoil coil vcm v=v(win)*max(-200, min(200, 2000*(v(vout)-v(vset))))
+rcoil coil coil_r 1.6k
 rin coil_r iin 10meg
 cpin iin 0 2p
 
@@ -35,23 +38,24 @@ cpin iin 0 2p
 vclk clk_s 0 pulse(0 {dvdd} 0 100p 100p 4.9n 10n)
 rclk clk_s clk 50
 
-* controls through kit buffers on dvdd, one packet every 70 ns from 300 ns
+* controls through kit buffers on dvdd, one packet every 140 ns from 400 ns
+* down packets leave from 0.87 v and up packets from 0.53 v, where the channel fires them
 vrst rst_s 0 pwl(0 {dvdd} 200n {dvdd} 200.1n 0)
 rrst rst_s rst_r 50
 xbrst int_rst rst_r dvdd 0 sg13g2_buf_2
-vsign sign_s 0 pwl(0 0 370n 0 370.1n {dvdd} 440n {dvdd} 440.1n 0 510n 0 510.1n {dvdd} 580n {dvdd} 580.1n 0 650n 0 650.1n {dvdd} 720n {dvdd} 720.1n 0 790n 0 790.1n {dvdd})
+vsign sign_s 0 pwl(0 0 450n 0 450.1n {dvdd} 590n {dvdd} 590.1n 0 730n 0 730.1n {dvdd} 870n {dvdd} 870.1n 0 1010n 0 1010.1n {dvdd} 1150n {dvdd} 1150.1n 0 1290n 0 1290.1n {dvdd})
 rsign sign_s sign_r 50
 xbsign sign sign_r dvdd 0 sg13g2_buf_2
-vdump dump_s 0 pwl(0 0 320n 0 320.1n {dvdd} 330n {dvdd} 330.1n 0 390n 0 390.1n {dvdd} 400n {dvdd} 400.1n 0 460n 0 460.1n {dvdd} 470n {dvdd} 470.1n 0 530n 0 530.1n {dvdd} 540n {dvdd} 540.1n 0 600n 0 600.1n {dvdd} 610n {dvdd} 610.1n 0 670n 0 670.1n {dvdd} 680n {dvdd} 680.1n 0 740n 0 740.1n {dvdd} 750n {dvdd} 750.1n 0 810n 0 810.1n {dvdd} 820n {dvdd} 820.1n 0)
+vdump dump_s 0 pwl(0 0 400n 0 400.1n {dvdd} 410n {dvdd} 410.1n 0 540n 0 540.1n {dvdd} 550n {dvdd} 550.1n 0 680n 0 680.1n {dvdd} 690n {dvdd} 690.1n 0 820n 0 820.1n {dvdd} 830n {dvdd} 830.1n 0 960n 0 960.1n {dvdd} 970n {dvdd} 970.1n 0 1100n 0 1100.1n {dvdd} 1110n {dvdd} 1110.1n 0 1240n 0 1240.1n {dvdd} 1250n {dvdd} 1250.1n 0 1380n 0 1380.1n {dvdd} 1390n {dvdd} 1390.1n 0)
 rdump dump_s dump_r 50
 xbdump dump dump_r dvdd 0 sg13g2_buf_2
-vcsel0 csel0_s 0 pwl(0 0 300n 0 300.1n {dvdd} 440n {dvdd} 440.1n 0 720n 0 720.1n {dvdd})
+vcsel0 csel0_s 0 pwl(0 0 310n 0 310.1n {dvdd} 590n {dvdd} 590.1n 0 1150n 0 1150.1n {dvdd})
 rcsel0 csel0_s csel0_r 50
 xbcsel0 csel0 csel0_r dvdd 0 sg13g2_buf_2
-vcsel1 csel1_s 0 pwl(0 0 440n 0 440.1n {dvdd} 580n {dvdd} 580.1n 0 720n 0 720.1n {dvdd})
+vcsel1 csel1_s 0 pwl(0 0 590n 0 590.1n {dvdd} 870n {dvdd} 870.1n 0 1150n 0 1150.1n {dvdd})
 rcsel1 csel1_s csel1_r 50
 xbcsel1 csel1 csel1_r dvdd 0 sg13g2_buf_2
-vcsel2 csel2_s 0 pwl(0 0 580n 0 580.1n {dvdd})
+vcsel2 csel2_s 0 pwl(0 0 870n 0 870.1n {dvdd})
 rcsel2 csel2_s csel2_r 50
 xbcsel2 csel2 csel2_r dvdd 0 sg13g2_buf_2
 vhigh high_s 0 {dvdd}
@@ -78,7 +82,7 @@ xrep_cint ramp_cint 0 kf_cint
 
 .control
 save v(vout) i(vramp_cu) i(vramp_cint)
-tran 0.05n 860n 0 0.2n
+tran 0.05n 1440n 0 0.2n
 meas tran i_cu avg i(vramp_cu) from=20n to=80n
 meas tran i_cint avg i(vramp_cint) from=20n to=80n
 let cu = abs(i_cu)/1e7
@@ -87,36 +91,36 @@ let cu_ff = cu*1e15
 let cint_pf = cint*1e12
 echo "cu_ff = $&cu_ff"
 echo "cint_pf = $&cint_pf"
-meas tran c1_dn_before find v(vout) at=319n
-meas tran c1_dn_after find v(vout) at=369n
+meas tran c1_dn_before find v(vout) at=399n
+meas tran c1_dn_after find v(vout) at=449n
 let qc_c1_dn_pct = 100*(-1*cint*(c1_dn_after - c1_dn_before)/(1*50e-15*cu/62.5e-15) - 1)
 echo "qc_c1_dn_pct = $&qc_c1_dn_pct"
-meas tran c1_up_before find v(vout) at=389n
-meas tran c1_up_after find v(vout) at=439n
+meas tran c1_up_before find v(vout) at=539n
+meas tran c1_up_after find v(vout) at=589n
 let qc_c1_up_pct = 100*(1*cint*(c1_up_after - c1_up_before)/(1*50e-15*cu/62.5e-15) - 1)
 echo "qc_c1_up_pct = $&qc_c1_up_pct"
-meas tran c2_dn_before find v(vout) at=459n
-meas tran c2_dn_after find v(vout) at=509n
+meas tran c2_dn_before find v(vout) at=679n
+meas tran c2_dn_after find v(vout) at=729n
 let qc_c2_dn_pct = 100*(-1*cint*(c2_dn_after - c2_dn_before)/(2*50e-15*cu/62.5e-15) - 1)
 echo "qc_c2_dn_pct = $&qc_c2_dn_pct"
-meas tran c2_up_before find v(vout) at=529n
-meas tran c2_up_after find v(vout) at=579n
+meas tran c2_up_before find v(vout) at=819n
+meas tran c2_up_after find v(vout) at=869n
 let qc_c2_up_pct = 100*(1*cint*(c2_up_after - c2_up_before)/(2*50e-15*cu/62.5e-15) - 1)
 echo "qc_c2_up_pct = $&qc_c2_up_pct"
-meas tran c4_dn_before find v(vout) at=599n
-meas tran c4_dn_after find v(vout) at=649n
+meas tran c4_dn_before find v(vout) at=959n
+meas tran c4_dn_after find v(vout) at=1009n
 let qc_c4_dn_pct = 100*(-1*cint*(c4_dn_after - c4_dn_before)/(4*50e-15*cu/62.5e-15) - 1)
 echo "qc_c4_dn_pct = $&qc_c4_dn_pct"
-meas tran c4_up_before find v(vout) at=669n
-meas tran c4_up_after find v(vout) at=719n
+meas tran c4_up_before find v(vout) at=1099n
+meas tran c4_up_after find v(vout) at=1149n
 let qc_c4_up_pct = 100*(1*cint*(c4_up_after - c4_up_before)/(4*50e-15*cu/62.5e-15) - 1)
 echo "qc_c4_up_pct = $&qc_c4_up_pct"
-meas tran c7_dn_before find v(vout) at=739n
-meas tran c7_dn_after find v(vout) at=789n
+meas tran c7_dn_before find v(vout) at=1239n
+meas tran c7_dn_after find v(vout) at=1289n
 let qc_c7_dn_pct = 100*(-1*cint*(c7_dn_after - c7_dn_before)/(7*50e-15*cu/62.5e-15) - 1)
 echo "qc_c7_dn_pct = $&qc_c7_dn_pct"
-meas tran c7_up_before find v(vout) at=809n
-meas tran c7_up_after find v(vout) at=859n
+meas tran c7_up_before find v(vout) at=1379n
+meas tran c7_up_after find v(vout) at=1429n
 let qc_c7_up_pct = 100*(1*cint*(c7_up_after - c7_up_before)/(7*50e-15*cu/62.5e-15) - 1)
 echo "qc_c7_up_pct = $&qc_c7_up_pct"
 .endc
