@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD := build
 RTL_OUT := $(BUILD)/rtl
 
-.PHONY: all synth sim plots check test converge clean
+.PHONY: all synth sim plots check test converge crossings modes-corners clean
 
 all: synth
 
@@ -26,7 +26,7 @@ $(RTL_OUT)/kf_ctrl.spice: $(RTL_OUT)/kf_ctrl.v scripts/mapped_to_spice.py
 # whole channel at the typical corner
 sim: synth
 	signoff sim signoff/kaoflux.toml chan --corner typical > build/sim.chan.txt
-	grep -E '^(rate_error_pct|wake_us|count_error_pct) = ' build/signoff/kaoflux.sim.chan/spec/chan/typical/post.log
+	grep -E '^(rate_error_pct|wake_us|count_error_pct) = ' build/signoff/kaoflux.sim.chan/spec/chan/typical/command.log
 
 # datasheet plot from the last typical chan run (needs matplotlib)
 plots:
@@ -41,6 +41,24 @@ test: check
 # chan at typical with gear and reltol 1e-4 against the default tolerances
 converge: synth
 	sh scripts/converge.sh
+
+# shortest bench of each block at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := pm qc asym startup cmp
+crossings:
+	mkdir -p $(BUILD)/crossings
+	status=0; for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench > $(BUILD)/crossings/$$bench.txt 2>&1 || status=1; \
+		grep -E '^(row|$$bench )' $(BUILD)/crossings/$$bench.txt; \
+	done; exit $$status
+
+# mode decks at the slow and fast corners, outside CI
+modes-corners: synth
+	mkdir -p $(BUILD)/modes
+	status=0; for corner in slow fast; do \
+		signoff sim signoff/kaoflux.toml overrange --corner $$corner > $(BUILD)/modes/overrange.$$corner.txt 2>&1 & \
+		signoff sim signoff/kaoflux.toml enable --corner $$corner > $(BUILD)/modes/enable.$$corner.txt 2>&1 || status=1; \
+		wait $$! || status=1; \
+	done; grep -h '^row' $(BUILD)/modes/*.txt; exit $$status
 
 clean:
 	rm -rf $(BUILD)

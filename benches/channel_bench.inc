@@ -28,22 +28,15 @@ ctl_d vtl_d 0 1n
 rtl vtl_d vtl_a 50
 vam_tl vtl_a vthl 0
 
-* coil: emf, 1.6 kOhm coil, 10 MOhm off chip, returning to vcm
-vcoil coil vcm_d pwl(0 0 {tin} 0 {tin+10n} {emf} {trev} {emf} {trev+20n} {-emf})
+* coil: 1.6 kOhm coil, 10 MOhm off chip, returning to vcm; each deck drives its emf
 rcoil coil coil_r 1.6k
 rin coil_r iin_a 10Meg
 vam_in iin_a iin 0
 cpin iin 0 2p
 
-* clock, enable and code through 50 Ohm
+* clock through 50 Ohm; each deck drives en and qsel
 vclk clk_s 0 pulse(0 {dvdd} 2n 100p 100p 4.9n 10n)
 rclk clk_s clk 50
-ven en_s 0 pwl(0 0 {ten} 0 {ten+100p} {dvdd})
-ren en_s en 50
-vq0 q0_s 0 {dvdd}
-rq0 q0_s qsel0 50
-rq1 qsel1 0 50
-rq2 qsel2 0 50
 
 xchan vdd 0 dvdd 0 iin vcm vrefp vrefn vthh vthl clk en qsel0 qsel1 qsel2 up dn rdy kf_channel
 cup up 0 200f

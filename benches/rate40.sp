@@ -9,6 +9,15 @@ Kaoflux whole channel at 2 uA: wake-up and 40 up strobes at 40 MHz
 
 .include channel_bench.inc
 
+* coil emf, enable and code 1 through 50 Ohm
+vcoil coil vcm_d pwl(0 0 {tin} 0 {tin+10n} {emf} {trev} {emf} {trev+20n} {-emf})
+ven en_s 0 pwl(0 0 {ten} 0 {ten+100p} {dvdd})
+ren en_s en 50
+vq0 q0_s 0 {dvdd}
+rq0 q0_s qsel0 50
+rq1 qsel1 0 50
+rq2 qsel2 0 50
+
 .control
 save v(up) v(dn) v(en) v(dvdd) v(xchan.vout) i(vam_in) i(vvdd) i(vam_cm) i(vam_rp) i(vam_rn) i(vam_th) i(vam_tl) v(q_r) v(q_cint)
 tran 1n 2.6u

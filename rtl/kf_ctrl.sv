@@ -17,37 +17,39 @@ module kf_ctrl (
     localparam int WakeCycles = 64;
 
     logic       en_meta;
+    logic       en_sync;
+    logic       en_prev;
     logic [5:0] wake_count;
     logic       wake_done;
     logic       request;
     logic       request_up;
     logic       fire;
 
-    // enable synchroniser
-    // en is released asynchronously to clk. Every flop but en_meta holds its
-    // reset value until en_meta is set, so a recovery violation on release is
-    // harmless everywhere else.
-    always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
-            en_meta <= 1'b0;
-            pwr_on  <= 1'b0;
-        end else begin
-            en_meta <= 1'b1;
-            pwr_on  <= en_meta;
-        end
+    // enable synchroniser and filter
+    // The channel follows en only once two clean samples agree, so a pulse
+    // shorter than one clock, high or low, changes no state. Every other flop
+    // is reset synchronously while pwr_on is low.
+    always_ff @(posedge clk) begin
+        en_meta <= en;
+        en_sync <= en_meta;
+        en_prev <= en_sync;
+        if (en_sync && en_prev)
+            pwr_on <= 1'b1;
+        else if (!en_sync && !en_prev)
+            pwr_on <= 1'b0;
     end
 
     // wake-up timer
     assign wake_done = int_rst && (wake_count == 6'(WakeCycles - 1));
 
-    always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
+    always_ff @(posedge clk) begin
+        if (!pwr_on) begin
             int_rst    <= 1'b0;
             rdy        <= 1'b0;
             wake_count <= '0;
             csel       <= '0;
         end else begin
-            int_rst <= en_meta && !rdy && !wake_done;
+            int_rst <= !rdy && !wake_done;
             rdy     <= rdy || wake_done;
             if (int_rst) begin
                 wake_count <= wake_count + 6'd1;
@@ -61,13 +63,14 @@ module kf_ctrl (
     // edge, so they are used at the next rising edge without a retiming flop,
     // which would cost a clock per packet. A result taken at the end of a dump
     // was decided mid-dump and is dropped. Idle and precharge act alike at the
-    // next edge, so the dump flop is the whole state.
+    // next edge, so the dump flop is the whole state. No packet starts once en
+    // has been seen low, so the last strobe leaves within a clock of en falling.
     assign request    = rdy && !dump && (cmp_hi != cmp_lo);
     assign request_up = cmp_lo;
-    assign fire       = request && (request_up == sign);
+    assign fire       = request && (request_up == sign) && en_sync;
 
-    always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
+    always_ff @(posedge clk) begin
+        if (!pwr_on) begin
             dump <= 1'b0;
             up   <= 1'b0;
             dn   <= 1'b0;

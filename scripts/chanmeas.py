@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Strobe-count figures of the whole-channel benches (chan, rate40)."""
+"""Strobe-count figures of the whole-channel decks (chan_up, chan_down, rate40)."""
 
 import argparse
 import math
@@ -128,9 +128,12 @@ class Run:
         if self.qc <= 0 or self.cint <= 0:
             raise MeasureError("qc and cint must be positive")
         threshold = scalars["vlogic"]
+        self.threshold = threshold
         self.supply = table.get("idd")
-        self.up = rising_edges(self.time, column(table, "up"), threshold)
-        self.dn = rising_edges(self.time, column(table, "dn"), threshold) if "dn" in table else []
+        self.up_signal = column(table, "up")
+        self.dn_signal = table.get("dn", [0.0] * len(self.time))
+        self.up = rising_edges(self.time, self.up_signal, threshold)
+        self.dn = rising_edges(self.time, self.dn_signal, threshold)
         self.en = None
         if "en" in table:
             edges = rising_edges(self.time, table["en"], threshold)
@@ -165,17 +168,19 @@ class Run:
         start, stop = self.up[-intervals - 1], self.up[-1]
         return integral(self.time, self.supply, start, stop) / (stop - start)
 
-    def wake_time(self):
+    def wake_time(self, after=None, qc=None):
         """From enable to the first strobe whose next interval is within a clock of Qc/I."""
-        if self.en is None:
+        enable = self.en if after is None else after
+        qc = self.qc if qc is None else qc
+        if enable is None:
             raise MeasureError("no enable edge in the run")
-        strobes = sorted([t for t in self.up + self.dn if t > self.en])
+        strobes = sorted([t for t in self.up + self.dn if t > enable])
         for first, second in zip(strobes, strobes[1:]):
             current = integral(self.time, self.current, first, second) / (second - first)
             if current == 0:
                 continue
-            if abs((second - first) - self.qc / abs(current)) <= CLOCK_PERIOD:
-                return first - self.en
+            if abs((second - first) - qc / abs(current)) <= CLOCK_PERIOD:
+                return first - enable
         raise MeasureError("no valid count after enable")
 
     def count_error(self):
@@ -210,28 +215,24 @@ def figures(run, bench):
         rate, current, intervals = run.rate_error(run.up, +1, RATE_INTERVALS, RATE_INTERVALS)
         return rate, current * 1e9, intervals, len(run.up)
 
-    take(("rate_error_pct", "iin_up_na", "up_intervals", "up_strobes"), up_rate)
-    if bench != "chan":
-        return out
-
     def down_rate():
         rate, current, intervals = run.rate_error(run.dn, -1, DOWN_INTERVALS)
         return rate, current * 1e9, intervals, len(run.dn)
 
-    take(("rate_error_dn_pct", "iin_dn_na", "dn_intervals", "dn_strobes"), down_rate)
-    if not isinstance(out["rate_error_pct"], Exception) and not isinstance(out["rate_error_dn_pct"], Exception):
-        out["rate_sign_diff_pct"] = out["rate_error_dn_pct"] - out["rate_error_pct"]
-    else:
-        out["rate_sign_diff_pct"] = MeasureError("needs both rate errors")
-    take(("wake_us",), lambda: (run.wake_time() * 1e6,))
-    take(("idd_ma",), lambda: (run.supply_current() * 1e3,))
-    take(("count_error_pct",), lambda: (run.count_error(),))
+    if bench in ("rate40", "chan_up"):
+        take(("rate_error_pct", "iin_up_na", "up_intervals", "up_strobes"), up_rate)
+    if bench == "chan_up":
+        take(("wake_us",), lambda: (run.wake_time() * 1e6,))
+        take(("idd_ma",), lambda: (run.supply_current() * 1e3,))
+    if bench == "chan_down":
+        take(("rate_error_dn_pct", "iin_dn_na", "dn_intervals", "dn_strobes"), down_rate)
+        take(("count_error_pct",), lambda: (run.count_error(),))
     return out
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("chan", "rate40"))
+    parser.add_argument("bench", choices=("chan_up", "chan_down", "rate40"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:

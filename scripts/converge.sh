@@ -3,17 +3,19 @@
 set -eu
 signoff sim signoff/kaoflux.toml chan --corner typical > build/converge.sim.txt
 run=build/signoff/kaoflux.sim.chan/spec/chan/typical
-cp "$run"/post.log build/converge.default.txt
+cp "$run"/command.log build/converge.default.txt
 tight=build/converge
 rm -rf "$tight"
 mkdir -p "$tight"
-cp "$run"/run.sp "$run"/cells.spice "$tight"/
-cp build/signoff/kaoflux.sim.chan/spice/.spiceinit "$tight"/
-grep -q '^\.option method=gear$' "$tight"/run.sp || { echo "converge: no gear option line in chan" >&2; exit 1; }
-sed -i 's/^\.option method=gear$/.option method=gear reltol=1e-4/' "$tight"/run.sp
-(cd "$tight" && ngspice -b run.sp > run.log 2>&1)
-python3 scripts/chanmeas.py chan --dir "$tight" > build/converge.tight.txt
+for part in chan_up chan_down; do
+  cp -r "$run/$part" "$tight/"
+  grep -q '^\.option method=gear$' "$tight/$part/$part.cir" || { echo "converge: no gear option line in $part" >&2; exit 1; }
+  sed -i 's/^\.option method=gear$/.option method=gear reltol=1e-4/' "$tight/$part/$part.cir"
+  (cd "$tight/$part" && ngspice -b "$part.cir" > "$part.log" 2>&1) &
+done
+wait
+python3 scripts/chan_bench.py --dir "$tight" --measure-only > build/converge.tight.txt
 echo "gear, default reltol:"
-grep -E 'rate_error|count_error|wake_us' build/converge.default.txt
+grep -E '^(rate_error|rate_sign|count_error|wake_us)' build/converge.default.txt
 echo "gear, reltol 1e-4:"
-grep -E 'rate_error|count_error|wake_us' build/converge.tight.txt
+grep -E '^(rate_error|rate_sign|count_error|wake_us)' build/converge.tight.txt

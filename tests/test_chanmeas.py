@@ -7,6 +7,7 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import chanmeas  # noqa: E402
+import chan_bench  # noqa: E402
 
 QC = 50e-15
 CINT = 2e-12
@@ -63,7 +64,14 @@ def measure(rows, bench="chan", scalars=None):
         write_run(folder, rows, bench, scalars)
         table = chanmeas.read_table(os.path.join(folder, f"{bench}.dat"))
         values = chanmeas.read_scalars(os.path.join(folder, f"{bench}.scalars"))
-        return chanmeas.figures(chanmeas.Run(table, values), bench)
+        run = chanmeas.Run(table, values)
+    if bench != "chan":
+        return chanmeas.figures(run, bench)
+    up = chanmeas.figures(run, "chan_up")
+    down = chanmeas.figures(run, "chan_down")
+    both = dict(up, **down)
+    both["rate_sign_diff_pct"] = chan_bench.combine(up, down)
+    return both
 
 
 SEGMENTS = [(0.0, 1e-6), (2.9e-6, -1e-6)]
@@ -158,32 +166,32 @@ class Integration(unittest.TestCase):
 class BadInput(unittest.TestCase):
     def test_missing_files_fail(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.assertEqual(chanmeas.main(["chan", "--dir", folder]), 1)
+            self.assertEqual(chanmeas.main(["chan_down", "--dir", folder]), 1)
 
     def damaged_run_fails(self, name, text, mode="a"):
         with tempfile.TemporaryDirectory() as folder:
-            write_run(folder, ideal_channel(SEGMENTS, stop=1e-6))
+            write_run(folder, ideal_channel(SEGMENTS, stop=1e-6), bench="chan_down")
             with open(os.path.join(folder, name), mode) as handle:
                 handle.write(text)
-            self.assertEqual(chanmeas.main(["chan", "--dir", folder]), 1)
+            self.assertEqual(chanmeas.main(["chan_down", "--dir", folder]), 1)
 
     def test_garbled_line_fails(self):
-        self.damaged_run_fails("chan.dat", "1e-6 0 0 nonsense 0 0 0\n")
+        self.damaged_run_fails("chan_down.dat", "1e-6 0 0 nonsense 0 0 0\n")
 
     def test_short_line_fails(self):
-        self.damaged_run_fails("chan.dat", "1e-6 0 0\n")
+        self.damaged_run_fails("chan_down.dat", "1e-6 0 0\n")
 
     def test_missing_scalar_fails(self):
-        self.damaged_run_fails("chan.scalars", "qc 5e-14\nvlogic 0.6\n", mode="w")
+        self.damaged_run_fails("chan_down.scalars", "qc 5e-14\nvlogic 0.6\n", mode="w")
 
     def test_garbled_scalar_fails(self):
-        self.damaged_run_fails("chan.scalars", "cint two\n")
+        self.damaged_run_fails("chan_down.scalars", "cint two\n")
 
     def test_missing_column_fails(self):
         rows = [row[:4] + row[5:] for row in ideal_channel(SEGMENTS, stop=1e-6)]
         with tempfile.TemporaryDirectory() as folder:
-            write_run(folder, rows, header="time up dn vout en idd")
-            self.assertEqual(chanmeas.main(["chan", "--dir", folder]), 1)
+            write_run(folder, rows, bench="chan_down", header="time up dn vout en idd")
+            self.assertEqual(chanmeas.main(["chan_down", "--dir", folder]), 1)
 
     def test_no_strobes_leave_figures_out(self):
         figures = measure(ideal_channel([(0.0, 0.0)], stop=1e-6))
@@ -192,12 +200,84 @@ class BadInput(unittest.TestCase):
 
     def test_unmeasured_figure_is_not_printed(self):
         with tempfile.TemporaryDirectory() as folder:
-            write_run(folder, ideal_channel([(0.0, 0.0)], stop=1e-6))
+            write_run(folder, ideal_channel([(0.0, 0.0)], stop=1e-6), bench="chan_up")
             printed = io.StringIO()
             with contextlib.redirect_stdout(printed):
-                self.assertEqual(chanmeas.main(["chan", "--dir", folder]), 0)
+                self.assertEqual(chanmeas.main(["chan_up", "--dir", folder]), 0)
         self.assertNotIn("rate_error_pct =", printed.getvalue())
         self.assertIn("rate_error_pct not measured", printed.getvalue())
+
+
+
+class TwoDecks(unittest.TestCase):
+    def test_sign_difference_is_down_less_up(self):
+        self.assertAlmostEqual(chan_bench.combine({"rate_error_pct": 0.2}, {"rate_error_dn_pct": -0.3}), -0.5)
+        self.assertAlmostEqual(chan_bench.combine({"rate_error_pct": -0.3}, {"rate_error_dn_pct": 0.2}), 0.5)
+
+    def test_sign_difference_needs_both(self):
+        missing = chan_bench.combine({"rate_error_pct": chanmeas.MeasureError("x")}, {"rate_error_dn_pct": 0.1})
+        self.assertIsInstance(missing, chanmeas.MeasureError)
+        self.assertIsInstance(chan_bench.combine({"rate_error_pct": 0.1}, {}), chanmeas.MeasureError)
+
+    def test_both_parts_read(self):
+        rows = ideal_channel(SEGMENTS, stop=4.4e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            for part in chan_bench.PARTS:
+                os.makedirs(os.path.join(folder, part))
+                write_run(os.path.join(folder, part), rows, bench=part)
+            figures = chan_bench.measure(folder)
+        for name in ("rate_error_pct", "wake_us", "idd_ma", "rate_error_dn_pct", "count_error_pct"):
+            self.assertAlmostEqual(figures[name], self.expected(name), delta=0.05)
+        self.assertAlmostEqual(figures["rate_sign_diff_pct"], 0.0, delta=0.05)
+
+    @staticmethod
+    def expected(name):
+        return {"wake_us": 0.41, "idd_ma": 0.5}.get(name, 0.0)
+
+    def test_missing_part_fails(self):
+        rows = ideal_channel(SEGMENTS, stop=4.4e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            os.makedirs(os.path.join(folder, "chan_up"))
+            write_run(os.path.join(folder, "chan_up"), rows, bench="chan_up")
+            with self.assertRaises(chanmeas.MeasureError):
+                chan_bench.measure(folder)
+            self.assertEqual(chan_bench.main(["--dir", folder, "--measure-only"]), 1)
+
+    def test_printed_figures(self):
+        self.assertEqual(chan_bench.printed("x\nidd_pd_na = 13.1\n rate = 1e-3 \n"), {"idd_pd_na": 13.1, "rate": 1e-3})
+        with self.assertRaises(chan_bench.BenchError):
+            chan_bench.printed("idd_pd_na = 1.3.1\n")
+
+    def test_given_subcircuits_dropped(self):
+        text = ".subckt kf_a x\nr1 x 0 1k\n.ends kf_a\n.subckt kf_b y\nr2 y 0 2k\n.ENDS\nv1 x 0 1\n"
+        kept = chan_bench.without(text, {"kf_a"})
+        self.assertNotIn("r1", kept)
+        self.assertIn("r2 y 0 2k", kept)
+        self.assertIn("v1 x 0 1", kept)
+        self.assertEqual(chan_bench.subcircuits(kept), {"kf_b"})
+
+    def test_includes_read_in(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "inner.inc"), "w") as handle:
+                handle.write(".subckt kf_a x\nr1 x 0 1k\n.ends\nc1 x 0 1p\n")
+            with open(os.path.join(folder, "top.sp"), "w") as handle:
+                handle.write("title\n.include inner.inc\nv1 x 0 1\n")
+            text = chan_bench.expand(os.path.join(folder, "top.sp"), {"kf_a"})
+            self.assertEqual(text.splitlines(), ["title", "c1 x 0 1p", "v1 x 0 1"])
+            with open(os.path.join(folder, "top.sp"), "a") as handle:
+                handle.write(".include missing.inc\n")
+            with self.assertRaises(chan_bench.BenchError):
+                chan_bench.expand(os.path.join(folder, "top.sp"), set())
+
+    def test_simulation_without_signoff_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            saved = {name: os.environ.pop(name, None) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+            try:
+                self.assertEqual(chan_bench.main(["--dir", folder]), 1)
+            finally:
+                for name, value in saved.items():
+                    if value is not None:
+                        os.environ[name] = value
 
 
 if __name__ == "__main__":

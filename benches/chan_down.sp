@@ -1,17 +1,26 @@
-Kaoflux whole channel: power-down, wake-up at +1 uA, 40 up strobes, then -1 uA for 10 down strobes
+Kaoflux whole channel: power-down, wake-up at +1 uA, a few up strobes, then -1 uA for 10 down strobes
 .include ../build/rtl/kf_ctrl.spice
 .include ../cells/kf_core.spice
 .include ../cells/kf_channel.spice
 
-.param tin=300n ten=353n trev=3.85u
+.param tin=300n ten=353n trev=1.85u
 .option method=gear
 .param emf='1u*(10Meg+1.6k)'
 
 .include channel_bench.inc
 
+* coil emf, enable and code 1 through 50 Ohm
+vcoil coil vcm_d pwl(0 0 {tin} 0 {tin+10n} {emf} {trev} {emf} {trev+20n} {-emf})
+ven en_s 0 pwl(0 0 {ten} 0 {ten+100p} {dvdd})
+ren en_s en 50
+vq0 q0_s 0 {dvdd}
+rq0 q0_s qsel0 50
+rq1 qsel1 0 50
+rq2 qsel2 0 50
+
 .control
 save v(up) v(dn) v(en) v(dvdd) v(xchan.vout) i(vam_in) i(vvdd) i(vam_cm) i(vam_rp) i(vam_rn) i(vam_th) i(vam_tl) v(q_r) v(q_cint)
-tran 1n 5.05u
+tran 1n 3.05u
 
 * power-down current, summed over vdd and every reference pin
 meas tran pd_vdd avg i(vvdd) from=200n to=290n
@@ -58,11 +67,11 @@ let iin = i(vam_in)
 let idd = -i(vvdd)
 set wr_singlescale
 set wr_vecnames
-wrdata chan.dat up dn en vout iin idd
-echo "qc $&qc" > chan.scalars
-echo "cint $&cint" >> chan.scalars
+wrdata chan_down.dat up dn en vout iin idd
+echo "qc $&qc" > chan_down.scalars
+echo "cint $&cint" >> chan_down.scalars
 meas tran dvdd_avg avg v(dvdd) from=0 to=100n
 let vlogic = dvdd_avg/2
-echo "vlogic $&vlogic" >> chan.scalars
+echo "vlogic $&vlogic" >> chan_down.scalars
 .endc
 .end

@@ -1,0 +1,46 @@
+Kaoflux whole channel at qsel 0: no input through wake-up, then 3 uA for 0.6 us, then 1 uA
+.include ../build/rtl/kf_ctrl.spice
+.include ../cells/kf_core.spice
+.include ../cells/kf_channel.spice
+
+.option method=gear
+.param unit_emf='1u*(10Meg+1.6k)'
+
+.include channel_bench.inc
+
+* coil: nothing until 1.3 us, 3 uA until 1.9 us, then 1 uA
+vcoil coil vcm_d pwl(0 0 1.3u 0 1.31u {3*unit_emf} 1.9u {3*unit_emf} 1.91u {unit_emf})
+
+* enable at 53 ns, code 0
+ven en_s 0 pwl(0 0 53n 0 53.1n {dvdd})
+ren en_s en 50
+rq0 qsel0 0 50
+rq1 qsel1 0 50
+rq2 qsel2 0 50
+
+.control
+save v(up) v(dn) v(en) v(rdy) v(dvdd) v(xchan.vout) i(vam_in) v(q_r) v(q_cint)
+tran 1n 2.5u
+
+* replica packet at code 1, and replica Cint
+meas tran q_up0 find v(q_r) at=99n
+meas tran q_up1 find v(q_r) at=130n
+meas tran q_dn0 find v(q_r) at=199n
+meas tran q_dn1 find v(q_r) at=230n
+let qc = (q_dn1-q_dn0-q_up1+q_up0)/2*1e-12
+meas tran q_cint0 find v(q_cint) at=19n
+meas tran q_cint1 find v(q_cint) at=200n
+let cint = (q_cint1-q_cint0)*1e-12/0.8
+meas tran dvdd_avg avg v(dvdd) from=0 to=100n
+let vlogic = dvdd_avg/2
+
+let vout = v(xchan.vout)
+let iin = i(vam_in)
+set wr_singlescale
+set wr_vecnames
+wrdata overrange.dat up dn en rdy vout iin
+echo "qc $&qc" > overrange.scalars
+echo "cint $&cint" >> overrange.scalars
+echo "vlogic $&vlogic" >> overrange.scalars
+.endc
+.end

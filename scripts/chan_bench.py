@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""Whole-channel bench chan: the up and down decks side by side, then their strobe figures."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+import chanmeas
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PARTS = ("chan_up", "chan_down")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+FAILURE = re.compile(r"(^Error|error:|Timestep too small|timestep too small|simulation\(s\) aborted|doAnalyses)")
+
+
+class BenchError(Exception):
+    pass
+
+
+def spiceinit(kit):
+    osdi = os.path.join(kit, "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+        path = os.path.join(osdi, name + ".osdi")
+        if not os.path.isfile(path):
+            raise BenchError(f"missing device model {path}")
+        lines.append(f"osdi {path}")
+    return "\n".join(lines) + "\n"
+
+
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def subcircuits(text):
+    return set(name.lower() for name in SUBCKT.findall(text))
+
+
+def without(text, names):
+    """The text less the subcircuits named, which the netlist of the run already holds."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        match = SUBCKT.match(line)
+        if match and match.group(1).lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and re.match(r"^\.ends\b", line, re.IGNORECASE):
+            skipping = False
+    return "\n".join(kept)
+
+
+def expand(path, given):
+    """A file with its .include lines read in place, as the plain decks get them."""
+    if not os.path.isfile(path):
+        raise BenchError(f"missing {path}")
+    folder = os.path.dirname(path)
+    with open(path) as handle:
+        text = handle.read()
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            lines.append(expand(os.path.normpath(os.path.join(folder, match.group(1))), given))
+        else:
+            lines.append(line)
+    return without("\n".join(lines), given)
+
+
+def deck(part, header, netlist, stdcells):
+    """The part's deck with the corner header, the run's cells, and its own includes read in."""
+    with open(netlist) as handle:
+        given = subcircuits(handle.read())
+    title, body = expand(os.path.join(ROOT, "benches", part + ".sp"), given).split("\n", 1)
+    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {stdcells}", body])
+
+
+def simulate(directory, kit):
+    """Runs both parts at once, one ngspice thread each, and returns their logs."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    stdcells = os.path.join(kit, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    for path in (header, netlist, stdcells):
+        if not os.path.isfile(path):
+            raise BenchError(f"missing {path}")
+    init = spiceinit(kit)
+    runs = {}
+    for part in PARTS:
+        folder = os.path.join(directory, part)
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(init)
+        with open(os.path.join(folder, part + ".cir"), "w") as handle:
+            handle.write(deck(part, header, netlist, stdcells))
+        log = open(os.path.join(folder, part + ".log"), "w")
+        runs[part] = (subprocess.Popen(["ngspice", "-b", part + ".cir"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT), log)
+    logs = {}
+    for part, (process, log) in runs.items():
+        code = process.wait()
+        log.close()
+        with open(log.name) as handle:
+            logs[part] = handle.read()
+        bad = [line for line in logs[part].splitlines() if FAILURE.search(line)]
+        if code != 0 or bad:
+            raise BenchError(f"{part} failed (exit {code}): {bad[:3]}")
+    return logs
+
+
+def printed(log):
+    """Figures that a deck echoed as 'name = number'."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unreadable figure line: {line.strip()}") from None
+    return found
+
+
+def combine(up, down):
+    """rate_sign_diff_pct, the down-strobe rate error less the up-strobe one."""
+    for name, part in (("rate_error_pct", up), ("rate_error_dn_pct", down)):
+        if isinstance(part.get(name), (Exception, type(None))):
+            return chanmeas.MeasureError(f"needs {name}")
+    return down["rate_error_dn_pct"] - up["rate_error_pct"]
+
+
+def measure(directory):
+    results = {}
+    parts = {}
+    for part in PARTS:
+        folder = os.path.join(directory, part)
+        table = chanmeas.read_table(os.path.join(folder, part + ".dat"))
+        scalars = chanmeas.read_scalars(os.path.join(folder, part + ".scalars"))
+        parts[part] = chanmeas.figures(chanmeas.Run(table, scalars), part)
+        results.update(parts[part])
+    results["rate_sign_diff_pct"] = combine(parts["chan_up"], parts["chan_down"])
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--measure-only", action="store_true", help="read the waveforms of an earlier run")
+    args = parser.parse_args(argv)
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    try:
+        if not args.measure_only:
+            logs = simulate(args.dir, kit)
+            for part in PARTS:
+                for name, value in printed(logs[part]).items():
+                    print(f"{name} = {value:.6g}")
+        results = measure(args.dir)
+    except (BenchError, chanmeas.MeasureError) as error:
+        print(f"chan_bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        if isinstance(value, Exception):
+            print(f"chan_bench: {name} not measured: {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
