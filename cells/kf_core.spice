@@ -23,6 +23,4 @@ xn_rst vout rst iin vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=1.02e-13 as=1.02e-13 pd
 * charge injector
 xinj iin vcm vrefp vrefn dump sign csel0 csel1 csel2 pwr_on vdd vss kf_injector
 
-cparasitic_iin iin vss 40f
-cparasitic_vout vout vss 40f
 .ends kf_core

@@ -96,7 +96,6 @@ xp_sum_ds0 sum gsumb0 sum vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=2.55e-13 as=2
 xp_vcm0 top0 gvcm0 vcm vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 ; matches p_sum
 xp_vcm_dt0 top0 gvcmb0 top0 vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=2.55e-13 as=2.55e-13 pd=2.18e-06 ps=2.18e-06 ; half-size dummy
 xc_b0u0 top0 bot0 kf_injector_unit
-cparasitic_top0 top0 vss 4f
 
 * bit 1
 xi_cselb1 csel1 cselb1 vdd vss kf_injector_inv
@@ -115,7 +114,6 @@ xp_vcm1 top1 gvcm1 vcm vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=5.7e-13 as=1.02e-12
 xp_vcm_dt1 top1 gvcmb1 top1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=2 ad=2.85e-13 as=5.1e-13 pd=2.26e-06 ps=4.36e-06 ; half-size dummy
 xc_b1u0 top1 bot1 kf_injector_unit
 xc_b1u1 top1 bot1 kf_injector_unit
-cparasitic_top1 top1 vss 8f
 
 * bit 2
 xi_cselb2 csel2 cselb2 vdd vss kf_injector_inv
@@ -136,7 +134,6 @@ xc_b2u0 top2 bot2 kf_injector_unit
 xc_b2u1 top2 bot2 kf_injector_unit
 xc_b2u2 top2 bot2 kf_injector_unit
 xc_b2u3 top2 bot2 kf_injector_unit
-cparasitic_top2 top2 vss 16f
 
 * dummy units
 xc_dummy0 vss vss kf_injector_unit
