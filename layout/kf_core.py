@@ -133,7 +133,7 @@ class Canvas:
 
     def via1(self, x, y):
         self.rect("v1", x - .095, y - .095, x + .095, y + .095)
-        self.rect("m1", x - .145, y - .105, x + .145, y + .105)
+        self.rect("m1", x - .145, y - .16, x + .145, y + .16)
         self.rect("m2", x - .1, y - .145, x + .1, y + .145)
 
     def via2(self, x, y):
@@ -196,7 +196,7 @@ def draw_mos(canvas, device, x, y, up=()):
     gy = bottom - 0.15
     canvas.rect("poly", x + min(f[0] for f in fingers), bottom - 0.3, gx + 0.15, bottom)
     canvas.rect("cont", gx - .08, gy - .08, gx + .08, gy + .08)
-    canvas.rect("m1", gx - .145, gy - .13, gx + .145, gy + .13)
+    canvas.rect("m1", gx - .145, gy - .16, gx + .145, gy + .16)
     terminals.append(Terminal(gate, gx, gy, "g" in up))
     right = max(a[2] for a in active)
     top = max(a[3] for a in active)
@@ -355,7 +355,8 @@ def draw_plate_cap(canvas, device, x, y, lanes, trunk_lanes):
 def draw_injector_array(canvas, units, x0, y0, trunk_lanes):
     """Cinj units 3 x 3 in common centroid, ringed with dummies on vss."""
     pitch = 11.0
-    side = 6.402
+    # 6.402 um is off the 5 nm grid; 6.400 um keeps the units equal and is within the LVS tolerance
+    side = 6.4
     plan = {(1, 1): "b2", (1, 2): "b1", (1, 3): "b2",
             (2, 1): "d", (2, 2): "b0", (2, 3): "d",
             (3, 1): "b2", (3, 2): "b1", (3, 3): "b2"}
