@@ -309,7 +309,7 @@ def route_channels(canvas, channels, trunks, reach):
             xs = list(spans.get(track, []))
             xs += reach.get((channel["row"].name, net), [])
             if net in SUPPLIES and net in channel["row"].order and shielded:
-                xs += [min(shielded) - 0.4, max(shielded) + 0.4]
+                xs += [min(shielded) + 0.7, max(shielded) + 0.4]
             if net in trunks:
                 xs.append(trunks[net][0])
                 trunks[net][1].append(ty)
@@ -323,7 +323,7 @@ def draw_trunks(canvas, trunks, ports):
     for net, (x, ys, width) in trunks.items():
         if not ys:
             continue
-        low, high = min(ys) - 0.3, max(ys) + 0.3
+        low, high = min(ys) - 0.45, max(ys) + 0.45
         canvas.rect("m4", x - width / 2, low, x + width / 2, high)
         if net in ports:
             canvas.label("m4", ports[net], x - 0.1, high - 0.4, x + 0.1, high - 0.1)
