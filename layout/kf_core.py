@@ -284,20 +284,41 @@ def taps_of(row):
 
 def route_channels(canvas, channels, trunks, reach):
     """Drops on Metal2 from every terminal to its net's track on Metal3, tracks out to the trunks."""
+    rising = []
     for index, channel in enumerate(channels):
-        row = channel["row"]
-        spans = {}
-        for terminal in row.terminals:
+        for terminal in channel["row"].terminals:
             canvas.via1(terminal.x, terminal.y)
             if terminal.up:
-                target = channels[index + 1]
-            else:
-                target = channel
-            track = target["tracks"].index(terminal.net)
-            ty = target["track_y"][track]
-            canvas.rect("m2", terminal.x - .1, terminal.y, terminal.x + .1, ty + (.145 if terminal.up else -.145))
+                rising.append((index, terminal))
+                continue
+            track = channel["tracks"].index(terminal.net)
+            ty = channel["track_y"][track]
+            canvas.rect("m2", terminal.x - .1, terminal.y, terminal.x + .1, ty - .145)
             canvas.via2(terminal.x, ty)
-            target.setdefault("spans", {}).setdefault(track, []).append(terminal.x)
+            channel.setdefault("spans", {}).setdefault(track, []).append(terminal.x)
+
+    # a rising drop jogs above its row's contacts to clear the vias already on the track
+    for index, terminal in rising:
+        row, target = channels[index]["row"], channels[index + 1]
+        track = target["tracks"].index(terminal.net)
+        ty = target["track_y"][track]
+        landed = target["spans"].get(track, [])
+        jog_y = max(t.y for t in row.terminals if not t.up and t.net not in SUPPLIES) + 0.6
+        crossing = [t.x for t in row.terminals if t is not terminal and (t.up or t.y > jog_y)]
+        for step in range(40):
+            shift = (step + 1) // 2 * 0.05 * (1 if step % 2 else -1)
+            x = terminal.x + shift
+            if all(abs(x - other) >= 0.5 for other in landed) and all(abs(x - other) >= 0.45 for other in crossing):
+                break
+        else:
+            raise SystemExit(f"no room for the rising drop of {terminal.net}")
+        canvas.rect("m2", terminal.x - .1, terminal.y, terminal.x + .1, jog_y + .1)
+        canvas.rect("m2", min(x, terminal.x) - .1, jog_y - .1, max(x, terminal.x) + .1, jog_y + .1)
+        canvas.rect("m2", x - .1, jog_y - .1, x + .1, ty + .145)
+        canvas.via2(x, ty)
+        landed.append(x)
+        target["spans"].setdefault(track, landed)
+
     for channel in channels:
         spans = channel.get("spans", {})
         shielded = []
