@@ -32,6 +32,18 @@ sim: synth
 plots:
 	$(PYTHON) scripts/plot_chan.py build/signoff/kaoflux.sim.chan/spec/chan/typical -o doc/plots/chan_typical.png
 
+# drawn core and its picture (needs the kit's PCells and klayout)
+PYTHON_EXE ?= $(PYTHON)
+.PHONY: layout
+
+layout: $(BUILD)/gds/kf_core.gds
+
+$(BUILD)/gds/kf_core.gds: layout/kf_core.py cells/kf_core.spice cells/kf_injector.spice cells/kf_ota.spice
+	$(PYTHON_EXE) layout/kf_core.py -o $@
+
+doc/plots/kf_core_layout.png: $(BUILD)/gds/kf_core.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< -o $@
+
 # the project's own tests, as CI runs them
 check:
 	$(PYTHON) -m pytest -q tests

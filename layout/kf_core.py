@@ -618,12 +618,16 @@ def build(stage, out):
     plates = [devices["xinj.xc_dec_refp"], devices["xinj.xc_dec_refn"], devices["xinj.xc_dec_vcm"]]
     if with_ota:
         plates.append(devices["xota.xc_comp"])
-    lane_y = [array_top + 1.0 + 0.9 * i for i in range(2 * len(plates))]
-    plate_y = lane_y[-1] + 3.0
-    px = x0
-    for index, device in enumerate(plates):
-        draw_plate_cap(canvas, device, px, plate_y, (lane_y[2 * index], lane_y[2 * index + 1]), trunk_lanes)
-        px += device.w + 6.0
+    px, base = x0, array_top
+    for pair in (plates[:2], plates[2:]):
+        lane_y = [base + 1.0 + 0.9 * i for i in range(2 * len(pair))]
+        plate_y = lane_y[-1] + 3.0
+        x = x0
+        for index, device in enumerate(pair):
+            draw_plate_cap(canvas, device, x, plate_y, (lane_y[2 * index], lane_y[2 * index + 1]), trunk_lanes)
+            x += device.w + 6.0
+        px = max(px, x)
+        base = plate_y + max(device.w for device in pair) + 2.5
     right = max(max(c["x2"] for c in channels), array_right, px)
 
     # trunks for every net that leaves its channel, and for the ports
