@@ -20,7 +20,6 @@ SUPPLIES = {"vss", "vdd", "vdda"}
 
 TRACK_PITCH = 0.46
 TRUNK_PITCH = 0.5
-DROP_PITCH = 0.6
 
 
 # netlist
@@ -173,10 +172,7 @@ class Row:
     def __init__(self, name, elements, order=None):
         self.name, self.elements = name, elements
         self.order = order or []
-        self.terminals, self.extra = [], []
-
-    def kinds(self):
-        return {element[0] for element in self.elements if element[0] in ("nmos", "pmos")}
+        self.terminals = []
 
 
 def draw_mos(canvas, device, x, y, up=()):
@@ -200,7 +196,7 @@ def draw_mos(canvas, device, x, y, up=()):
     terminals.append(Terminal(gate, gx, gy, "g" in up))
     right = max(a[2] for a in active)
     top = max(a[3] for a in active)
-    return terminals, gx + 0.45, (x, y + top, x + right), bottom - 0.3
+    return terminals, gx + 0.45, (y + top, x + right)
 
 
 def draw_rppd(canvas, device, x, y):
@@ -209,11 +205,10 @@ def draw_rppd(canvas, device, x, y):
     canvas.place(cell, x + 0.2, y + 0.61)
     base = y + 0.61
     terminals = [Terminal(device.nets[0], x + 0.45, base - 0.28), Terminal(device.nets[1], x + 0.95, base + length + 0.28)]
-    return terminals, x + device.w + 0.9, (x, base + length + 0.61, x + 1.4), y
+    return terminals, x + device.w + 0.9, (base + length + 0.61, x + 1.4)
 
 
-def draw_rows(canvas, rows, x0, y0, taps):
-    """Draw rows bottom to top. Return channel descriptions for routing."""
+def draw_rows(canvas, rows, x0, y0):
     channels = []
     y = y0
     for row in rows:
@@ -222,7 +217,7 @@ def draw_rows(canvas, rows, x0, y0, taps):
         for element in row.elements:
             device = element[1]
             for net in device.nets[:3]:
-                if net not in nets and not (element[0] in ("nmos", "pmos") and False):
+                if net not in nets:
                     nets.append(net)
         nets += [net for net in taps_of(row) if net not in nets]
         order = [net for net in row.order if net in nets or net == "vss"]
@@ -242,11 +237,11 @@ def draw_rows(canvas, rows, x0, y0, taps):
                 x += 1.0
                 run_kind = kind
             if kind in ("nmos", "pmos"):
-                terminals, x_next, (ax1, atop, ax2), low = draw_mos(canvas, device, x, row_y, element[2] if len(element) > 2 else ())
+                terminals, x_next, (atop, ax2) = draw_mos(canvas, device, x, row_y, element[2] if len(element) > 2 else ())
                 if kind == "pmos" and runs[-1][3] != device.nets[3]:
                     raise SystemExit(f"well of {device.name} is not {runs[-1][3]}")
             else:
-                terminals, x_next, (ax1, atop, ax2), low = draw_rppd(canvas, device, x, row_y - 0.9)
+                terminals, x_next, (atop, ax2) = draw_rppd(canvas, device, x, row_y - 0.9)
             row.terminals += terminals
             top = max(top, atop)
             runs[-1][2] = max(runs[-1][2], ax2, x_next - 0.45)
@@ -283,7 +278,6 @@ def taps_of(row):
 
 
 def route_channels(canvas, channels, trunks, reach):
-    """Drops on Metal2 from every terminal to its net's track on Metal3, tracks out to the trunks."""
     rising = []
     for index, channel in enumerate(channels):
         for terminal in channel["row"].terminals:
@@ -357,7 +351,6 @@ def draw_cmim(canvas, side, x, y):
 
 
 def draw_plate_cap(canvas, device, x, y, lanes, trunk_lanes):
-    """A cap with its top-plate and bottom-plate stacks below it, each on its own lane."""
     side = device.w
     draw_cmim(canvas, side, x, y)
     top_net, bottom_net = device.nets[0], device.nets[1]
@@ -374,7 +367,6 @@ def draw_plate_cap(canvas, device, x, y, lanes, trunk_lanes):
 
 
 def draw_injector_array(canvas, units, x0, y0, trunk_lanes):
-    """Cinj units 3 x 3 in common centroid, ringed with dummies on vss."""
     pitch = 11.0
     # 6.402 um is off the 5 nm grid; 6.400 um keeps the units equal and is within the LVS tolerance
     side = 6.4
@@ -385,9 +377,6 @@ def draw_injector_array(canvas, units, x0, y0, trunk_lanes):
     for r in range(5):
         for c in range(5):
             grid[(r, c)] = plan.get((r, c), "d")
-    counts = {}
-    for key in grid.values():
-        counts[key] = counts.get(key, 0) + 1
     expected = {"b0": 1, "b1": 2, "b2": 4}
     for bit, number in expected.items():
         assert len(units[bit]) == number, (bit, units[bit])
@@ -424,7 +413,7 @@ def draw_injector_array(canvas, units, x0, y0, trunk_lanes):
     strips = {1: [("b2", 0.2), ("b1", 4.2)], 2: [("b0", 0.2)], 3: [("b2", 0.2), ("b1", 4.2)]}
     for r, items in strips.items():
         for bit, offset in items:
-            ux0, uy = origin(r, 1)
+            uy = origin(r, 1)[1]
             sy = uy + offset + 1.0
             columns = [c for c in (1, 2, 3) if grid[(r, c)] == bit]
             sx1 = origin(r, columns[0])[0] + side / 2 - 1.0
@@ -583,7 +572,7 @@ def build(stage, out):
     rows += gate_rows(devices, with_reset)
 
     x0 = 48.0 if with_reset else 2.0
-    channels, rows_top = draw_rows(canvas, rows, x0, 0.0, True)
+    channels, rows_top = draw_rows(canvas, rows, x0, 0.0)
     switch_channel = next(c for c in channels if c["row"].name == "switches")
     iin_y = switch_channel["track_y"][-2]
 
