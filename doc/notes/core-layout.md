@@ -48,7 +48,9 @@ Every port of kf_core is labelled in the top cell on a pin shape, on the Metal4 
 | LVS | `signoff extract signoff/core.toml kf_core` and `signoff run signoff/core.toml --only lvs` | 198 devices and 17 ports match |
 | DRC | `signoff run signoff/core.toml --only drc` | no violation (density and antenna rules not run) |
 
-The core was drawn in three steps, with LVS after each. The injector alone was checked against cells/kf_injector.spice, then the injector with Cint and the reset switch against kf_core without its OTA, and then the whole core.
+The core was drawn in three steps, with LVS after each. The injector alone (`layout/kf_core.py --stage injector`) was checked against cells/kf_injector.spice, then the injector with Cint and the reset switch (`--stage reset`) against kf_core without its OTA, and then the whole core.
+
+c_comp sits in the top capacitor band, so the OTA nets first and zero run the height of the block on their trunks. Their wiring is in the extracted netlist that the phase_margin row simulates.
 
 ## Failures met
 
