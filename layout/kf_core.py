@@ -161,7 +161,7 @@ class Canvas:
         self.top.shapes(self.layout.layer(number, 25)).insert(text)
 
 
-# rows of devices with a routing channel below each
+# rows of devices, each drawn in its own cell above a routing channel
 
 class Terminal:
     def __init__(self, net, x, y, up=False):
@@ -208,140 +208,190 @@ def draw_rppd(canvas, device, x, y):
     return terminals, x + device.w + 0.9, (base + length + 0.61, x + 1.4)
 
 
-def draw_rows(canvas, rows, x0, y0):
-    channels = []
-    y = y0
-    for row in rows:
-        # channel first, sized from the row's nets
-        nets = []
-        for element in row.elements:
-            device = element[1]
-            for net in device.nets[:3]:
-                if net not in nets:
-                    nets.append(net)
-        nets += [net for net in taps_of(row) if net not in nets]
-        order = [net for net in row.order if net in nets or net == "vss"]
-        tracks = [net for net in nets if net not in row.order] + order
-        channel_top = y + 0.4 + TRACK_PITCH * len(tracks)
-        track_y = [channel_top - 0.2 - TRACK_PITCH * i for i in range(len(tracks))]
-        row_y = channel_top + 0.9
-        x = x0
-        run_kind, runs = None, []
-        top = row_y
-        for element in row.elements:
-            kind, device = element[0], element[1]
-            if kind != run_kind:
-                if run_kind is not None:
-                    x += 1.6
-                runs.append([kind, x, x, device.nets[3] if kind in ("nmos", "pmos") else None])
-                x += 1.0
-                run_kind = kind
-            if kind in ("nmos", "pmos"):
-                terminals, x_next, (atop, ax2) = draw_mos(canvas, device, x, row_y, element[2] if len(element) > 2 else ())
-                if kind == "pmos" and runs[-1][3] != device.nets[3]:
-                    raise SystemExit(f"well of {device.name} is not {runs[-1][3]}")
-            else:
-                terminals, x_next, (atop, ax2) = draw_rppd(canvas, device, x, row_y - 0.9)
-            row.terminals += terminals
-            top = max(top, atop)
-            runs[-1][2] = max(runs[-1][2], ax2, x_next - 0.45)
-            x = x_next
-        row_right = x
-        tap_y = top + 0.7
-        for kind, rx1, rx2, bulk in runs:
-            length = rx2 - rx1 + 0.4
-            if kind == "pmos":
-                canvas.place(canvas.pcell("ntap1", w=f"{length:.3f}u", l="1u"), rx1, tap_y + 0.2)
-                canvas.rect("nwell", rx1 - 0.4, row_y - 0.45, rx1 + length + 0.4, tap_y + 1.6)
-                canvas.rect("psd", rx1 + 0.8, row_y - 0.3, rx2 + 0.2, top + 0.3)
-                row.terminals.append(Terminal(bulk, rx1 + 0.45, tap_y + 0.7))
-                tap_top = tap_y + 1.6
-            else:
-                canvas.place(canvas.pcell("ptap1", w=f"{length:.3f}u", l="0.78u"), rx1, tap_y)
-                row.terminals.append(Terminal("vss", rx1 + 0.45, tap_y + 0.39))
-                tap_top = tap_y + 0.8
-        channels.append({"row": row, "tracks": tracks, "track_y": track_y, "x1": x0, "x2": row_right,
-                         "bottom": y, "top": channel_top})
-        y = tap_top + 0.6
-    return channels, y
-
-
-def taps_of(row):
-    nets = []
-    kinds = [element[0] for element in row.elements]
-    if "nmos" in kinds or "rppd" in kinds:
-        nets.append("vss")
+def draw_row(canvas, row, x0):
+    # devices sit at y = 0 in the row's own cell, which is placed once its channel is sized
+    row.cell = canvas.layout.create_cell(f"{canvas.top.name}_{row.name}")
+    outer, canvas.top = canvas.top, row.cell
+    x = x0
+    run_kind, runs = None, []
+    top = 0.0
     for element in row.elements:
-        if element[0] == "pmos" and element[1].nets[3] not in nets:
-            nets.append(element[1].nets[3])
-    return nets
+        kind, device = element[0], element[1]
+        if kind != run_kind:
+            if run_kind is not None:
+                x += 1.6
+            runs.append([kind, x, x, device.nets[3] if kind in ("nmos", "pmos") else None])
+            x += 1.0
+            run_kind = kind
+        if kind in ("nmos", "pmos"):
+            terminals, x_next, (atop, ax2) = draw_mos(canvas, device, x, 0.0, element[2] if len(element) > 2 else ())
+            if kind == "pmos" and runs[-1][3] != device.nets[3]:
+                raise SystemExit(f"well of {device.name} is not {runs[-1][3]}")
+        else:
+            terminals, x_next, (atop, ax2) = draw_rppd(canvas, device, x, -0.9)
+        row.terminals += terminals
+        top = max(top, atop)
+        runs[-1][2] = max(runs[-1][2], ax2, x_next - 0.45)
+        x = x_next
+    tap_y = top + 0.7
+    for kind, rx1, rx2, bulk in runs:
+        length = rx2 - rx1 + 0.4
+        if kind == "pmos":
+            canvas.place(canvas.pcell("ntap1", w=f"{length:.3f}u", l="1u"), rx1, tap_y + 0.2)
+            canvas.rect("nwell", rx1 - 0.4, -0.45, rx1 + length + 0.4, tap_y + 1.6)
+            canvas.rect("psd", rx1 + 0.8, -0.3, rx2 + 0.2, top + 0.3)
+            row.terminals.append(Terminal(bulk, rx1 + 0.45, tap_y + 0.7))
+            tap_top = tap_y + 1.6
+        else:
+            canvas.place(canvas.pcell("ptap1", w=f"{length:.3f}u", l="0.78u"), rx1, tap_y)
+            row.terminals.append(Terminal("vss", rx1 + 0.45, tap_y + 0.39))
+            tap_top = tap_y + 0.8
+    canvas.top = outer
+    row.right = x
+    row.height = tap_top
 
 
-def route_channels(canvas, channels, trunks, reach):
-    rising = []
+# channels: each net's track spans only its own terminals and trunks, and nets
+# whose spans do not meet share a track
+
+SPAN_GAP = 0.8
+
+
+def extent(xs):
+    # a track with one via is stretched to the Metal3 minimum area
+    low, high = min(xs), max(xs)
+    if high - low < 0.5:
+        middle = (low + high) / 2
+        low, high = middle - 0.25, middle + 0.25
+    return low, high
+
+
+class Channel:
+    def __init__(self, row):
+        self.row = row
+        self.xs = {}
+        self.vias = {}
+
+    def pack(self):
+        order = self.row.order
+        tracks = []
+        for net, xs in sorted(self.xs.items(), key=lambda item: extent(item[1])):
+            if net in order:
+                continue
+            low, high = extent(xs)
+            for track in tracks:
+                if track[1] + SPAN_GAP <= low:
+                    track[0].append(net)
+                    track[1] = high
+                    break
+            else:
+                tracks.append([[net], high])
+        self.tracks = [nets for nets, end in tracks] + [[net] for net in order]
+        self.track_of = {}
+        for index, nets in enumerate(self.tracks):
+            for net in nets:
+                self.track_of.setdefault(net, index)
+
+
+def stack_rows(canvas, rows, channels):
+    y = 0.0
+    for row, channel in zip(rows, channels):
+        count = len(channel.tracks)
+        top = y + 0.4 + TRACK_PITCH * count
+        channel.track_y = [top - 0.2 - TRACK_PITCH * index for index in range(count)]
+        channel.bottom, channel.top = y, top
+        row_y = top + 0.9
+        canvas.top.insert(pya.CellInstArray(row.cell.cell_index(), pya.Trans(0, False, 0, canvas.nm(row_y))))
+        for terminal in row.terminals:
+            terminal.y += row_y
+        row.y = row_y
+        y = row_y + row.height + 0.6
+    return y
+
+
+class Trunk:
+    def __init__(self, net, x, width, channels):
+        self.net, self.x, self.width, self.channels = net, x, width, set(channels)
+        self.ys = []
+
+
+def route_channels(canvas, rows, channels, trunks):
     for index, channel in enumerate(channels):
-        for terminal in channel["row"].terminals:
+        for terminal in rows[index].terminals:
             canvas.via1(terminal.x, terminal.y)
             if terminal.up:
-                rising.append((index, terminal))
                 continue
-            track = channel["tracks"].index(terminal.net)
-            ty = channel["track_y"][track]
+            track = channel.track_of[terminal.net]
+            ty = channel.track_y[track]
             canvas.rect("m2", terminal.x - .1, terminal.y, terminal.x + .1, ty - .145)
             canvas.via2(terminal.x, ty)
-            channel.setdefault("spans", {}).setdefault(track, []).append(terminal.x)
+            channel.vias.setdefault(track, []).append(terminal.x)
 
     # a rising drop jogs above its row's contacts to clear the vias already on the track
-    for index, terminal in rising:
-        row, target = channels[index]["row"], channels[index + 1]
-        track = target["tracks"].index(terminal.net)
-        ty = target["track_y"][track]
-        landed = target["spans"].get(track, [])
-        jog_y = max(t.y for t in row.terminals if not t.up and t.net not in SUPPLIES) + 0.6
-        crossing = [t.x for t in row.terminals if t is not terminal and (t.up or t.y > jog_y)]
-        for step in range(40):
-            shift = (step + 1) // 2 * 0.05 * (1 if step % 2 else -1)
-            x = terminal.x + shift
-            if all(abs(x - other) >= 0.5 for other in landed) and all(abs(x - other) >= 0.45 for other in crossing):
-                break
-        else:
-            raise SystemExit(f"no room for the rising drop of {terminal.net}")
-        canvas.rect("m2", terminal.x - .1, terminal.y, terminal.x + .1, jog_y + .1)
-        canvas.rect("m2", min(x, terminal.x) - .1, jog_y - .1, max(x, terminal.x) + .1, jog_y + .1)
-        canvas.rect("m2", x - .1, jog_y - .1, x + .1, ty + .145)
-        canvas.via2(x, ty)
-        landed.append(x)
-        target["spans"].setdefault(track, landed)
-
-    for channel in channels:
-        spans = channel.get("spans", {})
-        shielded = []
-        for track, net in enumerate(channel["tracks"]):
-            if net in channel["row"].order and net not in SUPPLIES:
-                shielded += spans.get(track, []) + reach.get((channel["row"].name, net), [])
-        for track, net in enumerate(channel["tracks"]):
-            ty = channel["track_y"][track]
-            xs = list(spans.get(track, []))
-            xs += reach.get((channel["row"].name, net), [])
-            if net in SUPPLIES and net in channel["row"].order and shielded:
-                xs += [min(shielded) + 0.7, max(shielded) + 0.4]
-            if net in trunks:
-                xs.append(trunks[net][0])
-                trunks[net][1].append(ty)
-                canvas.via3(trunks[net][0], ty)
-            if not xs:
+    for index, row in enumerate(rows):
+        for terminal in row.terminals:
+            if not terminal.up:
                 continue
-            canvas.rect("m3", min(xs) - .145, ty - .1, max(xs) + .145, ty + .1)
+            target = channels[index + 1]
+            if terminal.net not in target.row.order:
+                raise SystemExit(f"rising drop of {terminal.net} needs a fixed track")
+            track = target.track_of[terminal.net]
+            ty = target.track_y[track]
+            landed = target.vias.setdefault(track, [])
+            jog_y = max(t.y for t in row.terminals if not t.up and t.net not in SUPPLIES) + 0.6
+            crossing = [t.x for t in row.terminals if t is not terminal and (t.up or t.y > jog_y)]
+            for step in range(40):
+                shift = (step + 1) // 2 * 0.05 * (1 if step % 2 else -1)
+                x = terminal.x + shift
+                if all(abs(x - other) >= 0.5 for other in landed) and all(abs(x - other) >= 0.45 for other in crossing):
+                    break
+            else:
+                raise SystemExit(f"no room for the rising drop of {terminal.net}")
+            canvas.rect("m2", terminal.x - .1, terminal.y, terminal.x + .1, jog_y + .1)
+            canvas.rect("m2", min(x, terminal.x) - .1, jog_y - .1, max(x, terminal.x) + .1, jog_y + .1)
+            canvas.rect("m2", x - .1, jog_y - .1, x + .1, ty + .145)
+            canvas.via2(x, ty)
+            landed.append(x)
+
+    for index, channel in enumerate(channels):
+        order = channel.row.order
+        served = {}
+        for trunk in trunks:
+            if index in trunk.channels:
+                served.setdefault(trunk.net, []).append(trunk)
+        shielded = []
+        for track, nets in enumerate(channel.tracks):
+            if nets[0] in order and nets[0] not in SUPPLIES:
+                shielded += channel.vias.get(track, []) + channel.xs.get(nets[0], [])
+        channel.spans = {}
+        for track, nets in enumerate(channel.tracks):
+            ty = channel.track_y[track]
+            for net in nets:
+                if net in order:
+                    xs = channel.vias.get(track, []) + [t.x for t in served.get(net, [])]
+                    if net not in SUPPLIES:
+                        xs += channel.xs.get(net, [])
+                    elif shielded:
+                        xs += [min(shielded) + 0.7, max(shielded) + 0.4]
+                else:
+                    xs = channel.xs[net]
+                if not xs:
+                    continue
+                for trunk in served.get(net, []):
+                    trunk.ys.append(ty)
+                    canvas.via3(trunk.x, ty)
+                low, high = extent(xs)
+                canvas.rect("m3", low - .145, ty - .1, high + .145, ty + .1)
+                channel.spans.setdefault(net, (min(xs), ty))
 
 
-def draw_trunks(canvas, trunks, ports):
-    for net, (x, ys, width) in trunks.items():
-        if not ys:
+def draw_trunks(canvas, trunks):
+    for trunk in trunks:
+        if not trunk.ys:
             continue
-        low, high = min(ys) - 0.45, max(ys) + 0.45
-        canvas.rect("m4", x - width / 2, low, x + width / 2, high)
-        if net in ports:
-            canvas.label("m4", ports[net], x - 0.1, high - 0.4, x + 0.1, high - 0.1)
+        low, high = min(trunk.ys) - 0.45, max(trunk.ys) + 0.45
+        canvas.rect("m4", trunk.x - trunk.width / 2, low, trunk.x + trunk.width / 2, high)
+        trunk.top = high
 
 
 # capacitors
@@ -350,20 +400,22 @@ def draw_cmim(canvas, side, x, y):
     canvas.place(canvas.pcell("cmim", w=f"{side:.3f}u", l=f"{side:.3f}u"), x, y)
 
 
-def draw_plate_cap(canvas, device, x, y, lanes, trunk_lanes):
+def draw_side_cap(canvas, device, x, y, top_trunk, bottom_trunk, rises=(4.0, 10.0)):
     side = device.w
     draw_cmim(canvas, side, x, y)
-    top_net, bottom_net = device.nets[0], device.nets[1]
-    lane_top, lane_bottom = lanes
-    # top plate down to a Metal3 lane
-    canvas.rect("tm1", x + 0.5, lane_top - 0.95, x + 2.4, y + 1.0)
-    canvas.stack(x + 1.45, lane_top, "TopMetal1")
-    # bottom plate out on Metal5
-    bx = x + 6.0
-    canvas.rect("m5", bx - 0.5, lane_bottom - 0.3, bx + 0.5, y - 0.3)
-    canvas.stack(bx, lane_bottom, "Metal5")
-    trunk_lanes.append((top_net, x + 1.45, lane_top))
-    trunk_lanes.append((bottom_net, bx, lane_bottom))
+    right = top_trunk.x > x
+    top_y, bottom_y = y + rises[0], y + rises[1]
+    inner = x + side - 1.5 if right else x + 1.5
+    canvas.rect("tm1", inner, top_y - 0.9, top_trunk.x, top_y + 0.9)
+    canvas.place(canvas.pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=1, vn_rows=1),
+                 top_trunk.x, top_y)
+    top_trunk.ys.append(top_y)
+    edge = x + side + 0.1 if right else x - 0.1
+    reach = bottom_trunk.x + (0.3 if right else -0.3)
+    canvas.rect("m5", edge, bottom_y - 0.5, reach, bottom_y + 0.5)
+    for dy in ((-0.25, 0.25) if bottom_trunk.width > 0.5 else (0.0,)):
+        canvas.via4(bottom_trunk.x, bottom_y + dy)
+    bottom_trunk.ys.append(bottom_y)
 
 
 def draw_injector_array(canvas, units, x0, y0, trunk_lanes):
@@ -449,26 +501,27 @@ def draw_injector_array(canvas, units, x0, y0, trunk_lanes):
     return x0 + 5 * pitch + 4.5, y0 + 5 * pitch
 
 
-def draw_lanes(canvas, trunk_lanes, trunks):
-    for net, x, y in trunk_lanes:
-        tx = trunks[net][0]
-        canvas.rect("m3", x - .145, y - .1, tx + .145, y + .1)
-        canvas.via3(tx, y)
-        trunks[net][1].append(y)
-
-
-# the OTA, drawn from its own table so that a new OTA only edits these lines
+# the OTA, drawn from its own tables so that a new OTA only edits these lines
 
 OTA_SPLIT = {"xn_sink": 2, "xn_tail": 2, "xp_mirror": 5, "xp_load": 5, "xn_inn": 2, "xn_inp": 2}
 OTA_ROWS = [
-    ("ota_out", ["xp_out"]),
-    ("ota_bias", ["xn_sink/0", "xn_tail/0", "xn_bias", "xn_tail/1", "xn_sink/1", "xr_zero"]),
-    ("ota_load", ["xp_mirror/0", "xp_load/0", "xp_load/1", "xp_mirror/1", "xp_mirror/2",
-                  "xp_load/2", "xp_load/3", "xp_mirror/3", "xp_mirror/4", "xp_load/4"]),
-    ("ota_pair", ["xn_inn/0", "xn_inp/0", "xn_inp/1", "xn_inn/1"]),
+    ("ota_bias", ["xn_sink/0", "xn_tail/0", "xn_bias", "xn_tail/1", "xn_sink/1"]),
+    ("ota_out", ["xp_out", "xr_zero"]),
+    ("ota_load", ["dummy", "xp_mirror/0", "xp_load/0", "xp_load/1", "xp_mirror/1", "xp_mirror/2",
+                  "xp_load/2", "xp_load/3", "xp_mirror/3", "xp_mirror/4", "xp_load/4", "dummy"]),
+    ("ota_pair", ["dummy", "xn_inn/0", "xn_inp/0", "xn_inp/1", "xn_inn/1", "dummy"]),
 ]
 OTA_RISING = {"xn_inn": ("g",)}
-OTA_CAPS = ["xc_comp"]
+OTA_COMPENSATION = "xc_comp"
+
+
+def dummy_of(device, name):
+    # one finger of its neighbour with every terminal on the bulk, which LVS drops
+    part = Device.__new__(Device)
+    part.name, part.model = name, device.model
+    part.nets = [device.nets[3]] * 4
+    part.w, part.l, part.ng = device.w / device.ng, device.l, 1
+    return part
 
 
 def ota_rows(devices, prefix):
@@ -485,10 +538,14 @@ def ota_rows(devices, prefix):
     placed = set()
     for row_name, names in OTA_ROWS:
         elements = []
-        for name in names:
+        for index, name in enumerate(names):
+            if name == "dummy":
+                neighbour = names[index + 1] if index == 0 else names[index - 1]
+                device = dummy_of(pieces[neighbour], f"{row_name}_dummy{index}")
+                elements.append((device.kind, device))
+                continue
             device = pieces[name]
-            base = name.split("/")[0]
-            elements.append((device.kind, device, OTA_RISING.get(base, ())))
+            elements.append((device.kind, device, OTA_RISING.get(name.split("/")[0], ())))
             placed.add(name)
         rows.append(Row(row_name, elements))
     missing = set(pieces) - placed
@@ -548,6 +605,25 @@ def gate_rows(devices, with_reset):
 
 # the core
 
+def place_trunk(trunks, taken, net, x, width, channels, low=None, high=None):
+    trunk = Trunk(net, x, width, channels)
+    trunks.append(trunk)
+    span = (min(channels) if low is None else low, max(channels) if high is None else high)
+    taken.append((x, width, span))
+    return trunk
+
+
+def free_x(taken, x, width, span, lowest, highest):
+    for step in range(2000):
+        candidate = round(x + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1), 3)
+        if not lowest <= candidate <= highest:
+            continue
+        if all(abs(candidate - other) >= (width + other_width) / 2 + 0.3
+               for other, other_width, (low, high) in taken if low <= span[1] and span[0] <= high):
+            return candidate
+    raise SystemExit("no room for a trunk")
+
+
 def build(stage, out):
     here = os.path.dirname(os.path.abspath(__file__))
     cells = os.path.join(here, "..", "cells")
@@ -570,77 +646,148 @@ def build(stage, out):
         rows += ota_rows(devices, "xota.")
     rows.append(switch_row(devices, with_reset))
     rows += gate_rows(devices, with_reset)
+    position = {row.name: index for index, row in enumerate(rows)}
+    switches = position["switches"]
+    x0 = 64.0
+    for row in rows:
+        draw_row(canvas, row, x0)
 
-    x0 = 48.0 if with_reset else 2.0
-    channels, rows_top = draw_rows(canvas, rows, x0, 0.0)
-    switch_channel = next(c for c in channels if c["row"].name == "switches")
-    iin_y = switch_channel["track_y"][-2]
+    # left column: supply and reference trunks, then the plate capacitors
+    gap = {}
+    cursor = x0 - 1.0
+    for net in ("vss", "vdd", "vdda", "vcm", "vrefn", "vrefp"):
+        width = 1.0 if net in SUPPLIES else 0.2
+        gap[net] = (cursor - width / 2, width)
+        cursor -= width + 0.45
+    column = cursor - 2.5
 
-    trunk_lanes = []
     reach = {}
-    # integrating capacitor left of the switch channel, top plate on the summing node
     if with_reset:
         cint = devices["xc_int.xc"]
-        vout_y = switch_channel["track_y"][switch_channel["tracks"].index(cint.nets[1])]
-        side = cint.w
-        cx, cy = x0 - 6.0 - side, max(iin_y, vout_y) + 3.0
-        draw_cmim(canvas, side, cx, cy)
-        ix, vx = cx + 4.0, cx + 10.0
-        canvas.rect("tm1", ix - 0.95, iin_y, ix + 0.95, cy + 1.0)
-        canvas.stack(ix, iin_y, "TopMetal1")
-        canvas.rect("m5", vx - 0.5, vout_y, vx + 0.5, cy - 0.3)
-        canvas.stack(vx, vout_y, "Metal5")
-        reach[("switches", cint.nets[0])] = [ix]
-        reach[("switches", cint.nets[1])] = [vx]
-        canvas.label("m3", ports["iin"], ix + 1.0, iin_y - 0.1, ix + 1.4, iin_y + 0.1)
+        cint_x = column - cint.w
+        iin_x, vout_x = column - 2.5, column - 6.5
+        reach[(switches, cint.nets[0])] = [iin_x]
+        reach[(switches, cint.nets[1])] = [vout_x]
     else:
-        reach[("switches", "iin")] = [x0 + 0.2]
-        canvas.label("m3", ports["iin"], x0 + 0.2, iin_y - 0.1, x0 + 0.6, iin_y + 0.1)
+        reach[(switches, "iin")] = [x0 + 0.2]
 
-    # Cinj array above the rows, plate capacitors above the array
+    # who uses each net
+    users, places = {}, {}
+    for index, row in enumerate(rows):
+        for terminal in row.terminals:
+            users.setdefault(terminal.net, set()).add(index + 1 if terminal.up else index)
+            places.setdefault(terminal.net, []).append(terminal.x)
+    for (index, net), xs in reach.items():
+        users.setdefault(net, set()).add(index)
+        places.setdefault(net, []).extend(xs)
+
+    trunks, taken = [], []
+    named = {}
+    top_channel = len(rows)
+    for net, (x, width) in gap.items():
+        named[net] = place_trunk(trunks, taken, net, x, width, users.get(net, {switches}), 0, top_channel)
+
+    # Cinj array above the rows; its plates leave on the right to trunks beside it
     units = {"b0": [], "b1": [], "b2": []}
     for name, device in devices.items():
         if name.startswith("xinj.xc_b"):
             units["b" + name[len("xinj.xc_b")]].append(device)
-    array_y = rows_top + 6.0
-    array_right, array_top = draw_injector_array(canvas, units, x0, array_y, trunk_lanes)
-    plates = [devices["xinj.xc_dec_refp"], devices["xinj.xc_dec_refn"], devices["xinj.xc_dec_vcm"]]
+    exit_x = x0 + 4 * 11.0 + 6.4 + 3.2
+    array_trunks = {}
+    x = exit_x + 0.7
+    for bit in ("b0", "b1", "b2"):
+        for net in units[bit][0].nets[:2]:
+            array_trunks[net] = place_trunk(trunks, taken, net, x, 0.2, users[net], None, top_channel)
+            x += 0.5
+    vss_channels = {index for index in users["vss"] if index >= switches}
+    array_trunks["vss"] = place_trunk(trunks, taken, "vss", x + 0.4, 1.0, vss_channels, None, top_channel)
+
+    # compensation capacitor right of the OTA rows
     if with_ota:
-        plates.append(devices["xota.xc_comp"])
-    px, base = x0, array_top
-    for pair in (plates[:2], plates[2:]):
-        lane_y = [base + 1.0 + 0.9 * i for i in range(2 * len(pair))]
-        plate_y = lane_y[-1] + 3.0
-        x = x0
-        for index, device in enumerate(pair):
-            draw_plate_cap(canvas, device, x, plate_y, (lane_y[2 * index], lane_y[2 * index + 1]), trunk_lanes)
-            x += device.w + 6.0
-        px = max(px, x)
-        base = plate_y + max(device.w for device in pair) + 2.5
-    right = max(max(c["x2"] for c in channels), array_right, px)
+        ota_right = max(row.right for row in rows[:switches])
+        comp = devices["xota." + OTA_COMPENSATION]
+        first_x = ota_right + 0.8
+        comp_x = first_x + 2.2
+        first = place_trunk(trunks, taken, comp.nets[0], first_x, 0.2, users[comp.nets[0]])
+        zero = place_trunk(trunks, taken, comp.nets[1], first_x + 0.7, 0.2, users[comp.nets[1]])
 
-    # trunks for every net that leaves its channel, and for the ports
-    used = {}
-    for channel in channels:
-        for terminal in channel["row"].terminals:
-            used.setdefault(terminal.net, set()).add(channel["row"].name + ("+" if terminal.up else ""))
-    for net, x, y in trunk_lanes:
-        used.setdefault(net, set()).add("caps")
-    for key in reach:
-        used.setdefault(key[1], set()).add("cint")
-    trunk_nets = [net for net, where in used.items() if net != "iin" and (len(where) > 1 or net in ports)]
-    trunk_nets.sort(key=lambda n: (n not in SUPPLIES, n))
-    trunks = {}
-    tx = right + 2.0
-    for net in trunk_nets:
-        width = 1.0 if net in SUPPLIES else 0.2
-        tx += width / 2
-        trunks[net] = [tx, [], width]
-        tx += width / 2 + TRUNK_PITCH - 0.2 + (0.3 if net in SUPPLIES else 0)
+    # every other net in more than one channel gets a trunk near its users
+    for net in sorted(users):
+        if any(trunk.net == net for trunk in trunks) or len(users[net]) < 2:
+            continue
+        xs = sorted(places[net])
+        lowest = x0 + 0.6
+        highest = min(rows[index].right for index in users[net]) - 0.4
+        span = (min(users[net]), max(users[net]))
+        x = free_x(taken, xs[len(xs) // 2], 0.2, span, lowest, highest)
+        place_trunk(trunks, taken, net, x, 0.2, users[net])
 
-    route_channels(canvas, channels, trunks, reach)
-    draw_lanes(canvas, trunk_lanes, trunks)
-    draw_trunks(canvas, trunks, ports)
+    # channels sized by their packed tracks, rows stacked on them
+    channels = []
+    for index, row in enumerate(rows):
+        channel = Channel(row)
+        for terminal in row.terminals:
+            if not terminal.up:
+                channel.xs.setdefault(terminal.net, []).append(terminal.x)
+        for (where, net), xs in reach.items():
+            if where == index:
+                channel.xs.setdefault(net, []).extend(xs)
+        for trunk in trunks:
+            if index in trunk.channels:
+                channel.xs.setdefault(trunk.net, []).append(trunk.x)
+        channel.pack()
+        channels.append(channel)
+    rows_top = stack_rows(canvas, rows, channels)
+    switch_channel = channels[switches]
+    iin_y = switch_channel.track_y[switch_channel.track_of["iin"]]
+
+    # integrating capacitor left of the switch channel, top plate on the summing node
+    if with_reset:
+        vout_y = switch_channel.track_y[switch_channel.track_of[cint.nets[1]]]
+        cint_y = max(switch_channel.top + 1.0, max(iin_y, vout_y) + 3.0)
+        draw_cmim(canvas, cint.w, cint_x, cint_y)
+        canvas.rect("tm1", iin_x - 0.95, iin_y, iin_x + 0.95, cint_y + 1.0)
+        canvas.stack(iin_x, iin_y, "TopMetal1")
+        canvas.rect("m5", vout_x - 0.5, vout_y, vout_x + 0.5, cint_y - 0.3)
+        canvas.stack(vout_x, vout_y, "Metal5")
+        refs_y = cint_y + cint.w + 3.0
+    else:
+        refs_y = switch_channel.top + 3.0
+
+    # decoupling: vcm below the summing node, the references above Cint
+    vcm_cap = devices["xinj.xc_dec_vcm"]
+    draw_side_cap(canvas, vcm_cap, column - vcm_cap.w, switch_channel.bottom - 2.0 - vcm_cap.w,
+                  named["vcm"], named["vss"])
+    for name in ("xinj.xc_dec_refn", "xinj.xc_dec_refp"):
+        cap = devices[name]
+        draw_side_cap(canvas, cap, column - cap.w, refs_y, named[cap.nets[0]], named[cap.nets[1]])
+        refs_y += cap.w + 3.0
+
+    if with_ota:
+        out_row = rows[position["ota_out"]]
+        comp_y = min(out_row.y + out_row.height / 2 - comp.w / 2, switch_channel.bottom - 1.6 - comp.w)
+        draw_side_cap(canvas, comp, comp_x, comp_y, first, zero)
+
+    route_channels(canvas, rows, channels, trunks)
+    lanes = []
+    draw_injector_array(canvas, units, x0, rows_top + 1.0, lanes)
+    for net, x, y in lanes:
+        trunk = array_trunks[net]
+        canvas.rect("m3", x - .145, y - .1, trunk.x + .145, y + .1)
+        canvas.via3(trunk.x, y)
+        trunk.ys.append(y)
+    draw_trunks(canvas, trunks)
+
+    # port labels on a trunk, or on the Metal3 track of a net that stays in one channel
+    for net, port in ports.items():
+        trunk = next((t for t in trunks if t.net == net and t.ys), None)
+        if trunk:
+            canvas.label("m4", port, trunk.x - 0.1, trunk.top - 0.4, trunk.x + 0.1, trunk.top - 0.1)
+            continue
+        channel = next(c for c in channels if net in c.spans)
+        x, y = channel.spans[net]
+        canvas.label("m3", port, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     canvas.layout.write(out)
     box = canvas.top.bbox()
