@@ -702,9 +702,9 @@ def build(stage, out):
     vss_channels = {index for index in users["vss"] if index >= switches}
     array_trunks["vss"] = place_trunk(trunks, taken, "vss", x + 0.4, 1.0, vss_channels, None, top_channel)
 
-    # compensation capacitor right of the OTA rows
+    # compensation capacitor right of the second stage, below the input pair row
     if with_ota:
-        ota_right = max(row.right for row in rows[:switches])
+        ota_right = max(row.right for row in rows[:switches - 1])
         comp = devices["xota." + OTA_COMPENSATION]
         first_x = ota_right + 0.8
         comp_x = first_x + 2.2
@@ -765,7 +765,7 @@ def build(stage, out):
 
     if with_ota:
         out_row = rows[position["ota_out"]]
-        comp_y = min(out_row.y + out_row.height / 2 - comp.w / 2, switch_channel.bottom - 1.6 - comp.w)
+        comp_y = min(out_row.y + out_row.height / 2 - comp.w / 2, channels[switches - 1].bottom - 1.6 - comp.w)
         draw_side_cap(canvas, comp, comp_x, comp_y, first, zero)
 
     route_channels(canvas, rows, channels, trunks)
