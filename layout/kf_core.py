@@ -784,7 +784,9 @@ def build(stage, out):
         if trunk:
             canvas.label("m4", port, trunk.x - 0.1, trunk.top - 0.4, trunk.x + 0.1, trunk.top - 0.1)
             continue
-        channel = next(c for c in channels if net in c.spans)
+        channel = next((c for c in channels if net in c.spans), None)
+        if channel is None:
+            continue
         x, y = channel.spans[net]
         canvas.label("m3", port, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
