@@ -1,27 +1,40 @@
 # kf_core layout
 
-The core (kf_ota, Cint, the reset switch and kf_injector) is drawn by layout/kf_core.py with klayout.db and the kit's PCells. `make layout` writes build/gds/kf_core.gds with the top cell kf_core. The script reads the transistor sizes and nets from cells/kf_core.spice, cells/kf_injector.spice and cells/kf_ota.spice, and places them by a plan written for this core. The picture is doc/plots/kf_core_layout.png, drawn by scripts/plot_layout.py.
+The core (kf_ota, Cint, the reset switch and kf_injector) is drawn by layout/kf_core.py with klayout.db and the kit's PCells. `make layout` writes build/gds/kf_core.gds with the top cell kf_core. The script reads the transistor sizes and nets from cells/kf_core.spice, cells/kf_injector.spice and cells/kf_ota.spice, and places them by a plan written for this core. The picture is doc/plots/kf_core_layout.png, drawn by scripts/plot_layout.py (`make doc/plots/kf_core_layout.png`).
 
 ![kf_core layout](../plots/kf_core_layout.png)
 
 ## Floorplan
 
-Transistors sit in rows, each with a routing channel below it. Every terminal (each source or drain stripe, and the gate contact to the right of each device) drops on Metal2 to a horizontal Metal3 track of its net in that channel. Nets that leave a channel run on vertical Metal4 trunks at the right-hand side of the block, one trunk for each net (1 um wide for vss, vdd and vdda). Each PMOS run has its own n-well with an ntap1 strip on the bulk net of its devices, and each NMOS run has a ptap1 strip on vss. The rows are, from the bottom:
+The block has three columns. The transistor rows are stacked in the middle with the Cinj array on top of them. The plate capacitors are stacked on the left, and c_comp sits right of the OTA's second stage.
 
-| row | devices | tracks | well |
+| column | contents, bottom to top |
+|---|---|
+| left | vcm decoupling (36 um), Cint (36.46 um), vrefn and vrefp decoupling (50 um each) |
+| between left and middle | Metal4 trunks of vss, vdd, vdda (1 um wide), vcm, vrefn and vrefp |
+| middle | OTA rows, switch row, gate rows, Cinj array |
+| right | c_comp with the trunks of first and zero, beside ota_out and ota_load; trunks of the Cinj plates and a second vss trunk beside the gate rows |
+
+Every row is drawn in its own cell above a routing channel. Each terminal (each source or drain stripe, and the gate contact to the right of each device) drops on Metal2 to a horizontal Metal3 track of its net in that channel. A track spans only its own terminals and the trunks of its net, and nets whose spans do not meet share a track, so a channel is only as tall as its busiest column needs. A net that is used in more than one channel gets a vertical Metal4 trunk, placed at the median of its terminals and moved sideways only to clear other trunks. Capacitor plates reach their trunks on TopMetal1 or Metal5 strips with a via stack onto the trunk. Each PMOS run has its own n-well with an ntap1 strip on the bulk net of its devices, and each NMOS or resistor run has a ptap1 strip on vss.
+
+| row | devices | width (um) | tracks (nets) |
 |---|---|---|---|
-| ota_out | p_out, 40 fingers | 4 | vdd |
-| ota_bias | n_sink, n_tail, n_bias, r_zero | 5 | |
-| ota_load | p_mirror and p_load, five pieces each | 3 | vdda |
-| ota_pair | n_inn and n_inp, two pieces each | 6 | |
-| switches | n_rst, p_rst, top-plate switches and their dummies | 23 | vdd |
-| common_n, common_p | power-down, phase and bottom-level gates | 25, 24 | vdd |
-| bits01_n, bits01_p | gates of bits 0 and 1, n_ref0, n_ref1, p_ref0, p_ref1 | 33, 37 | vdd |
-| bit2_n, bit2_p | gates of bit 2, n_ref2, p_ref2, reset drivers | 24, 25 | vdd |
+| ota_bias | n_sink, n_tail, n_bias | 42.6 | 4 (4) |
+| ota_out | p_out (40 fingers), r_zero | 34.0 | 4 (6) |
+| ota_load | p_mirror and p_load, five pieces each, a dummy at each end | 29.3 | 3 (3) |
+| ota_pair | n_inn and n_inp, two pieces each, a dummy at each end | 71.2 | 5 (5) |
+| switches | n_rst, p_rst, top-plate switches and their dummies | 55.9 | 20 (23) |
+| common_n, common_p | power-down, phase and bottom-level gates | 43.4, 42.2 | 8 (25), 8 (24) |
+| bits01_n, bits01_p | gates of bits 0 and 1, n_ref0, n_ref1, p_ref0, p_ref1 | 55.3, 59.8 | 13 (33), 12 (37) |
+| bit2_n, bit2_p | gates of bit 2, n_ref2, p_ref2, reset drivers | 34.3, 36.6 | 9 (24), 8 (25) |
 
-Cint (36.46 um square) is placed left of the switch channel. Its top plate (TopMetal1, the first terminal of kf_cint) is on iin, and its bottom plate (Metal5) is on vout, which is the side that the OTA drives through the channel. The Cinj array is placed above the rows, and the reference and vcm decoupling capacitors and c_comp are placed above the array, two in each band. Each capacitor plate reaches the trunks on its own Metal3 lane.
+Cint's top plate drops on TopMetal1 to the iin track at the left end of the switch channel, and its bottom plate on Metal5 to the vout track. The vcm decoupling capacitor is beside the OTA, where vcm feeds the n_inp gates and the p_vcm switches, and the reference capacitors are beside the gate rows that hold n_ref and p_ref. c_comp is centred on ota_out, and r_zero ends that row, so first and zero stay within the OTA rows. The Cinj plates leave the array on its right to trunks that run down to the switch channel (top plates) and to the bit channels (bottom plates).
 
-The bounding box is 192.6 x 354.9 um, 68,365 um2 (figure kf_core.area_um2 of `signoff run signoff/core.toml --only drc,lvs`, layout/kf_core.py at commit 6765d5e). Most of the area is the two 50 um reference capacitors, the 36 um vcm capacitor, Cint and the channel tracks, which are not yet packed.
+The bounding box is 131.6 x 209.3 um, 27,552 um2, and the wiring capacitance is 1379 fF (figures kf_core.area_um2 and kf_core.wiring_fF of `signoff run signoff/core.toml --only drc,lvs,pex`, layout/kf_core.py at commit 9622c53). The first cut, with every track running to trunks at the right-hand side, was 68,365 um2 and 4324 fF in the same run at commit d664fbb.
+
+## OTA
+
+The OTA is drawn from the tables OTA_SPLIT (how many pieces each device is cut into), OTA_ROWS (the rows from the bottom, with the pieces in order) and OTA_RISING (terminals that rise to the switch channel instead of dropping). A new OTA edits those lines only. A row may hold NMOS, PMOS and rppd runs, each with its own tap. The input-pair row must stay the top OTA row, directly below the switch channel, and c_comp is placed beside the OTA rows below it.
 
 ## Matching
 
@@ -31,15 +44,15 @@ Note that 6.402 um, the unit side in kf_injector_unit, is off the 5 nm drawing g
 
 The top-plate switches are placed mirror-symmetric about bit 0 in the switch row: bit 2 half, bit 1 half, bit 0, bit 1 half, bit 2 half. The devices of bits 1 and 2 are split into two equal halves, and each half keeps the order p_vcm_dt, p_vcm, p_sum, p_sum_dt, p_sum_ds.
 
-In the OTA, the input pair is drawn ABBA (n_inn, n_inp, n_inp, n_inn, each piece 25 um with 5 fingers). The mirror and its load are interdigitated in ten 10 um pieces (M L L M M L L M M L). The current sources are symmetric about n_bias (n_sink half, n_tail half, n_bias, n_tail half, n_sink half). The OTA is drawn by its own function from the tables OTA_SPLIT and OTA_ROWS, so a new OTA only changes those lines. The input-pair row must stay the top OTA row, directly below the switch channel.
+In the OTA, the input pair is drawn ABBA (n_inn, n_inp, n_inp, n_inn, each piece 25 um with 5 fingers). The mirror and its load are interdigitated in ten 10 um pieces (M L L M M L L M M L). The current sources are symmetric about n_bias (n_sink half, n_tail half, n_bias, n_tail half, n_sink half). The pair row and the mirror row end in a dummy gate on each side, one finger of the neighbouring piece with gate, drain and source on the bulk (vss for the pair, vdda for the mirror). LVS drops these shorted devices, so the device count is unchanged.
 
 ## Summing node
 
-iin is the bottom track of the switch channel, with a vss track on each side of it from the Cint stack to the last switch. Every other drop in that channel ends on the upper vss track or above it, so no gate or clock wire crosses iin. The only wires that cross the lower vss track are iin's own rising drops from the n_inn gates. The iin track runs from the p_sum drains, p_rst and n_rst to the Cint stack, and it has no trunk. Its port label is on Metal3 beside the Cint stack.
+iin is the bottom track but one of the switch channel, with a vss track on each side of it from the Cint stack to the last switch. Every other drop in that channel ends on the upper vss track or above it, so no gate or clock wire crosses iin on Metal2 or Metal3. The only wires that cross the lower vss track are iin's own rising drops from the n_inn gates. The iin track runs from the Cint stack through n_rst, p_rst and the p_sum drains, and it has no trunk. On Metal4, iin is crossed at right angles by the vss, vdd and vcm trunks of the left column only.
 
 ## Ports
 
-Every port of kf_core is labelled in the top cell on a pin shape, on the Metal4 trunk of the net, except iin, which is labelled on its Metal3 track.
+Every port of kf_core is labelled in the top cell on a pin shape. A port with a trunk is labelled on the top end of its trunk, and a port that stays in one channel (iin, vout, ibias) on its Metal3 track.
 
 ## Verification
 
@@ -48,9 +61,7 @@ Every port of kf_core is labelled in the top cell on a pin shape, on the Metal4 
 | LVS | `signoff extract signoff/core.toml kf_core` and `signoff run signoff/core.toml --only lvs` | 198 devices and 17 ports match |
 | DRC | `signoff run signoff/core.toml --only drc` | no violation (density and antenna rules not run) |
 
-The core was drawn in three steps, with LVS after each. The injector alone (`layout/kf_core.py --stage injector`) was checked against cells/kf_injector.spice, then the injector with Cint and the reset switch (`--stage reset`) against kf_core without its OTA, and then the whole core.
-
-c_comp sits in the top capacitor band, so the OTA nets first and zero run the height of the block on their trunks. Their wiring is in the extracted netlist that the phase_margin row simulates.
+The script still draws the core in three steps for debugging. `layout/kf_core.py --stage injector` draws the injector alone, to be checked against cells/kf_injector.spice, `--stage reset` adds Cint and the reset switch, and the default draws the whole core.
 
 ## Failures met
 
@@ -60,4 +71,7 @@ c_comp sits in the top capacitor band, so the OTA nets first and zero run the he
 - A trunk with a single via was shorter than the Metal4 minimum area (M4.d). Every trunk now extends 0.45 um beyond its end vias.
 - The vss shield tracks ran over the Metal3 pad of the Cint top-plate stack (M3.b). The shields now start 0.7 um right of the stack.
 - An n_inn gate drop landed on the iin track 0.1 um from a p_sum drop (M2.b and V2.b). A rising drop now jogs on Metal2 above its row's contacts to a column at least 0.5 um from every via on its track.
-- Stacking the plate capacitors two by two put the upper band's top-plate stack 1.2 um from the lower capacitor's TopMetal1 (TM1.b, 1.64 um). The upper band now starts 2.5 um above the lower capacitors.
+- Stacking the plate capacitors two by two put the upper band's top-plate stack 1.2 um from the lower capacitor's TopMetal1 (TM1.b, 1.64 um). The capacitors are now one to a band in the left column, 3 um apart.
+- Once tracks were cut to their terminals, a net with a single via in a channel left a Metal3 stub under the minimum area (M3.d, 8 places). A span under 0.5 um is now stretched to 0.5 um about its centre, before the tracks are packed.
+- The TopMetal1 strips from a capacitor's top plate to its trunk were 1.6 um wide, under the 1.64 um minimum (TM1.a), and left a notch at the via stack (TM1.b). They are now 1.8 um wide and cover the stack's pad.
+- With c_comp placed right of every OTA row, the wide input-pair row pushed it 35 um away from ota_out. It is now placed right of the OTA rows below the pair row, which also took 19 um off the block's width.
