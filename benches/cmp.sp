@@ -12,7 +12,6 @@ vpower pwr_src 0 {dvdd}
 rpower pwr_src pwr_on 50
 xbias vdd pwr_on vdda ibias_ota ibias ibias_cmpl 0 kf_bias
 xota_diode ibias_ota ibias_ota 0 0 sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xcmpl_diode ibias_cmpl ibias_cmpl 0 0 sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 vsense vdda vdda_cmp 0
 
 * clock through kf_io, falling edges at 5 ns and every 10 ns after
@@ -23,9 +22,9 @@ rclock clk_src clk 50
 vup up_src 0 pulse(0 {dvdd} 20n 100p 100p 9.9n 20n)
 rup up_src up_i 50
 
-xio dvdd clk up_i 0 0 out 0 pwr_on en_o clk_o up dn rdy cmp_hi cmp_lo dvdd 0 kf_io
+xio dvdd clk up_i 0 0 out out_lo pwr_on en_o clk_o up dn rdy cmp_hi cmp_lo dvdd 0 kf_io
 
-* clock pins of kf_ctrl, the other comparator and the clk_o wire, then the pin loads
+* clock pins of kf_ctrl and the clk_o wire, then the pin loads
 cclock_load clk_o 0 100f
 cup up 0 200f
 cdn dn 0 200f
@@ -37,7 +36,7 @@ ccmp_lo cmp_lo 0 5f
 vref ref_src 0 pwl(0 0.55 200n 0.55 200.1n 0.85 400n 0.85 400.1n 0.55)
 rref ref_src inn 50
 
-* inp as a 2 pf node fed through 500 ohm
+* inp as the integrator output, a 2 pf node fed through 500 ohm
 * overdrive of 10 mv and 1 mv in both signs at each level, then a ramp up and down across inn for the offset
 vin in_src 0 pwl(0 0.540
 + 47n 0.540 47.1n 0.560 67n 0.560 67.1n 0.540 87n 0.540 87.1n 0.560 107n 0.560 107.1n 0.540
@@ -52,8 +51,13 @@ cin inp 0 2p
 
 xcmp inp inn clk_o ibias out vdda_cmp 0 kf_comparator
 
+* second comparator with the integrator output on inn, as cmp_lo
+rin_lo in_src inn_lo 500
+cin_lo inn_lo 0 2p
+xcmp_lo inn inn_lo clk_o ibias_cmpl out_lo vdda 0 kf_comparator
+
 .control
-save v(clk_o) v(up) v(out) v(inp) v(inn) v(in_src) v(ref_src) i(vsense)
+save v(clk_o) v(up) v(out) v(inp) v(inn_lo) v(in_src) i(vsense)
 tran 0.1n 2860n
 let half_a = supply/2
 let half_d = digital/2
@@ -97,11 +101,16 @@ let hysteresis = trip_up - trip_down
 meas tran up_rise trig v(up) val=$&low_d rise=2 targ v(up) val=$&high_d rise=2
 meas tran up_fall trig v(up) val=$&high_d fall=2 targ v(up) val=$&low_d fall=2
 
-* kickback and supply current over the ramps
+* kickback over the ramps, after the rising clock edge (latch reset) and after the falling one
+let reset_phase = v(clk_o) gt half_d
 let kick_inp = abs(v(inp) - v(in_src))
-let kick_inn = abs(v(inn) - v(ref_src))
-meas tran kick_inp_max max kick_inp from=430n to=2830n
-meas tran kick_inn_max max kick_inn from=430n to=2830n
+let kick_inn = abs(v(inn_lo) - v(in_src))
+let kick_inp_rise = kick_inp*reset_phase
+let kick_inn_rise = kick_inn*reset_phase
+let kick_inp_fall = kick_inp*(1 - reset_phase)
+meas tran kick_inp_max max kick_inp_rise from=430n to=2830n
+meas tran kick_inn_max max kick_inn_rise from=430n to=2830n
+meas tran kick_fall_max max kick_inp_fall from=430n to=2830n
 meas tran supply_current avg i(vsense) from=420n to=2820n
 
 let delay_ps = worst_10mv*1e12
@@ -110,6 +119,7 @@ let offset_mv = offset*1e3
 let hysteresis_mv = hysteresis*1e3
 let kick_mv = kick_inp_max*1e3
 let kick_inn_mv = kick_inn_max*1e3
+let kick_fall_mv = kick_fall_max*1e3
 let current_ua = supply_current*1e6
 echo "cmp_delay_ps = $&delay_ps"
 echo "cmp_delay_1mv_ps = $&delay_1mv_ps"
@@ -117,6 +127,7 @@ echo "cmp_offset_mv = $&offset_mv"
 echo "cmp_hysteresis_mv = $&hysteresis_mv"
 echo "cmp_kick_mv = $&kick_mv"
 echo "cmp_kick_inn_mv = $&kick_inn_mv"
+echo "cmp_kick_fall_mv = $&kick_fall_mv"
 echo "cmp_ua = $&current_ua"
 let rise_ps = up_rise*1e12
 let fall_ps = up_fall*1e12
