@@ -13,14 +13,27 @@ xmpa_n pre_p inn tail vss sg13_lv_nmos w=16u l=0.25u ng=4 ad=3.04p as=4.24p pd=1
 xrpa_p vdda pre_p vss rppd w=0.5u l=35u ; 0.33 v drop at 20 ua
 xrpa_n vdda pre_n vss rppd w=0.5u l=35u
 
+* isolating stage
+* it keeps the reset swing of the latch inputs off pre_p and pre_n, which reach inp and inn through the gate-drain capacitance of the wide input pair
+xmtailb1 tailb ibias vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; tail 20 ua, two copies of the diode
+xmtailb2 tailb ibias vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xmpb_p amp_n pre_p tailb vss sg13_lv_nmos w=4u l=0.25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; small gate-drain capacitance onto pre_p and pre_n
+xmpb_n amp_p pre_n tailb vss sg13_lv_nmos w=4u l=0.25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrpb_p vdda amp_p vss rppd w=0.5u l=70u ; 0.33 v drop at 10 ua, as in the preamplifier
+xrpb_n vdda amp_n vss rppd w=0.5u l=70u
+
 * clock
 xmckp clkb clk vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives the latch tail and resets
 xmckn clkb clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; resets are not urgent
 
 * strongarm latch, evaluating while clk is low
 xmsat sa_tail clkb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; regeneration speed at the slow corner
-xmsa_p di_p pre_p sa_tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as wide as the tail, small kickback into the preamplifier
-xmsa_n di_n pre_n sa_tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmsa_p di_p amp_p sa_tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as wide as the tail, small kickback into the preamplifier
+xmsa_n di_n amp_n sa_tail vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* the dummies are off while the latch evaluates and on while it resets, so they take up the gate charge
+* that the input devices release on reset and return it on the falling edge
+xmsd_p clkb amp_p clkb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half the input width, cancels best across the corners
+xmsd_n clkb amp_n clkb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmsxn_p sa_p sa_n di_p vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; cross-coupled pairs at half the input width
 xmsxn_n sa_n sa_p di_n vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmsxp_p sa_p sa_n vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
