@@ -100,11 +100,14 @@ def simulate(directory, kit):
                                        stderr=subprocess.STDOUT), log)
     logs = {}
     for part, (process, log) in runs.items():
-        code = process.wait()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = code = os.waitstatus_to_exitcode(status)
         log.close()
+        logs[part + "_cpu"] = usage.ru_utime + usage.ru_stime
         with open(log.name) as handle:
             logs[part] = handle.read()
         bad = [line for line in logs[part].splitlines() if FAILURE.search(line)]
+        print(f"{part}_cpu_s = {logs[part + '_cpu']:.1f}")
         if code != 0 or bad:
             raise BenchError(f"{part} failed (exit {code}): {bad[:3]}")
     return logs
