@@ -81,6 +81,9 @@ iinj_r 0 vout_r dc 0 ac 0
 xcmph_r vout_r vthh clk cmph_r hi_r vdda_r 0 kf_comparator
 xcmpl_r vthl vout_r clk cmpl_r lo_r vdda_r 0 kf_comparator
 
+* the servo loops around a high-gain ota can miss the operating point, so it gets the servo levels as a hint
+.nodeset v(vout_a)=0.7 v(vout_b)=0.7 v(vout_r)=0.8 v(iin_a)=0.8 v(iin_b)=0.8 v(iin_r)=0.8
+
 .control
 save all
 op
