@@ -41,20 +41,21 @@ rlow low_s low_r 50
 xblow low low_r dvdd 0 sg13g2_buf_2
 
 * coil servos hold vout at the bottom, middle and top of the window, crossing over near 10 hz
+* a dc gain of 100 in each servo keeps the operating point solvable and leaves vout within 0.1 mv of its level
 vset_a vset_a 0 0.5
 vset_b vset_b 0 0.7
 vset_c vset_c 0 0.9
 gsrv_a 0 srv_a vout_a vset_a 1u
 csrv_a srv_a 0 10u
-rsrv_a srv_a 0 1e12
+rsrv_a srv_a 0 1e8
 esrv_a coil_a vcm srv_a 0 1
 gsrv_b 0 srv_b vout_b vset_b 1u
 csrv_b srv_b 0 10u
-rsrv_b srv_b 0 1e12
+rsrv_b srv_b 0 1e8
 esrv_b coil_b vcm srv_b 0 1
 gsrv_c 0 srv_c vout_c vset_c 1u
 csrv_c srv_c 0 10u
-rsrv_c srv_c 0 1e12
+rsrv_c srv_c 0 1e8
 esrv_c coil_c vcm srv_c 0 1
 
 * integrator loops in precharge, each driven by an ac current into the summing node
@@ -82,7 +83,7 @@ xcore_c iin_c vout_c vout_c vcm vrefp vrefn low high high low low low high ibias
 xcmph_c vout_c vthh clk cmph_c hi_c vdda_c 0 kf_comparator
 xcmpl_c vthl vout_c clk cmpl_c lo_c vdda_c 0 kf_comparator
 
-* the servo loops around a high-gain ota can miss the operating point, so it gets the servo levels as a hint
+* servo levels as a hint, since newton can miss the operating point of a servo around a high-gain ota
 .nodeset v(vout_a)=0.5 v(vout_b)=0.7 v(vout_c)=0.9 v(iin_a)=0.8 v(iin_b)=0.8 v(iin_c)=0.8
 
 .control

@@ -41,14 +41,15 @@ rlow low_s low_r 50
 xblow low low_r dvdd 0 sg13g2_buf_2
 
 * coil servo holds vout of the integrator loops at 0.7 v, crossing over near 10 hz
+* a dc gain of 100 in each servo keeps the operating point solvable and leaves vout within 0.1 mv of its level
 vset vset 0 0.7
 gsrv_a 0 srv_a vout_a vset 1u
 csrv_a srv_a 0 10u
-rsrv_a srv_a 0 1e12
+rsrv_a srv_a 0 1e8
 esrv_a coil_a vcm srv_a 0 1
 gsrv_b 0 srv_b vout_b vset 1u
 csrv_b srv_b 0 10u
-rsrv_b srv_b 0 1e12
+rsrv_b srv_b 0 1e8
 esrv_b coil_b vcm srv_b 0 1
 
 * integrator loop during a code-1 dump
@@ -81,7 +82,7 @@ iinj_r 0 vout_r dc 0 ac 0
 xcmph_r vout_r vthh clk cmph_r hi_r vdda_r 0 kf_comparator
 xcmpl_r vthl vout_r clk cmpl_r lo_r vdda_r 0 kf_comparator
 
-* the servo loops around a high-gain ota can miss the operating point, so it gets the servo levels as a hint
+* servo levels as a hint, since newton can miss the operating point of a servo around a high-gain ota
 .nodeset v(vout_a)=0.7 v(vout_b)=0.7 v(vout_r)=0.8 v(iin_a)=0.8 v(iin_b)=0.8 v(iin_r)=0.8
 
 .control
