@@ -34,7 +34,7 @@ xp_cas_p first pcas fold_p vdda sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.8e-12 as=6.8
 * cascoded nmos mirror
 xn_cas_n mirror ncas mirror_low vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05 ; cascode of the mirror input
 xn_cas_p first ncas first_low vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05 ; matches n_cas_n
-xn_load_n mirror_low mirror vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05 ; 32 um2, strongly inverted for a small offset share at a light mirror node
+xn_load_n mirror_low mirror vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05 ; 16 um2, strongly inverted for a small offset share at a light mirror node
 xn_load_p first_low mirror vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05 ; matches n_load_n
 
 * second stage
