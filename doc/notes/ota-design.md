@@ -39,12 +39,15 @@ Schematic, commit 00cfc4f (the cell is unchanged in 298f986). Gain from benches/
 | phase_margin_deg | 62.7 | 65.7 | 59.2 | 65.6 | 59.4 | 59.1 |
 | reset_margin_deg | 60.9 | 64.0 | 56.5 | 64.1 | 57.4 | 56.4 |
 | loop unity-gain frequency (MHz) | 59 | 42 | 65 | 45 | 56 | 65 |
-| worst qc_c*_pct (%) | 0.28 | -0.54 | (not run) | -0.46 | -0.65 | (not run) |
+| worst qc_c*_pct (%) | 0.28 | no operating point | -0.54 | -0.46 | -0.65 | (not run) |
 
 The slow and ff -20 C phase margins were run at commit 298f986, the others at 00cfc4f. The fold sources and the mirror devices sit at the edge of saturation by the kit's vdsat (margins of -0.03 V to +0.06 V), which costs no gain because both are cascoded.
 
 At typical the asym bench gives an asymmetry of 0.38% with nominal devices, an OTA supply current of 580 uA and a systematic input offset of 1.05 mV. The ten-sample mismatch run at typical (`signoff sim signoff/kaoflux.toml asym --corner typical --samples 10`, commit 00cfc4f) gave offsets from -0.78 mV to +2.06 mV with a sigma of 0.81 mV and asymmetries from -0.21% to +0.68%. The mismatch runs at slow and fast were not run.
 
 ## Open points
+
+The qc bench finds no operating point at the slow corner (transient operating point, timestep too small, commit 298f986), so the packet_charge rows are not measured there. Its coil servo has no hint on the output level, as the pm and ota benches now have.
+
 
 The supply current of 580 uA at typical is over the 550 uA planned for the OTA. Halving the PMOS diode branch and cutting the sink to 17x brought it to 530 uA but lowered the phase margin at slow from 65.7 to 59.3 degrees (pm bench), and a 60/2.5 um pair for a lower offset sigma cost a further 3 degrees, so neither is in the cell. The offset sigma of 0.81 mV is just over the 0.8 mV of the architecture, because the fold sources run at a high gm/Id to keep saturation at 0.2 V and add about 0.2 mV to the pair's 0.55 mV.
