@@ -78,7 +78,7 @@ vramp_cint ramp_cint 0 pwl(0 0 100n 1)
 xrep_cint ramp_cint 0 kf_cint
 
 * the start-up node of kf_bias is undefined in a dc solution with pwr_on high, so the operating point gets its running level as a hint
-.nodeset v(xbias.hdr_gate)=0 v(vdda)={vdd-0.02} v(xbias.sy)={vdd-0.02}
+.nodeset v(xbias.hdr_gate)=0 v(vdda)={vdd-0.02} v(xbias.sy)={vdd-0.02} v(vout)=0.8 v(iin)=0.8
 
 .control
 save v(vout) i(vramp_cu) i(vramp_cint)
