@@ -169,13 +169,15 @@ class Terminal:
 
 
 class Row:
-    def __init__(self, name, elements, order=None):
+    def __init__(self, name, elements, order=None, head=None, gate_top=False):
         self.name, self.elements = name, elements
         self.order = order or []
+        self.head = head or []
+        self.gate_top = gate_top
         self.terminals = []
 
 
-def draw_mos(canvas, device, x, y, up=()):
+def draw_mos(canvas, device, x, y, up=(), gate_top=False):
     cell = canvas.pcell(device.kind, w=f"{device.w:.4f}u", l=f"{device.l:.4f}u", ng=device.ng)
     canvas.place(cell, x, y)
     stripes = sorted({round((b[0] + b[2]) / 2, 3): b for b in canvas.shapes(cell, "m1")}.items())
@@ -188,14 +190,20 @@ def draw_mos(canvas, device, x, y, up=()):
         terminals.append(Terminal(net, x + sx, y + (box[1] + box[3]) / 2, "sd" in up))
     pitch = stripes[1][0] - stripes[0][0]
     gx = x + stripes[-1][0] + max(pitch, 0.51)
-    bottom = y + min(f[1] for f in fingers)
-    gy = bottom - 0.15
-    canvas.rect("poly", x + min(f[0] for f in fingers), bottom - 0.3, gx + 0.15, bottom)
+    top = max(a[3] for a in active)
+    if gate_top:
+        edge = y + max(f[3] for f in fingers)
+        gy = edge + 0.15
+        canvas.rect("poly", x + min(f[0] for f in fingers), edge, gx + 0.15, edge + 0.3)
+        top = edge + 0.5 - y
+    else:
+        bottom = y + min(f[1] for f in fingers)
+        gy = bottom - 0.15
+        canvas.rect("poly", x + min(f[0] for f in fingers), bottom - 0.3, gx + 0.15, bottom)
     canvas.rect("cont", gx - .08, gy - .08, gx + .08, gy + .08)
     canvas.rect("m1", gx - .145, gy - .16, gx + .145, gy + .16)
     terminals.append(Terminal(gate, gx, gy, "g" in up))
     right = max(a[2] for a in active)
-    top = max(a[3] for a in active)
     return terminals, gx + 0.45, (y + top, x + right)
 
 
@@ -224,7 +232,8 @@ def draw_row(canvas, row, x0):
             x += 1.0
             run_kind = kind
         if kind in ("nmos", "pmos"):
-            terminals, x_next, (atop, ax2) = draw_mos(canvas, device, x, 0.0, element[2] if len(element) > 2 else ())
+            terminals, x_next, (atop, ax2) = draw_mos(canvas, device, x, 0.0, element[2] if len(element) > 2 else (),
+                                                      row.gate_top)
             if kind == "pmos" and runs[-1][3] != device.nets[3]:
                 raise SystemExit(f"well of {device.name} is not {runs[-1][3]}")
         else:
@@ -270,23 +279,34 @@ class Channel:
     def __init__(self, row):
         self.row = row
         self.xs = {}
+        self.rising = {}
         self.vias = {}
+        self.landed = {}
 
     def pack(self):
-        order = self.row.order
-        tracks = []
-        for net, xs in sorted(self.xs.items(), key=lambda item: extent(item[1])):
-            if net in order:
-                continue
-            low, high = extent(xs)
-            for track in tracks:
-                if track[1] + SPAN_GAP <= low:
-                    track[0].append(net)
-                    track[1] = high
-                    break
-            else:
-                tracks.append([[net], high])
-        self.tracks = [nets for nets, end in tracks] + [[net] for net in order]
+        fixed = set(self.row.order) | set(self.row.head)
+        rising = {net: xs for net, xs in self.rising.items() if net not in fixed}
+        upper = {net: xs for net, xs in self.xs.items() if net not in fixed and net not in rising}
+        lower = {}
+        for net, xs in rising.items():
+            low, high = extent(xs + self.xs.get(net, []))
+            lower[net] = [low - 1.0, high + 1.0]
+
+        # nets that rise from the row below keep to the lowest packed tracks, so their drops cross no other net
+        def greedy(spans):
+            tracks = []
+            for net, xs in sorted(spans.items(), key=lambda item: extent(item[1])):
+                low, high = extent(xs)
+                for track in tracks:
+                    if track[1] + SPAN_GAP <= low:
+                        track[0].append(net)
+                        track[1] = high
+                        break
+                else:
+                    tracks.append([[net], high])
+            return [nets for nets, end in tracks]
+
+        self.tracks = [[net] for net in self.row.head] + greedy(upper) + greedy(lower) + [[net] for net in self.row.order]
         self.track_of = {}
         for index, nets in enumerate(self.tracks):
             for net in nets:
@@ -327,18 +347,19 @@ def route_channels(canvas, rows, channels, trunks):
             canvas.via2(terminal.x, ty)
             channel.vias.setdefault(track, []).append(terminal.x)
 
-    # a rising drop jogs above its row's contacts to clear the vias already on the track
+    # a rising drop jogs above its row's contacts, or above its row's tap for a gate on top,
+    # to clear the vias already on the track
     for index, row in enumerate(rows):
         for terminal in row.terminals:
             if not terminal.up:
                 continue
             target = channels[index + 1]
-            if terminal.net not in target.row.order:
-                raise SystemExit(f"rising drop of {terminal.net} needs a fixed track")
             track = target.track_of[terminal.net]
             ty = target.track_y[track]
             landed = target.vias.setdefault(track, [])
             jog_y = max(t.y for t in row.terminals if not t.up and t.net not in SUPPLIES) + 0.6
+            if terminal.y > jog_y - 0.6:
+                jog_y = row.y + row.height + 0.3
             crossing = [t.x for t in row.terminals if t is not terminal and (t.up or t.y > jog_y)]
             for step in range(40):
                 shift = (step + 1) // 2 * 0.05 * (1 if step % 2 else -1)
@@ -352,6 +373,7 @@ def route_channels(canvas, rows, channels, trunks):
             canvas.rect("m2", x - .1, jog_y - .1, x + .1, ty + .145)
             canvas.via2(x, ty)
             landed.append(x)
+            target.landed.setdefault(terminal.net, []).append(x)
 
     for index, channel in enumerate(channels):
         order = channel.row.order
@@ -374,7 +396,7 @@ def route_channels(canvas, rows, channels, trunks):
                     elif shielded:
                         xs += [min(shielded) + 0.7, max(shielded) + 0.4]
                 else:
-                    xs = channel.xs[net]
+                    xs = channel.xs.get(net, []) + channel.landed.get(net, [])
                 if not xs:
                     continue
                 for trunk in served.get(net, []):
@@ -418,7 +440,7 @@ def draw_side_cap(canvas, device, x, y, top_trunk, bottom_trunk, rises=(4.0, 10.
     bottom_trunk.ys.append(bottom_y)
 
 
-def draw_injector_array(canvas, units, x0, y0, trunk_lanes):
+def draw_injector_array(canvas, units, x0, y0, bottom_trunks, line_x):
     pitch = 11.0
     # 6.402 um is off the 5 nm grid; 6.400 um keeps the units equal and is within the LVS tolerance
     side = 6.4
@@ -461,7 +483,8 @@ def draw_injector_array(canvas, units, x0, y0, trunk_lanes):
                 canvas.rect("tv1", vx - .21, cy - .21, vx + .21, cy + .21)
 
     exit_x = x0 + 4 * pitch + side + 3.2
-    # top plates: TopMetal2 strips over each inner row
+    line_top = {}
+    # top plates: TopMetal2 strips over each inner row, then TopMetal1 under the other lines to their own
     strips = {1: [("b2", 0.2), ("b1", 4.2)], 2: [("b0", 0.2)], 3: [("b2", 0.2), ("b1", 4.2)]}
     for r, items in strips.items():
         for bit, offset in items:
@@ -473,32 +496,33 @@ def draw_injector_array(canvas, units, x0, y0, trunk_lanes):
             for c in columns:
                 cx = origin(r, c)[0] + side / 2
                 canvas.rect("tv2", cx - .45, sy - .45, cx + .45, sy + .45)
-            canvas.stack(exit_x, sy, "TopMetal2")
-            trunk_lanes.append((nets[bit][0], exit_x, sy))
-    # bottom plates: Metal5 tabs down to Metal4 strips in the gaps
+            lx = line_x[bit]
+            canvas.rect("tv2", exit_x - .45, sy - .45, exit_x + .45, sy + .45)
+            canvas.rect("tm1", exit_x - 1.0, sy - 1.0, lx + 1.0, sy + 1.0)
+            canvas.rect("tv2", lx - .45, sy - .45, lx + .45, sy + .45)
+            line_top[bit] = max(line_top.get(bit, sy), sy)
+
+    # bottom plates: Metal5 tabs down to Metal4 strips in the gaps, then Metal3 to trunks left of the inner units
+    entry_x = x0 + side + 2.8
     gaps = {1: [("b2", 1.6), ("b1", 2.8)], 2: [("b0", 1.6)], 3: [("b2", 1.6), ("b1", 2.8)]}
     for r, items in gaps.items():
         for bit, depth in items:
             uy = origin(r, 0)[1]
             sy = uy - depth
             columns = [c for c in (1, 2, 3) if grid[(r, c)] == bit]
-            sx1 = origin(r, columns[0])[0] + side / 2 - 0.6
-            canvas.rect("m4", sx1, sy - 0.2, exit_x + 0.145, sy + 0.2)
+            sx2 = origin(r, columns[-1])[0] + side / 2 + 0.6
+            canvas.rect("m4", entry_x - 0.145, sy - 0.2, sx2, sy + 0.2)
             for c in columns:
                 cx = origin(r, c)[0] + side / 2
                 canvas.rect("m5", cx - 0.5, sy - 0.35, cx + 0.5, uy - 0.5)
                 for dx in (-0.25, 0.25):
                     canvas.rect("v4", cx + dx - .095, sy - .095, cx + dx + .095, sy + .095)
-            canvas.rect("v3", exit_x - .095, sy - .095, exit_x + .095, sy + .095)
-            canvas.rect("m3", exit_x - .145, sy - .1, exit_x + .145, sy + .1)
-            trunk_lanes.append((nets[bit][1], exit_x, sy))
-    # dummy sheet to vss
-    ux, uy = origin(0, 4)
-    sy = uy + side / 2
-    canvas.rect("m5", ux + side, sy - 0.5, exit_x + 0.35, sy + 0.5)
-    canvas.stack(exit_x, sy, "Metal5")
-    trunk_lanes.append(("vss", exit_x, sy))
-    return x0 + 5 * pitch + 4.5, y0 + 5 * pitch
+            trunk = bottom_trunks[bit]
+            canvas.rect("v3", entry_x - .095, sy - .095, entry_x + .095, sy + .095)
+            canvas.rect("m3", trunk.x - .145, sy - .1, entry_x + .145, sy + .1)
+            canvas.via3(trunk.x, sy)
+            trunk.ys.append(sy)
+    return line_top
 
 
 # the OTA, drawn from its own tables so that a new OTA only edits these lines
@@ -512,6 +536,7 @@ OTA_ROWS = [
     ("ota_pair", ["dummy", "xn_inn/0", "xn_inp/0", "xn_inp/1", "xn_inn/1", "dummy"]),
 ]
 OTA_RISING = {"xn_inn": ("g",)}
+OTA_GATE_TOP = {"ota_pair"}
 OTA_COMPENSATION = "xc_comp"
 
 
@@ -547,7 +572,7 @@ def ota_rows(devices, prefix):
             device = pieces[name]
             elements.append((device.kind, device, OTA_RISING.get(name.split("/")[0], ())))
             placed.add(name)
-        rows.append(Row(row_name, elements))
+        rows.append(Row(row_name, elements, gate_top=row_name in OTA_GATE_TOP))
     missing = set(pieces) - placed
     if missing:
         raise SystemExit(f"OTA devices with no place: {sorted(missing)}")
@@ -570,15 +595,17 @@ def switch_row(devices, with_reset):
     inj = "xinj."
     elements = []
     if with_reset:
-        elements += [("nmos", devices["xn_rst"]), ("pmos", devices["xp_rst"])]
+        elements += [("nmos", devices["xn_rst"], ("g",)), ("pmos", devices["xp_rst"], ("g",))]
     def bit(k, half, pieces):
         names = [f"xp_vcm_dt{k}", f"xp_vcm{k}", f"xp_sum{k}", f"xp_sum_dt{k}", f"xp_sum_ds{k}"]
         parts = []
         for name in names:
-            parts.append(("pmos", split(devices[inj + name], pieces)[half]))
+            parts.append(("pmos", split(devices[inj + name], pieces)[half], ("g",)))
         return parts
     elements += bit(2, 0, 2)[::-1] + bit(1, 0, 2)[::-1] + bit(0, 0, 1) + bit(1, 1, 2) + bit(2, 1, 2)
-    return Row("switches", elements, order=["vss", "iin", "vss"])
+    # gates rise to the channel above, so the top plates share this channel with quiet nets only
+    tops = [devices[inj + f"xc_b{k}u0.xc"].nets[0] for k in (2, 1, 0)]
+    return Row("switches", elements, order=["vss", "iin", "vss"], head=tops, gate_top=True)
 
 
 def gate_rows(devices, with_reset):
@@ -671,6 +698,12 @@ def build(stage, out):
     else:
         reach[(switches, "iin")] = [x0 + 0.2]
 
+    line_x = {}
+    if with_reset:
+        for k, bit in enumerate(("b0", "b1", "b2")):
+            line_x[bit] = rows[switches].right + 3.0 + 4.0 * k
+            reach[(switches, "xinj.top" + bit[1])] = [line_x[bit]]
+
     # who uses each net
     users, places = {}, {}
     for index, row in enumerate(rows):
@@ -687,20 +720,23 @@ def build(stage, out):
     for net, (x, width) in gap.items():
         named[net] = place_trunk(trunks, taken, net, x, width, users.get(net, {switches}), 0, top_channel)
 
-    # Cinj array above the rows; its plates leave on the right to trunks beside it
+    # Cinj array above the rows: bottom plates leave on the left to trunks in the array's first gap,
+    # top plates on the right to TopMetal2 lines over a vss plane
     units = {"b0": [], "b1": [], "b2": []}
     for name, device in devices.items():
         if name.startswith("xinj.xc_b"):
             units["b" + name[len("xinj.xc_b")]].append(device)
-    exit_x = x0 + 4 * 11.0 + 6.4 + 3.2
-    array_trunks = {}
-    x = exit_x + 0.7
+    bottom_trunks = {}
+    x = x0 + 7.2
     for bit in ("b0", "b1", "b2"):
-        for net in units[bit][0].nets[:2]:
-            array_trunks[net] = place_trunk(trunks, taken, net, x, 0.2, users[net], None, top_channel)
-            x += 0.5
+        net = units[bit][0].nets[1]
+        bottom_trunks[bit] = place_trunk(trunks, taken, net, x, 0.2, users[net], None, top_channel)
+        x += 0.5
+    for bit, x in line_x.items():
+        taken.append((x, 2.0, (switches, switches + 1)))
+    vss_x = line_x["b2"] + 3.0
     vss_channels = {index for index in users["vss"] if index >= switches}
-    array_trunks["vss"] = place_trunk(trunks, taken, "vss", x + 0.4, 1.0, vss_channels, None, top_channel)
+    right_vss = place_trunk(trunks, taken, "vss", vss_x, 1.0, vss_channels, None, top_channel)
 
     # compensation capacitor right of the second stage, below the input pair row
     if with_ota:
@@ -729,6 +765,10 @@ def build(stage, out):
         for terminal in row.terminals:
             if not terminal.up:
                 channel.xs.setdefault(terminal.net, []).append(terminal.x)
+        if index > 0:
+            for terminal in rows[index - 1].terminals:
+                if terminal.up:
+                    channel.rising.setdefault(terminal.net, []).append(terminal.x)
         for (where, net), xs in reach.items():
             if where == index:
                 channel.xs.setdefault(net, []).extend(xs)
@@ -769,13 +809,28 @@ def build(stage, out):
         draw_side_cap(canvas, comp, comp_x, comp_y, first, zero)
 
     route_channels(canvas, rows, channels, trunks)
-    lanes = []
-    draw_injector_array(canvas, units, x0, rows_top + 1.0, lanes)
-    for net, x, y in lanes:
-        trunk = array_trunks[net]
-        canvas.rect("m3", x - .145, y - .1, trunk.x + .145, y + .1)
-        canvas.via3(trunk.x, y)
-        trunk.ys.append(y)
+    array_y = rows_top + 1.0
+    line_top = draw_injector_array(canvas, units, x0, array_y, bottom_trunks, line_x)
+
+    # top-plate lines: Metal4 risers from the switch channel, TopMetal2 up to the array
+    stack_y = rows[switches].y + 1.5
+    for bit, x in line_x.items():
+        ty = switch_channel.track_y[switch_channel.track_of["xinj.top" + bit[1]]]
+        canvas.via3(x, ty)
+        canvas.rect("m4", x - .1, ty, x + .1, stack_y)
+        canvas.place(canvas.pcell("via_stack", b_layer="Metal4", t_layer="TopMetal2", vn_columns=1, vn_rows=1), x, stack_y)
+        canvas.rect("tm2", x - 1.0, stack_y - 1.0, x + 1.0, line_top[bit] + 1.0)
+
+    # vss plane under the lines, joined to the dummy sheet and to the right-hand vss trunk
+    plane_x1, plane_x2 = line_x["b0"] - 2.5, vss_x + 1.0
+    plane_y1, plane_y2 = stack_y + 3.0, array_y + 6.35
+    canvas.rect("tm1", plane_x1, plane_y1, plane_x2, plane_y2)
+    canvas.rect("tm1", x0 + 4 * 11.0 + 6.35, array_y + 0.05, plane_x1 + 0.1, plane_y2)
+    step = (plane_y2 - plane_y1 - 2.0) / 4
+    for index in range(5):
+        y = plane_y1 + 1.0 + index * step
+        canvas.place(canvas.pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=1, vn_rows=1), vss_x, y)
+        right_vss.ys.append(y)
     draw_trunks(canvas, trunks)
 
     # port labels on a trunk, or on the Metal3 track of a net that stays in one channel
