@@ -699,10 +699,9 @@ def build(stage, out):
         reach[(switches, "iin")] = [x0 + 0.2]
 
     line_x = {}
-    if with_reset:
-        for k, bit in enumerate(("b0", "b1", "b2")):
-            line_x[bit] = rows[switches].right + 3.0 + 4.0 * k
-            reach[(switches, "xinj.top" + bit[1])] = [line_x[bit]]
+    for k, bit in enumerate(("b0", "b1", "b2")):
+        line_x[bit] = rows[switches].right + 3.0 + 4.0 * k
+        reach[(switches, "xinj.top" + bit[1])] = [line_x[bit]]
 
     # who uses each net
     users, places = {}, {}
