@@ -85,6 +85,7 @@ save v(vout) i(vramp_cu) i(vramp_cint)
 tran 0.05n 1440n 0 0.2n
 meas tran i_cu avg i(vramp_cu) from=20n to=80n
 meas tran i_cint avg i(vramp_cint) from=20n to=80n
+* the corner's scale is the replica unit against its 61.98 fF at typical; the drawn unit adds 0.57 fF of fringe to reach 62.5 fF
 let cu = abs(i_cu)/1e7
 let cint = abs(i_cint)/1e7
 let cu_ff = cu*1e15
@@ -93,35 +94,35 @@ echo "cu_ff = $&cu_ff"
 echo "cint_pf = $&cint_pf"
 meas tran c1_dn_before find v(vout) at=399n
 meas tran c1_dn_after find v(vout) at=449n
-let qc_c1_dn_pct = 100*(-1*cint*(c1_dn_after - c1_dn_before)/(1*50e-15*cu/62.5e-15) - 1)
+let qc_c1_dn_pct = 100*(-1*cint*(c1_dn_after - c1_dn_before)/(1*50e-15*cu/61.98e-15) - 1)
 echo "qc_c1_dn_pct = $&qc_c1_dn_pct"
 meas tran c1_up_before find v(vout) at=539n
 meas tran c1_up_after find v(vout) at=589n
-let qc_c1_up_pct = 100*(1*cint*(c1_up_after - c1_up_before)/(1*50e-15*cu/62.5e-15) - 1)
+let qc_c1_up_pct = 100*(1*cint*(c1_up_after - c1_up_before)/(1*50e-15*cu/61.98e-15) - 1)
 echo "qc_c1_up_pct = $&qc_c1_up_pct"
 meas tran c2_dn_before find v(vout) at=679n
 meas tran c2_dn_after find v(vout) at=729n
-let qc_c2_dn_pct = 100*(-1*cint*(c2_dn_after - c2_dn_before)/(2*50e-15*cu/62.5e-15) - 1)
+let qc_c2_dn_pct = 100*(-1*cint*(c2_dn_after - c2_dn_before)/(2*50e-15*cu/61.98e-15) - 1)
 echo "qc_c2_dn_pct = $&qc_c2_dn_pct"
 meas tran c2_up_before find v(vout) at=819n
 meas tran c2_up_after find v(vout) at=869n
-let qc_c2_up_pct = 100*(1*cint*(c2_up_after - c2_up_before)/(2*50e-15*cu/62.5e-15) - 1)
+let qc_c2_up_pct = 100*(1*cint*(c2_up_after - c2_up_before)/(2*50e-15*cu/61.98e-15) - 1)
 echo "qc_c2_up_pct = $&qc_c2_up_pct"
 meas tran c4_dn_before find v(vout) at=959n
 meas tran c4_dn_after find v(vout) at=1009n
-let qc_c4_dn_pct = 100*(-1*cint*(c4_dn_after - c4_dn_before)/(4*50e-15*cu/62.5e-15) - 1)
+let qc_c4_dn_pct = 100*(-1*cint*(c4_dn_after - c4_dn_before)/(4*50e-15*cu/61.98e-15) - 1)
 echo "qc_c4_dn_pct = $&qc_c4_dn_pct"
 meas tran c4_up_before find v(vout) at=1099n
 meas tran c4_up_after find v(vout) at=1149n
-let qc_c4_up_pct = 100*(1*cint*(c4_up_after - c4_up_before)/(4*50e-15*cu/62.5e-15) - 1)
+let qc_c4_up_pct = 100*(1*cint*(c4_up_after - c4_up_before)/(4*50e-15*cu/61.98e-15) - 1)
 echo "qc_c4_up_pct = $&qc_c4_up_pct"
 meas tran c7_dn_before find v(vout) at=1239n
 meas tran c7_dn_after find v(vout) at=1289n
-let qc_c7_dn_pct = 100*(-1*cint*(c7_dn_after - c7_dn_before)/(7*50e-15*cu/62.5e-15) - 1)
+let qc_c7_dn_pct = 100*(-1*cint*(c7_dn_after - c7_dn_before)/(7*50e-15*cu/61.98e-15) - 1)
 echo "qc_c7_dn_pct = $&qc_c7_dn_pct"
 meas tran c7_up_before find v(vout) at=1379n
 meas tran c7_up_after find v(vout) at=1429n
-let qc_c7_up_pct = 100*(1*cint*(c7_up_after - c7_up_before)/(7*50e-15*cu/62.5e-15) - 1)
+let qc_c7_up_pct = 100*(1*cint*(c7_up_after - c7_up_before)/(7*50e-15*cu/61.98e-15) - 1)
 echo "qc_c7_up_pct = $&qc_c7_up_pct"
 .endc
 .end

@@ -51,7 +51,7 @@ xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-
 .ends kf_injector_aoi21
 
 .subckt kf_injector_unit plus minus
-xc plus minus cap_cmim w=6.4u l=6.4u ; 62.5 fF, 50 fC on the 0.8 V step, on the 5 nm grid
+xc plus minus cap_cmim w=6.375u l=6.375u ; with the 0.57 fF of drawn fringe between the plates, 62.5 fF and 50 fC on the 0.8 V step
 .ends kf_injector_unit
 
 .subckt kf_injector sum vcm vrefp vrefn dump sign csel0 csel1 csel2 pwr_on vdd vss
