@@ -43,7 +43,7 @@ cup up 0 200f
 cdn dn 0 200f
 crdy rdy 0 200f
 
-* replica injector into a bench source at vcm, for Qc
+* replica core with its summing node on a bench source at vcm, for Qc
 vddr vddr 0 {vdd}
 vsum_r sum_r 0 0.8
 vcm_r vcm_r 0 0.8
@@ -57,7 +57,9 @@ rdump_r dump_rs dump_rb 50
 rsign_r sign_rs sign_rb 50
 xbdump dump_r dump_rb vddr 0 sg13g2_buf_2
 xbsign sign_r sign_rb vddr 0 sg13g2_buf_2
-xrep sum_r vcm_r vrefp_r vrefn_r dump_r sign_r vddr 0 0 vddr vddr 0 kf_injector
+* vout is held at the summing-node level and the ota is left unpowered, so only the injector moves charge
+vout_r vout_r 0 0.8
+xrep sum_r vout_r vout_r vcm_r vrefp_r vrefn_r dump_r sign_r vddr 0 0 0 vddr 0 0 vddr 0 kf_core
 
 * charge meter on the replica's summing node: its current integrated on 1 pF
 fq_r 0 q_r vsum_r 1

@@ -15,12 +15,6 @@ xbias_c vdd high vdda_c ibias_c cmph_c cmpl_c 0 kf_bias
 vcm_s vcm_s 0 0.8
 ccm_d vcm_s 0 1n
 rcm vcm_s vcm 50
-vrp_s vrp_s 0 1.0
-crp_d vrp_s 0 1n
-rrp vrp_s vrefp 50
-vrn_s vrn_s 0 0.2
-crn_d vrn_s 0 1n
-rrn vrn_s vrefn 50
 vth_s vth_s 0 0.85
 cth_d vth_s 0 1n
 rth vth_s vthh 50
@@ -36,9 +30,6 @@ rclk clk_s clk 50
 vhigh high_s 0 {dvdd}
 rhigh high_s high_r 50
 xbhigh high high_r dvdd 0 sg13g2_buf_2
-vlow low_s 0 0
-rlow low_s low_r 50
-xblow low low_r dvdd 0 sg13g2_buf_2
 
 * coil servos hold vout at the bottom, middle and top of the window, crossing over near 10 hz
 * a dc gain of 100 in each servo keeps the operating point solvable and leaves vout within 0.1 mv of its level
@@ -58,12 +49,13 @@ csrv_c srv_c 0 10u
 rsrv_c srv_c 0 1e8
 esrv_c coil_c vcm srv_c 0 1
 
-* integrator loops in precharge, each driven by an ac current into the summing node
+* integrators on kf_ota and Cint alone, each driven by an ac current into the summing node
 rcoil_a coil_a coil_ar 1.6k
 rin_a coil_ar iin_a 10meg
 cpin_a iin_a 0 2p
 iac_a 0 iin_a dc 0 ac 1n
-xcore_a iin_a vout_a vout_a vcm vrefp vrefn low high high low low low high ibias_a vdda_a vdd 0 kf_core
+xota_a iin_a vcm vout_a ibias_a vdda_a vdd 0 kf_ota
+xcint_a iin_a vout_a kf_cint
 xcmph_a vout_a vthh clk cmph_a hi_a vdda_a 0 kf_comparator
 xcmpl_a vthl vout_a clk cmpl_a lo_a vdda_a 0 kf_comparator
 
@@ -71,7 +63,8 @@ rcoil_b coil_b coil_br 1.6k
 rin_b coil_br iin_b 10meg
 cpin_b iin_b 0 2p
 iac_b 0 iin_b dc 0 ac 1n
-xcore_b iin_b vout_b vout_b vcm vrefp vrefn low high high low low low high ibias_b vdda_b vdd 0 kf_core
+xota_b iin_b vcm vout_b ibias_b vdda_b vdd 0 kf_ota
+xcint_b iin_b vout_b kf_cint
 xcmph_b vout_b vthh clk cmph_b hi_b vdda_b 0 kf_comparator
 xcmpl_b vthl vout_b clk cmpl_b lo_b vdda_b 0 kf_comparator
 
@@ -79,7 +72,8 @@ rcoil_c coil_c coil_cr 1.6k
 rin_c coil_cr iin_c 10meg
 cpin_c iin_c 0 2p
 iac_c 0 iin_c dc 0 ac 1n
-xcore_c iin_c vout_c vout_c vcm vrefp vrefn low high high low low low high ibias_c vdda_c vdd 0 kf_core
+xota_c iin_c vcm vout_c ibias_c vdda_c vdd 0 kf_ota
+xcint_c iin_c vout_c kf_cint
 xcmph_c vout_c vthh clk cmph_c hi_c vdda_c 0 kf_comparator
 xcmpl_c vthl vout_c clk cmpl_c lo_c vdda_c 0 kf_comparator
 
@@ -91,43 +85,43 @@ save all
 op
 
 * margins in saturation, the least of the three cores
-let pair_a = v(xcore_a.xota.fold_p) - v(xcore_a.xota.tail) - @n.xcore_a.xota.xn_inp.nsg13_lv_nmos[vdss]
-let pair_b = v(xcore_b.xota.fold_p) - v(xcore_b.xota.tail) - @n.xcore_b.xota.xn_inp.nsg13_lv_nmos[vdss]
-let pair_c = v(xcore_c.xota.fold_p) - v(xcore_c.xota.tail) - @n.xcore_c.xota.xn_inp.nsg13_lv_nmos[vdss]
+let pair_a = v(xota_a.fold_p) - v(xota_a.tail) - @n.xota_a.xn_inp.nsg13_lv_nmos[vdss]
+let pair_b = v(xota_b.fold_p) - v(xota_b.tail) - @n.xota_b.xn_inp.nsg13_lv_nmos[vdss]
+let pair_c = v(xota_c.fold_p) - v(xota_c.tail) - @n.xota_c.xn_inp.nsg13_lv_nmos[vdss]
 compose pair_all values $&pair_a $&pair_b $&pair_c
 let pair_margin = vecmin(pair_all)
 
-let source_a = v(vdda_a) - v(xcore_a.xota.fold_p) - @n.xcore_a.xota.xp_src_p.nsg13_lv_pmos[vdss]
-let source_b = v(vdda_b) - v(xcore_b.xota.fold_p) - @n.xcore_b.xota.xp_src_p.nsg13_lv_pmos[vdss]
-let source_c = v(vdda_c) - v(xcore_c.xota.fold_p) - @n.xcore_c.xota.xp_src_p.nsg13_lv_pmos[vdss]
+let source_a = v(vdda_a) - v(xota_a.fold_p) - @n.xota_a.xp_src_p.nsg13_lv_pmos[vdss]
+let source_b = v(vdda_b) - v(xota_b.fold_p) - @n.xota_b.xp_src_p.nsg13_lv_pmos[vdss]
+let source_c = v(vdda_c) - v(xota_c.fold_p) - @n.xota_c.xp_src_p.nsg13_lv_pmos[vdss]
 compose source_all values $&source_a $&source_b $&source_c
 let source_margin = vecmin(source_all)
 
-let pcascode_a = v(xcore_a.xota.fold_p) - v(xcore_a.xota.first) - @n.xcore_a.xota.xp_cas_p.nsg13_lv_pmos[vdss]
-let pcascode_b = v(xcore_b.xota.fold_p) - v(xcore_b.xota.first) - @n.xcore_b.xota.xp_cas_p.nsg13_lv_pmos[vdss]
-let pcascode_c = v(xcore_c.xota.fold_p) - v(xcore_c.xota.first) - @n.xcore_c.xota.xp_cas_p.nsg13_lv_pmos[vdss]
+let pcascode_a = v(xota_a.fold_p) - v(xota_a.first) - @n.xota_a.xp_cas_p.nsg13_lv_pmos[vdss]
+let pcascode_b = v(xota_b.fold_p) - v(xota_b.first) - @n.xota_b.xp_cas_p.nsg13_lv_pmos[vdss]
+let pcascode_c = v(xota_c.fold_p) - v(xota_c.first) - @n.xota_c.xp_cas_p.nsg13_lv_pmos[vdss]
 compose pcascode_all values $&pcascode_a $&pcascode_b $&pcascode_c
 let pcascode_margin = vecmin(pcascode_all)
 
-let ncascode_a = v(xcore_a.xota.first) - v(xcore_a.xota.first_low) - @n.xcore_a.xota.xn_cas_p.nsg13_lv_nmos[vdss]
-let ncascode_b = v(xcore_b.xota.first) - v(xcore_b.xota.first_low) - @n.xcore_b.xota.xn_cas_p.nsg13_lv_nmos[vdss]
-let ncascode_c = v(xcore_c.xota.first) - v(xcore_c.xota.first_low) - @n.xcore_c.xota.xn_cas_p.nsg13_lv_nmos[vdss]
+let ncascode_a = v(xota_a.first) - v(xota_a.first_low) - @n.xota_a.xn_cas_p.nsg13_lv_nmos[vdss]
+let ncascode_b = v(xota_b.first) - v(xota_b.first_low) - @n.xota_b.xn_cas_p.nsg13_lv_nmos[vdss]
+let ncascode_c = v(xota_c.first) - v(xota_c.first_low) - @n.xota_c.xn_cas_p.nsg13_lv_nmos[vdss]
 compose ncascode_all values $&ncascode_a $&ncascode_b $&ncascode_c
 let ncascode_margin = vecmin(ncascode_all)
 
-let load_a = v(xcore_a.xota.first_low) - @n.xcore_a.xota.xn_load_p.nsg13_lv_nmos[vdss]
-let load_b = v(xcore_b.xota.first_low) - @n.xcore_b.xota.xn_load_p.nsg13_lv_nmos[vdss]
-let load_c = v(xcore_c.xota.first_low) - @n.xcore_c.xota.xn_load_p.nsg13_lv_nmos[vdss]
+let load_a = v(xota_a.first_low) - @n.xota_a.xn_load_p.nsg13_lv_nmos[vdss]
+let load_b = v(xota_b.first_low) - @n.xota_b.xn_load_p.nsg13_lv_nmos[vdss]
+let load_c = v(xota_c.first_low) - @n.xota_c.xn_load_p.nsg13_lv_nmos[vdss]
 compose load_all values $&load_a $&load_b $&load_c
 let load_margin = vecmin(load_all)
 
 let vout_low = v(vout_a)
 let vout_mid = v(vout_b)
 let vout_high = v(vout_c)
-let first_low = v(xcore_a.xota.first)
-let first_high = v(xcore_c.xota.first)
-let fold_level = v(xcore_b.xota.fold_p)
-let tail_level = v(xcore_b.xota.tail)
+let first_low = v(xota_a.first)
+let first_high = v(xota_c.first)
+let fold_level = v(xota_b.fold_p)
+let tail_level = v(xota_b.tail)
 
 ac dec 10 100 100k
 let gain_low = db(v(vout_a)/(v(vcm)-v(iin_a)))

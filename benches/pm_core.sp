@@ -47,14 +47,15 @@ rlow low_s low_r 50
 xblow low low_r dvdd 0 sg13g2_buf_2
 
 * coil servo holds vout of the integrator loops at 0.7 v, crossing over near 10 hz
+* a dc gain of 100 in each servo keeps the operating point solvable and leaves vout within 0.1 mv of its level
 vset vset 0 0.7
 gsrv_a 0 srv_a vout_a vset 1u
 csrv_a srv_a 0 10u
-rsrv_a srv_a 0 1e12
+rsrv_a srv_a 0 1e8
 esrv_a coil_a vcm srv_a 0 1
 gsrv_b 0 srv_b vout_b vset 1u
 csrv_b srv_b 0 10u
-rsrv_b srv_b 0 1e12
+rsrv_b srv_b 0 1e8
 esrv_b coil_b vcm srv_b 0 1
 
 * integrator loop during a code-1 dump
@@ -86,6 +87,8 @@ vinj_r vout_r vo_r dc 0 ac 0
 iinj_r 0 vout_r dc 0 ac 0
 xload_r1 0 vout_r 0 0 sg13_lv_nmos w=16u l=0.25u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; comparator input gates
 xload_r2 0 vout_r 0 0 sg13_lv_nmos w=16u l=0.25u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+
+.nodeset v(vout_a)=0.7 v(vout_b)=0.7 v(vout_r)=0.8 v(iin_a)=0.8 v(iin_b)=0.8 v(iin_r)=0.8
 
 .control
 save all

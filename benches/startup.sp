@@ -15,9 +15,9 @@ iextra vdda 0 pwl(0 0 116u 0 116.1u 0.3m)
 * block released after the ramp
 xbias vdd pwr_on vdda ibias_ota ibias_cmph ibias_cmpl 0 kf_bias
 vota ibias_ota ota_diode 0
-xota_diode ota_diode ota_diode 0 0 sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xota_tail vdda ota_diode 0 0 sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-xota_sink vdda ota_diode 0 0 sg13_lv_nmos w=90u l=1u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.4u
+* kf_ota as a follower at 0.7 v draws its whole current from vdda
+vfollow ota_ref 0 0.7
+xota ota_out ota_ref ota_out ota_diode vdda vdd 0 kf_ota
 vcmph ibias_cmph cmph_diode 0
 xcmph ref_high ref_low clk_src cmph_diode out_high vdda 0 kf_comparator
 xcmpl ref_low ref_high clk_src ibias_cmpl out_low vdda 0 kf_comparator
@@ -40,9 +40,7 @@ xcmpl_diode_held ibias_cmpl_held ibias_cmpl_held 0 0 sg13_lv_nmos w=10u l=1u ng=
 * block enabled while its supply ramps
 xbias_ramp vdd_ramp pwr_on_ramp vdda_ramp ibias_ota_ramp ibias_cmph_ramp ibias_cmpl_ramp 0 kf_bias
 vota_ramp ibias_ota_ramp ota_diode_ramp 0
-xota_diode_ramp ota_diode_ramp ota_diode_ramp 0 0 sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xota_tail_ramp vdda_ramp ota_diode_ramp 0 0 sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-xota_sink_ramp vdda_ramp ota_diode_ramp 0 0 sg13_lv_nmos w=90u l=1u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.4u
+xota_ramp ota_out_ramp ota_ref ota_out_ramp ota_diode_ramp vdda_ramp vdd_ramp 0 kf_ota
 xcmph_ramp ref_high ref_low clk_src ibias_cmph_ramp out_high_ramp vdda_ramp 0 kf_comparator
 xcmpl_ramp ref_low ref_high clk_src ibias_cmpl_ramp out_low_ramp vdda_ramp 0 kf_comparator
 
