@@ -46,7 +46,10 @@ xbsign sign sign_r dvdd 0 sg13g2_buf_2
 vdump dump_s 0 pwl(0 0 300n 0 300.1n {dvdd} 310n {dvdd} 310.1n 0 400n 0 400.1n {dvdd} 410n {dvdd} 410.1n 0)
 rdump dump_s dump_r 50
 xbdump dump dump_r dvdd 0 sg13g2_buf_2
-vhigh high_s 0 {dvdd}
+* power-up at 10 ns, so the operating point is the power-down state, where a shunt of 1e12 ohm on every node
+* defines the nets that the header leaves floating
+.option rshunt=1e12
+vhigh high_s 0 pwl(0 0 10n 0 10.1n {dvdd})
 rhigh high_s high_r 50
 xbhigh high high_r dvdd 0 sg13g2_buf_2
 vlow low_s 0 0
@@ -62,15 +65,12 @@ xcmpl vthl vout clk cmpl cmp_lo vdda 0 kf_comparator
 ccmp_hi cmp_hi 0 10f
 ccmp_lo cmp_lo 0 10f
 
-* the start-up node of kf_bias is undefined in a dc solution with pwr_on high, so the operating point gets its running level as a hint
-.nodeset v(xbias.hdr_gate)=0 v(vdda)={vdd-0.02} v(xbias.sy)={vdd-0.02}
 
 .control
 save v(vout) v(vcm) v(iin) i(vam_ota)
 tran 0.05n 460n 0 0.2n
-meas tran vout_rst find v(vout) at=189n
-meas tran vcm_rst find v(vcm) at=189n
-meas tran iin_rst find v(iin) at=189n
+meas tran vcm_held find v(vcm) at=299n
+meas tran iin_held find v(iin) at=299n
 meas tran up_before find v(vout) at=299n
 meas tran up_after find v(vout) at=349n
 meas tran down_before find v(vout) at=399n
@@ -79,8 +79,8 @@ meas tran ota_current avg i(vam_ota) from=250n to=295n
 let ota_ua = ota_current*1e6
 let dv_up = up_after - up_before
 let dv_down = down_after - down_before
-* the resistive reset switch drops any comparator kickback current, so the offset is read on iin
-let vos_mv = 1000*(iin_rst - vcm_rst)
+* the offset that the packets see, as the summing node holds it with no input before the first dump
+let vos_mv = 1000*(iin_held - vcm_held)
 let dv_up_mv = 1000*dv_up
 let dv_down_mv = 1000*dv_down
 let asymmetry_pct = 100*(abs(dv_up) - abs(dv_down))/(0.5*(abs(dv_up) + abs(dv_down)))

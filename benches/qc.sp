@@ -58,7 +58,10 @@ xbcsel1 csel1 csel1_r dvdd 0 sg13g2_buf_2
 vcsel2 csel2_s 0 pwl(0 0 870n 0 870.1n {dvdd})
 rcsel2 csel2_s csel2_r 50
 xbcsel2 csel2 csel2_r dvdd 0 sg13g2_buf_2
-vhigh high_s 0 {dvdd}
+* power-up at 10 ns, so the operating point is the power-down state, where a shunt of 1e12 ohm on every node
+* defines the nets that the header leaves floating
+.option rshunt=1e12
+vhigh high_s 0 pwl(0 0 10n 0 10.1n {dvdd})
 rhigh high_s high_r 50
 xbhigh high high_r dvdd 0 sg13g2_buf_2
 
@@ -77,8 +80,6 @@ xrep_cu ramp_cu 0 kf_injector_unit
 vramp_cint ramp_cint 0 pwl(0 0 100n 1)
 xrep_cint ramp_cint 0 kf_cint
 
-* the start-up node of kf_bias is undefined in a dc solution with pwr_on high, so the operating point gets its running level as a hint
-.nodeset v(xbias.hdr_gate)=0 v(vdda)={vdd-0.02} v(xbias.sy)={vdd-0.02} v(vout)=0.8 v(iin)=0.8
 
 .control
 save v(vout) i(vramp_cu) i(vramp_cint)
