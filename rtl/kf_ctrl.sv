@@ -64,7 +64,7 @@ module kf_ctrl (
     // which would cost a clock per packet. A result taken at the end of a dump
     // was decided mid-dump and is dropped. Idle and precharge act alike at the
     // next edge, so the dump flop is the whole state. No packet starts once en
-    // has been seen low, so the last strobe leaves within a clock of en falling.
+    // has been seen low, so the last strobe leaves within two clocks of en falling.
     assign request    = rdy && !dump && (cmp_hi != cmp_lo);
     assign request_up = cmp_lo;
     assign fire       = request && (request_up == sign) && en_sync;

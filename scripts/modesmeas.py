@@ -82,7 +82,7 @@ def enable(run, table):
     if not ends:
         raise MeasureError("the last strobe before en falls never ends")
     out["last_strobe_ns"] = (ends[0] - last) * 1e9
-    out["en_low_strobes"] = len(strobes(run, fall + CLOCK_PERIOD + 2e-9, wake))
+    out["en_low_strobes"] = len(strobes(run, fall + 2 * CLOCK_PERIOD + 2e-9, wake))
 
     pwr_on = column(table, "pwr_on")
     inside = [v for t, v in zip(run.time, pwr_on) if SHORT_HIGH[0] <= t <= SHORT_HIGH[1]]

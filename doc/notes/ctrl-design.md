@@ -1,13 +1,13 @@
 # kf_ctrl conversion control
 
-kf_ctrl sequences wake-up and fires the charge packets of the channel. It is written in rtl/kf_ctrl.sv and synthesised onto sg13g2_stdcell, and the whole channel simulates the result as the kit's transistors. It contains an enable synchroniser, a wake-up timer, the code register and a packet sequencer. Every flip-flop is clocked on the rising edge of clk and is reset asynchronously while en is low. Every output comes straight from a flip-flop, so no output can glitch and nothing on the macro switches on the falling edge.
+kf_ctrl sequences wake-up and fires the charge packets of the channel. It is written in rtl/kf_ctrl.sv and synthesised onto sg13g2_stdcell, and the whole channel simulates the result as the kit's transistors. It contains an enable synchroniser, a wake-up timer, the code register and a packet sequencer. Every flip-flop is clocked on the rising edge of clk. en is sampled by a synchroniser, and the rest of the logic is reset synchronously while the filtered enable (pwr_on) is low. Every output comes straight from a flip-flop, so no output can glitch and nothing on the macro switches on the falling edge.
 
 ## Ports
 
 | port | direction | use |
 |---|---|---|
 | clk | in | 100 MHz clock, shared with the comparators |
-| en | in | high converts, low resets every flip-flop (buffered by kf_io) |
+| en | in | high converts, low powers down and resets the logic after two clean samples (buffered by kf_io) |
 | qsel[2:0] | in | charge code, read during the wake-up reset |
 | cmp_hi | in | integrator output above vthh, asks for a down packet |
 | cmp_lo | in | integrator output below vthl, asks for an up packet |
@@ -25,8 +25,10 @@ In the SPICE netlist the buses are written bit by bit (qsel0 qsel1 qsel2, csel0 
 
 | register | bits | reset value | function |
 |---|---|---|---|
-| en_meta | 1 | 0 | first synchroniser stage of en |
-| pwr_on | 1 | 0 | second synchroniser stage |
+| en_meta | 1 | none | first synchroniser stage of en |
+| en_sync | 1 | none | second synchroniser stage |
+| en_prev | 1 | none | en_sync one clock earlier |
+| pwr_on | 1 | 0 | set when en_sync and en_prev are both 1, cleared when both are 0 |
 | int_rst | 1 | 0 | wake-up reset in progress |
 | wake_count | 6 | 0 | clocks of wake-up reset |
 | rdy | 1 | 0 | wake-up done |
@@ -35,11 +37,11 @@ In the SPICE netlist the buses are written bit by bit (qsel0 qsel1 qsel2, csel0 
 | up, dn | 2 | 0 | strobes |
 | sign | 1 | 1 | packet polarity and precharge level |
 
-That is 17 flip-flops against a limit of 24.
+That is 19 flip-flops against a limit of 24. The synchroniser stages have no reset; they take the level of en within three clocks.
 
 ## Wake-up
 
-The edge after en rises sets en_meta. The second edge sets pwr_on and int_rst together. int_rst stays high for 64 clock periods while the bias and OTA settle with vout joined to iin, and csel follows qsel on every one of those edges (code 0 is taken as 1). On the edge that clears int_rst, rdy is set and the sequencer starts. rdy is therefore set on the 66th rising edge after en rises, 0.65 us to 0.66 us later at 100 MHz.
+The edge after en rises sets en_meta, the next en_sync and the one after en_prev. The fourth edge sets pwr_on and the fifth int_rst. int_rst stays high for 64 clock periods while the bias and OTA settle with vout joined to iin, and csel follows qsel on every one of those edges (code 0 is taken as 1). On the edge that clears int_rst, rdy is set and the sequencer starts. rdy is therefore set on the 69th rising edge after en rises, 0.68 us to 0.69 us later at 100 MHz.
 
 ## Packets
 
@@ -56,13 +58,15 @@ When dump is set, the next edge always clears it and ignores the inputs, because
 
 ## Power-down
 
-While en is low, pwr_on, int_rst, dump, up, dn, rdy and csel are 0 and sign is 1. kf_bias and kf_injector take the power-down state from pwr_on.
+pwr_on falls on the fourth rising edge after en falls, once en_sync and en_prev are both 0, and on the next edge int_rst, dump, up, dn, rdy and csel are cleared and sign is set. No packet starts once en_sync is 0, so the last strobe can be registered on the second edge after en falls and none later, and a packet already in its dump period finishes with its full strobe. kf_bias and kf_injector take the power-down state from pwr_on.
+
+A pulse of en shorter than one clock period is seen by at most one synchroniser sample, so it never finds en_sync and en_prev equal to its level. A high pulse in power-down leaves pwr_on low, and a low pulse while counting only holds back the next packet for one clock (the comparator still asks for it at the following edge), so neither changes the state of the channel. Before this filter, en reset every flip-flop asynchronously: a low pulse of any length restarted the wake-up, and en falling in a dump cut the strobe short (the enable bench, rows mode_short_low and mode_en_fall_strobe).
 
 ## Timing
 
 cmp_hi and cmp_lo have half a clock period, less the comparator and kf_io delays, to reach the flip-flops through at most three gates. A comparator that resolves slowly enough to move its output near the rising edge could leave dump and its strobe in different states. The half period is long against the regeneration time constant of a StrongARM latch (tens of picoseconds), so this case is not covered further.
 
-en is released asynchronously to clk. Every flip-flop except en_meta has its reset value at its D input until en_meta is set, so a recovery violation on release can only delay en_meta by a clock.
+en is asynchronous to clk. Only en_meta samples it, and en_sync resolves any metastability of en_meta within a clock period before anything else uses it. The kf_ctrl logic needs the clock running while en is low to reach its reset state, which the bench and the readout chip both provide.
 
 ## Synthesis
 
@@ -72,11 +76,14 @@ scripts/mapped_to_spice.py writes the SPICE subcircuit from the mapped Verilog. 
 
 ## Results
 
+The counts below are of the filtered enable (``make synth``). The delays, currents and CPU times were measured on the earlier netlist with asynchronous reset (754 transistors) and were not run again.
+
+
 | figure | value | source |
 |---|---|---|
-| flip-flops | 17 (16 sg13g2_dfrbpq_1, 1 sg13g2_dfrbp_1) | mapped netlist |
-| logic cells | 31, plus 1 sg13g2_tiehi | mapped netlist |
-| transistors | 754 (546 in flip-flops) | kit SPICE cells |
+| flip-flops | 19 sg13g2_dfrbpq_1 with reset tied off | mapped netlist |
+| logic cells | 44, plus 1 sg13g2_tiehi | mapped netlist |
+| transistors | 866 | kit SPICE cells |
 | clock to dump, up, dn, sign | 0.29 ns to 0.37 ns (slow), 0.19 ns to 0.24 ns (typical), 0.14 ns to 0.17 ns (fast) | transistors, 10 fF loads |
 | dvdd current | 33 uA averaged over the packet sequence, 28 uA with en low and clk running | transistors, typical |
 | CPU time | 148 s per simulated microsecond with a 0.1 ns step limit, 69 s with 1 ns | ngspice 45, typical, one thread, default tolerances |
