@@ -30,7 +30,7 @@ sim: synth
 
 # datasheet plot from the last typical chan run (needs matplotlib)
 plots:
-	$(PYTHON) scripts/plot_chan.py build/signoff/kaoflux.sim.chan/spec/chan/typical -o doc/plots/chan_typical.png
+	$(PYTHON) scripts/plot_chan.py build/signoff/kaoflux.sim.chan/spec/chan/typical/chan_down -o doc/plots/chan_typical.png
 
 # drawn core and its picture (needs the kit's PCells and klayout)
 PYTHON_EXE ?= $(PYTHON)

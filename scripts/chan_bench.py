@@ -98,7 +98,7 @@ def simulate(directory, kit):
         log = open(os.path.join(folder, part + ".log"), "w")
         runs[part] = (subprocess.Popen(["ngspice", "-b", part + ".cir"], cwd=folder, stdout=log,
                                        stderr=subprocess.STDOUT), log)
-    logs = {}
+    logs, failures = {}, []
     for part, (process, log) in runs.items():
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = code = os.waitstatus_to_exitcode(status)
@@ -109,7 +109,9 @@ def simulate(directory, kit):
         bad = [line for line in logs[part].splitlines() if FAILURE.search(line)]
         print(f"{part}_cpu_s = {logs[part + '_cpu']:.1f}")
         if code != 0 or bad:
-            raise BenchError(f"{part} failed (exit {code}): {bad[:3]}")
+            failures.append(f"{part} failed (exit {code}): {bad[:3]}")
+    if failures:
+        raise BenchError("; ".join(failures))
     return logs
 
 

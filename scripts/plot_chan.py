@@ -16,13 +16,13 @@ import chanmeas  # noqa: E402
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="run folder holding chan.dat and chan.scalars")
+    parser.add_argument("run", help="run folder holding chan_down.dat and chan_down.scalars")
     parser.add_argument("-o", "--output", default="doc/plots/chan_typical.png")
     parser.add_argument("--title", default="chan, typical corner (tt, 1.2 V, 27 C), schematic")
     args = parser.parse_args(argv)
 
-    table = chanmeas.read_table(os.path.join(args.run, "chan.dat"))
-    run = chanmeas.Run(table, chanmeas.read_scalars(os.path.join(args.run, "chan.scalars")))
+    table = chanmeas.read_table(os.path.join(args.run, "chan_down.dat"))
+    run = chanmeas.Run(table, chanmeas.read_scalars(os.path.join(args.run, "chan_down.scalars")))
     time_us = [t * 1e6 for t in run.time]
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 4.8), height_ratios=[3, 1])
