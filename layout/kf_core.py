@@ -418,6 +418,10 @@ def draw_trunks(canvas, trunks):
 
 # capacitors
 
+def snap(v):
+    return round(v * 200.0) / 200.0
+
+
 def draw_cmim(canvas, side, x, y):
     canvas.place(canvas.pcell("cmim", w=f"{side:.3f}u", l=f"{side:.3f}u"), x, y)
 
@@ -442,8 +446,13 @@ def draw_side_cap(canvas, device, x, y, top_trunk, bottom_trunk, rises=(4.0, 10.
 
 def draw_injector_array(canvas, units, x0, y0, bottom_trunks, line_x):
     pitch = 11.0
-    # 6.402 um is off the 5 nm grid; 6.400 um keeps the units equal and is within the LVS tolerance
-    side = 6.4
+    side = units["b0"][0].w
+    if abs(side * 200 - round(side * 200)) > 1e-6:
+        raise SystemExit(f"Cinj unit side {side} um is off the 5 nm grid")
+    # the cmim PCell insets its TopMetal1 by an amount that depends on the side, so joins use its own edges
+    plate = canvas.shapes(canvas.pcell("cmim", w=f"{side:.3f}u", l=f"{side:.3f}u"), "tm1")[0]
+    inset = plate[0]
+    half = snap(side / 2)
     plan = {(1, 1): "b2", (1, 2): "b1", (1, 3): "b2",
             (2, 1): "d", (2, 2): "b0", (2, 3): "d",
             (3, 1): "b2", (3, 2): "b1", (3, 3): "b2"}
@@ -470,16 +479,16 @@ def draw_injector_array(canvas, units, x0, y0, bottom_trunks, line_x):
         if dummy(r, c + 1):
             gx1, gx2 = ux + side + 0.6, ux + pitch - 0.6
             canvas.rect("m5", gx1 - 0.01, uy - 0.6, gx2 + 0.01, uy + side + 0.6)
-            canvas.rect("tm1", ux + side - 0.05, uy + 0.05, ux + pitch + 0.05, uy + side - 0.05)
+            canvas.rect("tm1", ux + side - inset - 0.05, uy + inset, ux + pitch + inset + 0.05, uy + side - inset)
             for vy in (uy + 1.2, uy + 3.2, uy + 5.2):
-                cx = (gx1 + gx2) / 2
+                cx = snap((gx1 + gx2) / 2)
                 canvas.rect("tv1", cx - .21, vy - .21, cx + .21, vy + .21)
         if dummy(r + 1, c):
             gy1, gy2 = uy + side + 0.6, uy + pitch - 0.6
             canvas.rect("m5", ux - 0.6, gy1 - 0.01, ux + side + 0.6, gy2 + 0.01)
-            canvas.rect("tm1", ux + 0.05, uy + side - 0.05, ux + side - 0.05, uy + pitch + 0.05)
+            canvas.rect("tm1", ux + inset, uy + side - inset - 0.05, ux + side - inset, uy + pitch + inset + 0.05)
             for vx in (ux + 1.2, ux + 3.2, ux + 5.2):
-                cy = (gy1 + gy2) / 2
+                cy = snap((gy1 + gy2) / 2)
                 canvas.rect("tv1", vx - .21, cy - .21, vx + .21, cy + .21)
 
     exit_x = x0 + 4 * pitch + side + 3.2
@@ -491,10 +500,10 @@ def draw_injector_array(canvas, units, x0, y0, bottom_trunks, line_x):
             uy = origin(r, 1)[1]
             sy = uy + offset + 1.0
             columns = [c for c in (1, 2, 3) if grid[(r, c)] == bit]
-            sx1 = origin(r, columns[0])[0] + side / 2 - 1.0
+            sx1 = origin(r, columns[0])[0] + half - 1.0
             canvas.rect("tm2", sx1, sy - 1.0, exit_x + 1.0, sy + 1.0)
             for c in columns:
-                cx = origin(r, c)[0] + side / 2
+                cx = origin(r, c)[0] + half
                 canvas.rect("tv2", cx - .45, sy - .45, cx + .45, sy + .45)
             lx = line_x[bit]
             canvas.rect("tv2", exit_x - .45, sy - .45, exit_x + .45, sy + .45)
@@ -510,10 +519,10 @@ def draw_injector_array(canvas, units, x0, y0, bottom_trunks, line_x):
             uy = origin(r, 0)[1]
             sy = uy - depth
             columns = [c for c in (1, 2, 3) if grid[(r, c)] == bit]
-            sx2 = origin(r, columns[-1])[0] + side / 2 + 0.6
+            sx2 = origin(r, columns[-1])[0] + half + 0.6
             canvas.rect("m4", entry_x - 0.145, sy - 0.2, sx2, sy + 0.2)
             for c in columns:
-                cx = origin(r, c)[0] + side / 2
+                cx = origin(r, c)[0] + half
                 canvas.rect("m5", cx - 0.5, sy - 0.35, cx + 0.5, uy - 0.5)
                 for dx in (-0.25, 0.25):
                     canvas.rect("v4", cx + dx - .095, sy - .095, cx + dx + .095, sy + .095)
@@ -522,17 +531,22 @@ def draw_injector_array(canvas, units, x0, y0, bottom_trunks, line_x):
             canvas.rect("m3", trunk.x - .145, sy - .1, entry_x + .145, sy + .1)
             canvas.via3(trunk.x, sy)
             trunk.ys.append(sy)
-    return line_top
+    return line_top, (inset, side - inset)
 
 
 # the OTA, drawn from its own tables so that a new OTA only edits these lines
 
-OTA_SPLIT = {"xn_sink": 2, "xn_tail": 2, "xp_mirror": 5, "xp_load": 5, "xn_inn": 2, "xn_inp": 2}
+OTA_SPLIT = {"xn_sink": 2, "xn_tail": 2, "xn_inn": 2, "xn_inp": 2, "xp_src_n": 4, "xp_src_p": 4,
+             "xp_cas_n": 2, "xp_cas_p": 2, "xn_cas_n": 2, "xn_cas_p": 2, "xn_load_n": 2, "xn_load_p": 2}
 OTA_ROWS = [
-    ("ota_bias", ["xn_sink/0", "xn_tail/0", "xn_bias", "xn_tail/1", "xn_sink/1"]),
+    ("ota_bias", ["xn_sink/0", "xn_tail/0", "xn_pbias", "xn_bias", "xn_cpbias", "xn_tail/1", "xn_sink/1"]),
     ("ota_out", ["xp_out", "xr_zero"]),
-    ("ota_load", ["dummy", "xp_mirror/0", "xp_load/0", "xp_load/1", "xp_mirror/1", "xp_mirror/2",
-                  "xp_load/2", "xp_load/3", "xp_mirror/3", "xp_mirror/4", "xp_load/4", "dummy"]),
+    ("ota_mirror", ["xn_cbias_bot", "xn_cbias", "dummy", "xn_load_n/0", "xn_load_p/0", "xn_load_p/1", "xn_load_n/1",
+                    "dummy", "xn_cas_n/0", "xn_cas_p/0", "xn_cas_p/1", "xn_cas_n/1", "dummy"]),
+    ("ota_cascode", ["xp_cbias_top", "xp_cbias", "dummy", "xp_cas_n/0", "xp_cas_p/0", "xp_cas_p/1", "xp_cas_n/1",
+                     "dummy"]),
+    ("ota_fold", ["xp_ncbias", "dummy", "xp_src_n/0", "xp_src_p/0", "xp_src_p/1", "xp_src_n/1", "xp_pbias",
+                  "xp_src_n/2", "xp_src_p/2", "xp_src_p/3", "xp_src_n/3", "dummy"]),
     ("ota_pair", ["dummy", "xn_inn/0", "xn_inp/0", "xn_inp/1", "xn_inn/1", "dummy"]),
 ]
 OTA_RISING = {"xn_inn": ("g",)}
@@ -565,7 +579,9 @@ def ota_rows(devices, prefix):
         elements = []
         for index, name in enumerate(names):
             if name == "dummy":
-                neighbour = names[index + 1] if index == 0 else names[index - 1]
+                # a copy of the matched piece beside it
+                before = names[index - 1] if index > 0 else ""
+                neighbour = before if "/" in before else names[index + 1]
                 device = dummy_of(pieces[neighbour], f"{row_name}_dummy{index}")
                 elements.append((device.kind, device))
                 continue
@@ -739,10 +755,9 @@ def build(stage, out):
 
     # compensation capacitor right of the second stage, below the input pair row
     if with_ota:
-        ota_right = max(row.right for row in rows[:switches - 1])
+        out_row = rows[position["ota_out"]]
         comp = devices["xota." + OTA_COMPENSATION]
-        first_x = ota_right + 0.8
-        comp_x = first_x + 2.2
+        first_x = out_row.right + 0.8
         first = place_trunk(trunks, taken, comp.nets[0], first_x, 0.2, users[comp.nets[0]])
         zero = place_trunk(trunks, taken, comp.nets[1], first_x + 0.7, 0.2, users[comp.nets[1]])
 
@@ -803,13 +818,16 @@ def build(stage, out):
         refs_y += cap.w + 3.0
 
     if with_ota:
-        out_row = rows[position["ota_out"]]
         comp_y = min(out_row.y + out_row.height / 2 - comp.w / 2, channels[switches - 1].bottom - 1.6 - comp.w)
+        # clear of every row beside the capacitor, which may be wider than the second stage
+        beside = [row.right for row in rows[:switches]
+                  if row.y - 1.0 < comp_y + comp.w and comp_y < row.y + row.height + 1.0]
+        comp_x = max([first_x + 2.2] + [right + 1.5 for right in beside])
         draw_side_cap(canvas, comp, comp_x, comp_y, first, zero)
 
     route_channels(canvas, rows, channels, trunks)
     array_y = rows_top + 1.0
-    line_top = draw_injector_array(canvas, units, x0, array_y, bottom_trunks, line_x)
+    line_top, (plate_low, plate_high) = draw_injector_array(canvas, units, x0, array_y, bottom_trunks, line_x)
 
     # top-plate lines: Metal4 risers from the switch channel, TopMetal2 up to the array
     stack_y = rows[switches].y + 1.5
@@ -822,9 +840,9 @@ def build(stage, out):
 
     # vss plane under the lines, joined to the dummy sheet and to the right-hand vss trunk
     plane_x1, plane_x2 = line_x["b0"] - 2.5, vss_x + 1.0
-    plane_y1, plane_y2 = stack_y + 3.0, array_y + 6.35
+    plane_y1, plane_y2 = stack_y + 3.0, array_y + plate_high
     canvas.rect("tm1", plane_x1, plane_y1, plane_x2, plane_y2)
-    canvas.rect("tm1", x0 + 4 * 11.0 + 6.35, array_y + 0.05, plane_x1 + 0.1, plane_y2)
+    canvas.rect("tm1", x0 + 4 * 11.0 + plate_high - 0.05, array_y + plate_low, plane_x1 + 0.1, plane_y2)
     step = (plane_y2 - plane_y1 - 2.0) / 4
     for index in range(5):
         y = plane_y1 + 1.0 + index * step
