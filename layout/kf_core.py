@@ -512,7 +512,7 @@ def draw_injector_array(canvas, units, x0, y0, bottom_trunks, line_x):
             line_top[bit] = max(line_top.get(bit, sy), sy)
 
     # bottom plates: Metal5 tabs down to Metal4 strips in the gaps, then Metal3 to trunks left of the inner units
-    entry_x = x0 + side + 2.8
+    entry_x = max(trunk.x for trunk in bottom_trunks.values()) + 1.05
     gaps = {1: [("b2", 1.6), ("b1", 2.8)], 2: [("b0", 1.6)], 3: [("b2", 1.6), ("b1", 2.8)]}
     for r, items in gaps.items():
         for bit, depth in items:
@@ -624,6 +624,14 @@ def switch_row(devices, with_reset):
     return Row("switches", elements, order=["vss", "iin", "vss"], head=tops, gate_top=True)
 
 
+def shielded(supply, nets):
+    # bottom-plate tracks at the foot of their channel, each between two supply tracks
+    order = [supply]
+    for net in nets:
+        order += [net, supply]
+    return order
+
+
 def gate_rows(devices, with_reset):
     inj = "xinj."
     common = [inj + p for p in ("xi_pd.", "xi_dumpb.", "xg_son.", "xg_von.", "xd_son1.", "xd_son2.", "xd_von1.",
@@ -638,10 +646,12 @@ def gate_rows(devices, with_reset):
     rows = [
         Row("common_n", pick(devices, common, "nmos")),
         Row("common_p", pick(devices, common, "pmos")),
-        Row("bits01_n", pick(devices, bits([0, 1]) + [inj + "xn_ref0", inj + "xn_ref1"], "nmos")),
-        Row("bits01_p", pick(devices, bits([0, 1]) + [inj + "xp_ref0", inj + "xp_ref1"], "pmos")),
-        Row("bit2_n", pick(devices, bits([2]) + [inj + "xn_ref2"] + reset_n, "nmos")),
-        Row("bit2_p", pick(devices, bits([2]) + [inj + "xp_ref2"] + reset_p, "pmos")),
+        Row("bits01_n", pick(devices, bits([0, 1]) + [inj + "xn_ref0", inj + "xn_ref1"], "nmos"),
+            order=shielded("vss", [inj + "bot0", inj + "bot1"])),
+        Row("bits01_p", pick(devices, bits([0, 1]) + [inj + "xp_ref0", inj + "xp_ref1"], "pmos"),
+            order=shielded("vdd", [inj + "bot0", inj + "bot1"])),
+        Row("bit2_n", pick(devices, bits([2]) + [inj + "xn_ref2"] + reset_n, "nmos"), order=shielded("vss", [inj + "bot2"])),
+        Row("bit2_p", pick(devices, bits([2]) + [inj + "xp_ref2"] + reset_p, "pmos"), order=shielded("vdd", [inj + "bot2"])),
     ]
     return rows
 
@@ -741,12 +751,19 @@ def build(stage, out):
     for name, device in devices.items():
         if name.startswith("xinj.xc_b"):
             units["b" + name[len("xinj.xc_b")]].append(device)
+    # every bottom-plate trunk runs between two vss trunks, because a switching net beside it
+    # kicks the plate while the top plate is on the summing node
     bottom_trunks = {}
+    first_bit = min(min(users[units[bit][0].nets[1]]) for bit in units)
+    shield_channels = {index for index in users["vss"] if first_bit <= index < top_channel}
+    shields = []
     x = x0 + 7.2
     for bit in ("b0", "b1", "b2"):
+        shields.append(place_trunk(trunks, taken, "vss", x, 0.2, shield_channels, None, top_channel))
         net = units[bit][0].nets[1]
-        bottom_trunks[bit] = place_trunk(trunks, taken, net, x, 0.2, users[net], None, top_channel)
-        x += 0.5
+        bottom_trunks[bit] = place_trunk(trunks, taken, net, x + 0.5, 0.2, users[net], None, top_channel)
+        x += 1.0
+    shields.append(place_trunk(trunks, taken, "vss", x, 0.2, shield_channels, None, top_channel))
     for bit, x in line_x.items():
         taken.append((x, 2.0, (switches, switches + 1)))
     vss_x = line_x["b2"] + 3.0
@@ -828,6 +845,8 @@ def build(stage, out):
     route_channels(canvas, rows, channels, trunks)
     array_y = rows_top + 1.0
     line_top, (plate_low, plate_high) = draw_injector_array(canvas, units, x0, array_y, bottom_trunks, line_x)
+    for shield in shields:
+        shield.ys.append(max(y for trunk in bottom_trunks.values() for y in trunk.ys))
 
     # top-plate lines: Metal4 risers from the switch channel, TopMetal2 up to the array
     stack_y = rows[switches].y + 1.5
