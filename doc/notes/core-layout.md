@@ -19,32 +19,47 @@ Every row is drawn in its own cell above a routing channel. Each terminal (each 
 
 | row | devices | width (um) | tracks (nets) |
 |---|---|---|---|
-| ota_bias | n_sink, n_tail, n_bias | 42.6 | 4 (4) |
-| ota_out | p_out (40 fingers), r_zero | 34.0 | 4 (6) |
-| ota_load | p_mirror and p_load, five pieces each, a dummy at each end | 29.3 | 3 (3) |
+| ota_bias | n_sink, n_tail, n_pbias, n_bias, n_cpbias, symmetric about n_bias | 49.4 | 6 (6) |
+| ota_out | p_out (40 fingers, n-well on vdd), r_zero | 34.0 | 4 (6) |
+| ota_mirror | n_cbias_bot, n_cbias, then n_load_n and n_load_p, then n_cas_n and n_cas_p, with dummies | 60.7 | 6 (7) |
+| ota_cascode | p_cbias_top, p_cbias, then p_cas_n and p_cas_p with dummies | 24.9 | 6 (7) |
+| ota_fold | p_ncbias, then p_src_n and p_src_p in eight pieces about p_pbias, with dummies | 68.9 | 5 (5) |
 | ota_pair | n_inn and n_inp, two pieces each, a dummy at each end | 71.2 | 5 (5) |
 | switches | n_rst, p_rst, top-plate switches and their dummies | 55.9 | 9 (8) |
 | common_n, common_p | power-down, phase and bottom-level gates, and the gates of the switch row | 43.4, 42.2 | 21 (39), 8 (24) |
-| bits01_n, bits01_p | gates of bits 0 and 1, n_ref0, n_ref1, p_ref0, p_ref1 | 55.3, 59.8 | 15 (33), 14 (37) |
-| bit2_n, bit2_p | gates of bit 2, n_ref2, p_ref2, reset drivers | 34.3, 36.6 | 10 (24), 9 (25) |
+| bits01_n, bits01_p | gates of bits 0 and 1, n_ref0, n_ref1, p_ref0, p_ref1 | 55.3, 59.8 | 17 (33), 16 (37) |
+| bit2_n, bit2_p | gates of bit 2, n_ref2, p_ref2, reset drivers | 34.3, 36.6 | 11 (24), 11 (25) |
 
-Cint's top plate drops on TopMetal1 to the iin track at the left end of the switch channel, and its bottom plate on Metal5 to the vout track. The vcm decoupling capacitor is beside the OTA, where vcm feeds the n_inp gates and the p_vcm switches, and the reference capacitors are beside the gate rows that hold n_ref and p_ref. c_comp is centred on ota_out, and r_zero ends that row, so first and zero stay within the OTA rows.
+Cint's top plate drops on TopMetal1 to the iin track at the left end of the switch channel, and its bottom plate on Metal5 to the vout track. The vcm decoupling capacitor is beside the OTA, where vcm feeds the n_inp gates and the p_vcm switches, and the reference capacitors are beside the gate rows that hold n_ref and p_ref. c_comp is centred on ota_out, right of r_zero and clear of every row beside it, and the trunks of first and zero are placed just right of that row. first therefore runs only through the channels of ota_out, ota_mirror and ota_cascode, which hold no switching net.
 
-The bounding box is 131.6 x 203.6 um, 26,794 um2, and the wiring capacitance is 1372 fF (figures kf_core.area_um2 and kf_core.wiring_fF of `signoff run signoff/core.toml --only drc,lvs,pex`, layout/kf_core.py at commit bdf76ee). The second cut, with both plates of Cinj on Metal4 trunks, was 131.6 x 209.3 um, 27,552 um2 and 1379 fF in the same run at commit 9622c53. The first cut, with every track running to trunks at the right-hand side, was 68,365 um2 and 4324 fF at commit d664fbb.
+The bounding box is 131.6 x 232.5 um, 30,606 um2, and the wiring capacitance is 1671 fF (figures kf_core.area_um2 and kf_core.wiring_fF of `signoff run signoff/core.toml --only drc,lvs,pex`, layout/kf_core.py at commit 137009d). The folded-cascode OTA added two rows and 29 um of height. The drawing with the two-stage OTA was 131.6 x 203.6 um, 26,794 um2 and 1372 fF at commit bdf76ee, and the first cut, with every track running to trunks at the right-hand side, was 68,365 um2 and 4324 fF at commit d664fbb.
 
 ## OTA
 
-The OTA is drawn from the tables OTA_SPLIT (how many pieces each device is cut into), OTA_ROWS (the rows from the bottom, with the pieces in order), OTA_RISING (terminals that rise to the switch channel instead of dropping) and OTA_GATE_TOP (rows whose gates are strapped along the top of the fingers). A new OTA edits those lines only. A row may hold NMOS, PMOS and rppd runs, each with its own tap. The input-pair row must stay the top OTA row, directly below the switch channel, and c_comp is placed beside the OTA rows below it.
+The OTA is drawn from the tables OTA_SPLIT (how many pieces each device is cut into), OTA_ROWS (the rows from the bottom, with the pieces in order), OTA_RISING (terminals that rise to the switch channel instead of dropping) and OTA_GATE_TOP (rows whose gates are strapped along the top of the fingers). A new OTA edits those lines only. A row may hold NMOS, PMOS and rppd runs, each with its own tap. A PMOS run has one n-well and one bulk net, so p_out (n-well on vdd) has a row of its own and every other PMOS row is on vdda. The input-pair row must stay the top OTA row, directly below the switch channel.
+
+The rows follow the signal. The fold row lies under the pair row, because fold_n and fold_p join the pair drains, the fold sources and the cascode sources. The cascode row lies under it, and the mirror row under that, because mirror and first join the drains of the two cascode levels. The second stage lies below, next to the mirror row that sets its gate, and the bias row with n_sink is at the bottom next to p_out's drain. Each bias stack is placed in the row of the devices it sets: p_cbias_top and p_cbias beside p_cas_n and p_cas_p, n_cbias and n_cbias_bot beside n_cas_n and n_cas_p, p_pbias inside the fold sources, and p_ncbias, n_pbias and n_cpbias beside the devices whose gates they share.
 
 ## Matching
 
 The seven Cinj units are in a 3 x 3 common-centroid core (b2 b1 b2 / d b0 d / b2 b1 b2), where the two dummies are the schematic's xc_dummy0 and xc_dummy1. A ring of 16 more dummy units surrounds it. Every dummy has both plates on vss, and the dummies' Metal5 and TopMetal1 are joined into one sheet through TopVia1 in the gaps. Top plates are strapped on TopMetal2 across each row of the array, and bottom plates on Metal4 strips in the gaps below each row.
 
-Note that 6.402 um, the unit side in kf_injector_unit, is off the 5 nm drawing grid. The unit is drawn 6.400 um square (0.06% less area in every unit, within the 1% that LVS allows), so the ratios between bits are unchanged.
+The unit is drawn at the side given in kf_injector_unit (6.375 um). The cmim PCell insets its TopMetal1 plate by 35 nm at this side (50 nm at 6.4 um), so the joins of the dummy sheet and of the vss plane are drawn from the PCell's own plate edges, and the centres of vias in the array are put on the 5 nm grid before they are drawn.
 
 The top-plate switches are placed mirror-symmetric about bit 0 in the switch row: bit 2 half, bit 1 half, bit 0, bit 1 half, bit 2 half. The devices of bits 1 and 2 are split into two equal halves, and each half keeps the order p_vcm_dt, p_vcm, p_sum, p_sum_dt, p_sum_ds.
 
-In the OTA, the input pair is drawn ABBA (n_inn, n_inp, n_inp, n_inn, each piece 25 um with 5 fingers). The mirror and its load are interdigitated in ten 10 um pieces (M L L M M L L M M L). The current sources are symmetric about n_bias (n_sink half, n_tail half, n_bias, n_tail half, n_sink half). The pair row and the mirror row end in a dummy gate on each side, one finger of the neighbouring piece with gate, drain and source on the bulk (vss for the pair, vdda for the mirror). LVS drops these shorted devices, so the device count is unchanged.
+In the OTA the matched devices are cut into equal pieces and drawn in these patterns, where A is the device on the fold_n side and B its partner:
+
+| devices | pieces | pattern |
+|---|---|---|
+| n_inn, n_inp | 2 x 25 um, 5 fingers | d A B B A d |
+| p_src_n, p_src_p | 4 x 30 um, 3 fingers | d A B B A p_pbias A B B A d |
+| p_cas_n, p_cas_p | 2 x 10 um, 1 finger | d A B B A d |
+| n_load_n, n_load_p | 2 x 4 um, 1 finger | d A B B A d |
+| n_cas_n, n_cas_p | 2 x 4 um, 1 finger | d A B B A d |
+| n_tail, n_sink | 2 pieces each | n_sink n_tail n_pbias n_bias n_cpbias n_tail n_sink |
+
+A dummy (d) is one finger of the piece beside it with gate, drain and source on the bulk (vss for NMOS, vdda for PMOS). LVS drops these shorted devices, so the device count is unchanged.
 
 ## Cinj plates
 
@@ -53,7 +68,9 @@ The two plates of every Cinj unit leave the array on opposite sides. Outside the
 | net | inside the array | out of the array |
 |---|---|---|
 | top0, top1, top2 | TopMetal2 strip across each row of units | TopMetal1 jumper on the right, under the other top-plate lines, to its own TopMetal2 line (2 um wide, 4 um pitch) that runs down to the switch row |
-| bot0, bot1, bot2 | Metal5 tab from each unit to a Metal4 strip in the gap below its row | Metal3 to a Metal4 trunk in the gap between the first and second column of units, which runs down to the bit channels |
+| bot0, bot1, bot2 | Metal5 tab from each unit to a Metal4 strip in the gap below its row | Metal3 to a Metal4 trunk in the gap between the first and second column of units, which runs down to the bit channels between two vss trunks |
+
+The bottom-plate trunks and their shields alternate at 0.5 um pitch (vss, bot0, vss, bot1, vss, bot2, vss), and the shields are tied to the vss tracks of the NMOS bit channels. In the bit channels each bottom-plate track is one of the lowest tracks, with a supply track on each side (vss below an NMOS row, vdd below a PMOS row). No gate or phase net therefore runs beside a bottom plate outside the array.
 
 The top-plate lines run over a TopMetal1 plane on vss, which reaches at least 1.5 um beyond the outer lines and covers every trunk and track below them. The plane is joined to the dummy sheet of the array and, through five via stacks, to the right-hand vss trunk. Right of the switch row each line steps down by a via stack to a Metal4 riser and a Metal3 track of the switch channel. Those three tracks are the top tracks of the channel, next to the row. Below them lie vout (at the left end only), vcm and vdd, then vss, iin and vss. Only quiet nets share the channel with the top plates, because every gate of the switch row rises to the channel above it (common_n), where the gate trunks from the bit rows end.
 
@@ -69,30 +86,43 @@ Every port of kf_core is labelled in the top cell on a pin shape. A port with a 
 
 | check | command | result |
 |---|---|---|
-| LVS | `signoff extract signoff/core.toml kf_core` and `signoff run signoff/core.toml --only lvs` | 198 devices and 17 ports match |
+| LVS | `signoff extract signoff/core.toml kf_core` and `signoff run signoff/core.toml --only lvs` | 212 devices and 17 ports match |
 | DRC | `signoff run signoff/core.toml --only drc` | no violation (density and antenna rules not run) |
-| packet charge, extracted core | `make layout && signoff sim build/extracted.toml qc --corner typical`, where build/extracted.toml is signoff/kaoflux.toml with kf_core taken from build/gds/kf_core.gds | see below |
-| phase margin, extracted core | `signoff sim signoff/core.toml pm --corner typical` | 61.4 to 63.9 deg, reset loop 61.0 to 61.9 deg (second cut 61.5 to 64.0 and 61.1 to 62.0) |
+| packet charge, extracted core | `make layout && signoff sim build/extracted.toml qc --corner CORNER`, where build/extracted.toml is signoff/kaoflux.toml with kf_core taken from build/gds/kf_core.gds | see below |
+| asymmetry, extracted core | `signoff sim build/extracted.toml asym --corner CORNER` | see below |
+| phase margin, extracted core | `signoff sim build/extracted.toml pm --corner CORNER` and `signoff sim signoff/core.toml pm --corner typical` | see below |
 
-The packet charge error (qc_c*_pct, per cent, typical corner) for layout/kf_core.py at commit bdf76ee, against the second cut (commit 9622c53) and the schematic (`signoff sim signoff/kaoflux.toml qc --corner typical`):
+The figures below are for layout/kf_core.py at commit 137009d. The packet charge error is qc_c*_pct in per cent, up and down, and the schematic gives -0.2 to +0.3 at typical.
 
-| code | schematic up, down | second cut up, down | this layout up, down |
+| code | typical | slow | fast |
 |---|---|---|---|
-| 1 | -0.22, -0.50 | +19.9, +13.7 | +0.98, -0.38 |
-| 2 | -0.17, -0.45 | +8.4, +11.3 | +0.37, +0.31 |
-| 4 | -0.31, -0.41 | +3.3, +4.3 | +0.40, +0.36 |
-| 7 | -0.31, -0.44 | +11.5, +12.5 | +0.50, +0.34 |
+| 1 | +0.12, -0.02 | -1.22, -0.69 | +0.32, -0.20 |
+| 2 | +0.25, +0.06 | -1.93, -1.08 | +0.42, -0.03 |
+| 4 | +0.36, +0.31 | -3.21, -1.77 | +0.72, +0.21 |
+| 7 | +0.10, +0.30 | -6.79, -4.14 | +1.17, +0.65 |
 
-The largest couplings that remain from a top plate or iin to a net that moves during a packet are these (fF, summed over the capacitors of the extracted netlist of the same qc run):
+| figure | bench | typical | slow | fast |
+|---|---|---|---|---|
+| asymmetry_pct | asym, build/extracted.toml | 0.07 (mismatch samples -0.49 to +0.70) | -0.71 (4 of 10 mismatch samples find no operating point) | 0.36 (mismatch samples -0.17 to +1.22) |
+| phase_margin_deg | pm, build/extracted.toml | 58.3 to 59.0 | 61.0 to 61.7 | 55.2 to 55.9 |
+| reset_margin_deg | pm, build/extracted.toml | 56.4 | 59.1 | 52.5 |
+| phase_margin_deg | pm, signoff/core.toml | 55.6 to 59.0 | | |
+| reset_margin_deg | pm, signoff/core.toml | 54.6 to 55.8 | | |
+
+The schematic gives an asymmetry of 0.38% at typical and phase margins of 59 to 66 deg. The schematic's own qc at fast (`signoff sim signoff/kaoflux.toml qc --corner fast`, same commit) is -1.33 to -1.12% down and -0.58 to -0.50% up.
+
+The extracted core misses qc at slow (every code but code 1 down, worst code 7 up at -6.8%) and at fast (code 7 up, +1.17%). The loss at slow grows with the code and is larger on up packets, so it is a packet that has not settled or not been fully transferred. Removing wiring capacitors from the extracted netlist of the slow run shows where it is not: without every wiring capacitor the packets are -0.8 to -1.0%, without the capacitors of the OTA's nets they are still -2.7% (code 4 up) and -6.1% (code 7 up), and without those of first and zero, or of the bottom plates to the supplies, nothing changes. The remaining groups (reference, gate and phase nets of the injector) could not be tried, because the slow operating point does not converge once they are removed. The wiring of first (6.8 fF to vo, 4.6 fF to pbias and 3.9 fF to fold_p, besides the supplies) costs the extracted core several degrees of phase margin, and at fast the margin is 0.2 deg above the row. One mismatch sample of asym at fast (1.22%) is outside the row.
+
+The largest couplings that remain from a top plate or iin to a net that moves during a packet are these (fF, summed over the capacitors of the extracted netlist of `signoff run signoff/core.toml --only pex` at the same commit):
 
 | net | to its own bottom plate | to any other moving net |
 |---|---|---|
-| top0 | 0.57 | 0.06 (bot1) |
+| top0 | 0.58 | 0.06 (bot1) |
 | top1 | 1.12 | 0.19 (bot2) |
-| top2 | 2.38 | 0.23 (bot1) |
-| iin | | 2.31 (OTA mirror), 2.30 (OTA tail), 0.13 (gsumb2) |
+| top2 | 2.40 | 0.23 (bot1) |
+| iin | | 2.31 (OTA fold_n), 2.30 (OTA tail) |
 
-The coupling of a top plate to its own bottom plate is 0.57 fF for every unit, and it is the edge of the unit's TopMetal1 plate seen by the 0.6 um ring of Metal5 around it, which Magic extracts beside the MIM device. Cint shows the same 0.025 fF per um of edge (3.66 fF between iin and vout). It adds 0.9% to every bit alike, and no wiring can remove it. The couplings of iin to the OTA's mirror and tail come from the n_inn fingers themselves (the gate poly beside the drain and source stripes), and those nodes return to their levels after a packet. The cross terms of 0.2 fF come from the TopMetal2 strips of bits 1 and 2 where they pass over a unit of the other bit.
+The coupling of a top plate to its own bottom plate is 0.57 fF for every unit, and it is the edge of the unit's TopMetal1 plate seen by the 0.6 um ring of Metal5 around it, which Magic extracts beside the MIM device. kf_injector_unit is sized so that the drawn unit with this fringe is 62.5 fF. Cint shows the same 0.025 fF per um of edge (3.66 fF between iin and vout). The couplings of iin to the OTA's fold_n and tail come from the n_inn fingers themselves (the gate poly beside the drain and source stripes), and those nodes return to their levels after a packet. The cross terms of 0.2 fF come from the TopMetal2 strips of bits 1 and 2 where they pass over a unit of the other bit. The top plates couple to each other on their TopMetal2 lines (up to 22 fF), which is harmless because all of them sit at vcm or on iin.
 
 The script still draws the core in three steps for debugging. `layout/kf_core.py --stage injector` draws the injector alone, to be checked against cells/kf_injector.spice, `--stage reset` adds Cint and the reset switch, and the default draws the whole core.
 
@@ -107,5 +137,7 @@ The script still draws the core in three steps for debugging. `layout/kf_core.py
 - Stacking the plate capacitors two by two put the upper band's top-plate stack 1.2 um from the lower capacitor's TopMetal1 (TM1.b, 1.64 um). The capacitors are now one to a band in the left column, 3 um apart.
 - Once tracks were cut to their terminals, a net with a single via in a channel left a Metal3 stub under the minimum area (M3.d, 8 places). A span under 0.5 um is now stretched to 0.5 um about its centre, before the tracks are packed.
 - The TopMetal1 strips from a capacitor's top plate to its trunk were 1.6 um wide, under the 1.64 um minimum (TM1.a), and left a notch at the via stack (TM1.b). They are now 1.8 um wide and cover the stack's pad.
-- With c_comp placed right of every OTA row, the wide input-pair row pushed it 35 um away from ota_out. It is now placed right of the OTA rows below the pair row, which also took 19 um off the block's width.
-- Simulated on the extracted netlist, the packets of the second cut were 3 to 20% too large (qc figures above). The Cinj top plates and iin were coupled to nets that step during a packet, mostly along Metal4 trunks that ran top, bottom, top, bottom at 0.5 um pitch for 100 um (10 to 13 fF from a top plate to a bottom plate) and through gate tracks beside the top-plate tracks in the switch channel (up to 6.6 fF). The top plates now run on TopMetal2 over a vss plane on the far side of the array from the bottom-plate trunks, and the switch gates rise out of the switch channel, as described under Cinj plates. No top plate now couples more than 0.23 fF to another moving net.
+- With c_comp placed right of every OTA row, the wide input-pair row pushed it 35 um away from ota_out. With the folded-cascode OTA the fold and mirror rows are wider still, so the trunks of first and zero are now placed right of ota_out, and c_comp right of them and clear of the rows beside it only.
+- Simulated on the extracted netlist, the packets of the second cut (commit 9622c53) were 3 to 20% too large. The Cinj top plates and iin were coupled to nets that step during a packet, mostly along Metal4 trunks that ran top, bottom, top, bottom at 0.5 um pitch for 100 um (10 to 13 fF from a top plate to a bottom plate) and through gate tracks beside the top-plate tracks in the switch channel (up to 6.6 fF). The top plates now run on TopMetal2 over a vss plane on the far side of the array from the bottom-plate trunks, and the switch gates rise out of the switch channel, as described under Cinj plates. No top plate now couples more than 0.23 fF to another moving net.
+- At 6.375 um the cmim PCell insets its TopMetal1 plate by 35 nm instead of 50 nm, and the join from the dummy sheet to the vss plane, drawn at the fixed 6.35 um of the 6.4 um unit, left a 15 nm gap (the dummy ring lost vss). Via centres at half the unit side fell on 2.5 nm and came out 0.41 um wide (TV1.a, 9 places). The joins now follow the PCell's own plate edges, and via centres are put on the 5 nm grid first.
+- The extracted core put a sign-independent 0.4 fC on every code-1 packet (qc code 1 up +0.75%, down -0.80%, asymmetry 1.49% against 0.38% on the schematic, commit 5c10f0a). Removing wiring capacitors from the extracted netlist one group at a time traced it to bot0, which ran beside switching nets: the son trunk (5.8 fF, 0.5 um away on Metal4 for four rows) and the gsumb0 and gsum0 tracks in the bit channels (3.8 and 1.3 fF). Each edge of these nets kicks bot0, and its reference switch restores the plate, so the charge reaches iin while the top plate is on the summing node and goes to vcm after it has left. Without those 42 capacitors the asymmetry was 0.17%. The bottom-plate trunks now run between vss trunks and their tracks between supply tracks (see Cinj plates), which left 0.8 fF from bot0 to any switching net (gn0), and the figures above.
