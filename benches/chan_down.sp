@@ -4,7 +4,8 @@ Kaoflux whole channel: power-down, wake-up at +1 uA, a few up strobes, then -1 u
 .include ../cells/kf_channel.spice
 
 .param tin=300n ten=353n trev=1.85u
-.option method=gear
+* the unpowered ota of the qc replica leaves nets with no dc path, which a 1e12 ohm shunt on every node defines
+.option method=gear rshunt=1e12
 .param emf='1u*(10Meg+1.6k)'
 
 .include channel_bench.inc
@@ -20,7 +21,8 @@ rq2 qsel2 0 50
 
 .control
 save v(up) v(dn) v(en) v(dvdd) v(xchan.vout) i(vam_in) i(vvdd) i(vam_cm) i(vam_rp) i(vam_rn) i(vam_th) i(vam_tl) v(q_r) v(q_cint)
-tran 1n 3.05u
+* a step limit of 0.2 ns keeps the fast corner off a collapsing step at the packet edges
+tran 1n 3.05u 0 0.2n
 
 * power-down current, summed over vdd and every reference pin
 meas tran pd_vdd avg i(vvdd) from=200n to=290n

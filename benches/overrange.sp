@@ -3,7 +3,8 @@ Kaoflux whole channel at qsel 0: no input through wake-up, then 3 uA for 0.6 us,
 .include ../cells/kf_core.spice
 .include ../cells/kf_channel.spice
 
-.option method=gear
+* the unpowered ota of the qc replica leaves nets with no dc path, which a 1e12 ohm shunt on every node defines
+.option method=gear rshunt=1e12
 .param unit_emf='1u*(10Meg+1.6k)'
 
 .include channel_bench.inc
@@ -20,7 +21,8 @@ rq2 qsel2 0 50
 
 .control
 save v(up) v(dn) v(en) v(rdy) v(dvdd) v(xchan.vout) i(vam_in) v(q_r) v(q_cint)
-tran 1n 2.5u
+* a step limit of 0.2 ns keeps the fast corner off a collapsing step at the packet edges
+tran 1n 2.5u 0 0.2n
 
 * replica packet at code 1, and replica Cint
 meas tran q_up0 find v(q_r) at=99n

@@ -4,7 +4,8 @@ Kaoflux whole channel at 2 uA: wake-up and 40 up strobes at 40 MHz
 .include ../cells/kf_channel.spice
 
 .param tin=300n ten=353n trev=10u
-.option method=gear
+* the unpowered ota of the qc replica leaves nets with no dc path, which a 1e12 ohm shunt on every node defines
+.option method=gear rshunt=1e12
 .param emf='2u*(10Meg+1.6k)'
 
 .include channel_bench.inc
@@ -20,7 +21,8 @@ rq2 qsel2 0 50
 
 .control
 save v(up) v(dn) v(en) v(dvdd) v(xchan.vout) i(vam_in) i(vvdd) i(vam_cm) i(vam_rp) i(vam_rn) i(vam_th) i(vam_tl) v(q_r) v(q_cint)
-tran 1n 2.6u
+* a step limit of 0.2 ns keeps the fast corner off a collapsing step at the packet edges
+tran 1n 2.6u 0 0.2n
 
 * replica packet charge; an up packet draws charge out of the summing node
 meas tran q_up0 find v(q_r) at=99n
