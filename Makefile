@@ -8,7 +8,7 @@ RTL_OUT := $(BUILD)/rtl
 
 .PHONY: all synth sim plots check test converge crossings modes-corners clean
 
-all: synth
+all: synth layout
 
 # synthesis of kf_ctrl
 synth: $(RTL_OUT)/kf_ctrl.spice
