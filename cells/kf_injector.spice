@@ -8,6 +8,11 @@ xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-
 xn y a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
 .ends kf_injector_slow
 
+.subckt kf_injector_late a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=0.3u l=2.4u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 ; weaker still, holds the dump open about 3 ns at slow
+xn y a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07 ps=9.8e-07
+.ends kf_injector_late
+
 .subckt kf_injector_nand2 a b y vdd vss
 xpa y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
 xpb y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
@@ -60,7 +65,7 @@ xc plus minus cap_cmim w=6.375u l=6.375u ; with the 0.57 fF of drawn fringe betw
 xi_pd pwr_on pd vdd vss kf_injector_inv
 
 * top-plate phases, break before make
-xi_dumpb dump dumpb vdd vss kf_injector_inv
+xi_dumpb dump dumpb vdd vss kf_injector_late ; slow rise keeps the top plates on the summing node into the precharge period
 xg_son dumpb von_late son vdd vss kf_injector_nor2
 xg_von dump son_late von vdd vss kf_injector_nor2
 xd_son1 son son_d1 vdd vss kf_injector_slow
