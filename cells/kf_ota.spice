@@ -41,7 +41,7 @@ xn_load_p first_low mirror vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52e-12 as=2.
 xp_out out first vdda vdd sg13_lv_pmos w=440u l=0.3u ng=40 ad=8.36e-11 as=8.69e-11 pd=0.0004552 ps=0.0004778 ; short for low gate load, n-well on vdd as its drain is vout
 
 * miller compensation
-xc_comp first zero cap_cmim w=18u l=18u ; about 0.49 pf, keeps the crossover below the fold and mirror poles
-xr_zero zero out vss rppd w=1u l=12.0u ; about 3 kohm, left-half-plane zero near the output pole
+xc_comp first zero cap_cmim w=19.5u l=19.5u ; about 0.57 pf, keeps the crossover below the fold and mirror poles
+xr_zero zero out vss rppd w=1u l=18.0u ; about 4.5 kohm, left-half-plane zero just above the loop crossover
 .ends kf_ota
 
