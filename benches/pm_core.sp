@@ -1,4 +1,4 @@
-kf_core loop gain, integrator and reset configurations, core alone with bench bias from 13 to 30 uA
+kf_core loop gain, integrator and reset configurations, core alone with a bench bias around that of kf_bias
 
 .include ../cells/kf_core.spice
 
@@ -7,12 +7,14 @@ vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
 * bias current and analog supply for each core
-* The bias runs over 13 to 30 uA, the range that kf_bias delivers from the slow to the fast corner, and
-* vdda sits behind 20 ohm, about the header's drop.
-.param ibias_set=20u
-iota_a vdda_a ibias_a {ibias_set}
-iota_b vdda_b ibias_b {ibias_set}
-iota_r vdda_r ibias_r {ibias_set}
+* The bias is the current that kf_bias gives at each corner in the startup bench (13.2, 19.8 and 29.2 uA at slow,
+* typical and fast), picked by temperature, and it is run at 0.85, 1 and 1.15 times that. vdda sits behind
+* 20 ohm, about the header's drop.
+.param ibias_scale=1
+.func ibias_corner() {ibias_scale*(temper < 0 ? 13.2u : (temper < 50 ? 19.8u : 29.2u))}
+bota_a vdda_a ibias_a i = ibias_corner()
+bota_b vdda_b ibias_b i = ibias_corner()
+bota_r vdda_r ibias_r i = ibias_corner()
 rhdr_a vdd vdda_a 20
 rhdr_b vdd vdda_b 20
 rhdr_r vdd vdda_r 20
@@ -92,8 +94,8 @@ xload_r2 0 vout_r 0 0 sg13_lv_nmos w=16u l=0.25u ng=4 ad=3.04p as=4.24p pd=17.52
 
 .control
 save all
-foreach bias 13u 20u 30u
-  alterparam ibias_set = $bias
+foreach scale 0.85 1 1.15
+  alterparam ibias_scale = $scale
   reset
   op
   let vout_op = v(vout_a)
@@ -144,7 +146,7 @@ foreach bias 13u 20u 30u
   let vout_op_precharge = {$opplot}.vout_op_precharge
   let ugf_mhz = ugf_a/1e6
   let reset_ugf_mhz = ugf_r/1e6
-  echo "bias $bias: vout_op = $&vout_op, ugf_mhz = $&ugf_mhz, reset_ugf_mhz = $&reset_ugf_mhz"
+  echo "bias scale $scale: vout_op = $&vout_op, ugf_mhz = $&ugf_mhz, reset_ugf_mhz = $&reset_ugf_mhz"
   if vout_op > 0.5 & vout_op < 0.9 & vout_op_precharge > 0.5 & vout_op_precharge < 0.9
     echo "phase_margin_deg = $&pm_a"
     echo "phase_margin_deg = $&pm_b"
