@@ -3,8 +3,9 @@ kf_core packet asymmetry at code 1
 .include ../cells/kf_core.spice
 
 * supplies
-vvdd vdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* supplies ramped from 0 over 50 ns with the block enabled, so the operating point is all zero
+vvdd vdd 0 pwl(0 0 50n {vdd})
+vdvdd dvdd 0 pwl(0 0 50n {dvdd})
 
 * bias and analog supply header
 xbias vdd high vdda ibias cmph cmpl 0 kf_bias
@@ -46,10 +47,8 @@ xbsign sign sign_r dvdd 0 sg13g2_buf_2
 vdump dump_s 0 pwl(0 0 300n 0 300.1n {dvdd} 310n {dvdd} 310.1n 0 400n 0 400.1n {dvdd} 410n {dvdd} 410.1n 0)
 rdump dump_s dump_r 50
 xbdump dump dump_r dvdd 0 sg13g2_buf_2
-* power-up at 10 ns, so the operating point is the power-down state, where a shunt of 1e12 ohm on every node
-* defines the nets that the header leaves floating
-.option rshunt=1e12
-vhigh high_s 0 pwl(0 0 10n 0 10.1n {dvdd})
+.option method=gear
+vhigh high_s 0 {dvdd}
 rhigh high_s high_r 50
 xbhigh high high_r dvdd 0 sg13g2_buf_2
 vlow low_s 0 0

@@ -3,8 +3,9 @@ kf_core packet charge at codes 1, 2, 4 and 7
 .include ../cells/kf_core.spice
 
 * supplies
-vvdd vdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* supplies ramped from 0 over 50 ns with the block enabled, so the operating point is all zero
+vvdd vdd 0 pwl(0 0 50n {vdd})
+vdvdd dvdd 0 pwl(0 0 50n {dvdd})
 
 * bias and analog supply header
 xbias vdd high vdda ibias cmph cmpl 0 kf_bias
@@ -58,10 +59,8 @@ xbcsel1 csel1 csel1_r dvdd 0 sg13g2_buf_2
 vcsel2 csel2_s 0 pwl(0 0 870n 0 870.1n {dvdd})
 rcsel2 csel2_s csel2_r 50
 xbcsel2 csel2 csel2_r dvdd 0 sg13g2_buf_2
-* power-up at 10 ns, so the operating point is the power-down state, where a shunt of 1e12 ohm on every node
-* defines the nets that the header leaves floating
-.option rshunt=1e12
-vhigh high_s 0 pwl(0 0 10n 0 10.1n {dvdd})
+.option method=gear
+vhigh high_s 0 {dvdd}
 rhigh high_s high_r 50
 xbhigh high high_r dvdd 0 sg13g2_buf_2
 

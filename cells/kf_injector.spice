@@ -65,7 +65,9 @@ xc plus minus cap_cmim w=6.375u l=6.375u ; with the 0.57 fF of drawn fringe betw
 xi_pd pwr_on pd vdd vss kf_injector_inv
 
 * top-plate phases, break before make
-xi_dumpb dump dumpb vdd vss kf_injector_late ; slow rise keeps the top plates on the summing node into the precharge period
+xi_dumpb dump dumpb_late vdd vss kf_injector_late ; slow rise keeps the top plates on the summing node into the precharge period
+xi_dumpb2 dumpb_late dumpb_n vdd vss kf_injector_inv
+xi_dumpb3 dumpb_n dumpb vdd vss kf_injector_inv ; squares the late edge, so the top-plate switches still turn off fast
 xg_son dumpb von_late son vdd vss kf_injector_nor2
 xg_von dump son_late von vdd vss kf_injector_nor2
 xd_son1 son son_d1 vdd vss kf_injector_slow

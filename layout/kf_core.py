@@ -634,7 +634,7 @@ def shielded(supply, nets):
 
 def gate_rows(devices, with_reset):
     inj = "xinj."
-    common = [inj + p for p in ("xi_pd.", "xi_dumpb.", "xg_son.", "xg_von.", "xd_son1.", "xd_son2.", "xd_von1.",
+    common = [inj + p for p in ("xi_pd.", "xi_dumpb.", "xi_dumpb2.", "xi_dumpb3.", "xg_son.", "xg_von.", "xd_son1.", "xd_son2.", "xd_von1.",
                                 "xd_von2.", "xl_set.", "xl_reset.", "xd_bot1.", "xd_bot2.", "xx_1.", "xx_2.", "xx_3.", "xx_4.")]
     def bits(ks):
         out = []
