@@ -84,6 +84,8 @@ xcmpl_r vthl vout_r clk cmpl_r lo_r vdda_r 0 kf_comparator
 
 * servo levels as a hint, since newton can miss the operating point of a servo around a high-gain ota
 .nodeset v(vout_a)=0.7 v(vout_b)=0.7 v(vout_r)=0.8 v(iin_a)=0.8 v(iin_b)=0.8 v(iin_r)=0.8
+* a 1e12 ohm shunt on every node keeps the second operating point, before the ac runs, from stalling at slow
+.option rshunt=1e12
 
 .control
 save all
