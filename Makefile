@@ -55,8 +55,8 @@ converge: synth
 	sh scripts/converge.sh
 
 # shortest bench of each block at the crossings of the specification's ranges, outside CI
-CROSSING_BENCHES := pm qc asym startup cmp
-crossings:
+CROSSING_BENCHES := ota pm qc asym startup cmp
+crossings: layout
 	mkdir -p $(BUILD)/crossings
 	status=0; for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench > $(BUILD)/crossings/$$bench.txt 2>&1 || status=1; \

@@ -13,7 +13,7 @@ xp_ncbias ncas pbias vdda vdda sg13_lv_pmos w=20u l=1u ng=2 ad=3.8e-12 as=6.8e-1
 
 * pmos cascode level, a triode replica of the sources under a replica of the cascodes
 xp_cbias_top pcas_mid pcas vdda vdda sg13_lv_pmos w=8u l=3u ng=1 ad=2.72e-12 as=2.72e-12 pd=1.668e-05 ps=1.668e-05 ; long, sets the source drop near 0.2 v
-xp_cbias pcas pcas pcas_mid vdda sg13_lv_pmos w=20u l=1u ng=2 ad=3.8e-12 as=6.8e-12 pd=2.076e-05 ps=4.136e-05 ; half a cascode at half its current
+xp_cbias pcas pcas pcas_mid vdda sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4e-12 as=3.4e-12 pd=2.068e-05 ps=2.068e-05 ; half a cascode at half its current
 
 * nmos cascode level, the same arrangement
 xn_cbias ncas ncas ncas_mid vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06 ; half a cascode at half its current
@@ -28,8 +28,8 @@ xp_src_n fold_n pbias vdda vdda sg13_lv_pmos w=120u l=1u ng=12 ad=2.28e-11 as=2.
 xp_src_p fold_p pbias vdda vdda sg13_lv_pmos w=120u l=1u ng=12 ad=2.28e-11 as=2.58e-11 pd=0.0001246 ps=0.0001452 ; matches p_src_n
 
 * pmos cascodes, 20 ua each
-xp_cas_n mirror pcas fold_n vdda sg13_lv_pmos w=40u l=1u ng=4 ad=7.6e-12 as=1.06e-11 pd=4.152e-05 ps=6.212e-05 ; 1 um, so the fold nodes follow first and mirror less, for a small systematic offset
-xp_cas_p first pcas fold_p vdda sg13_lv_pmos w=40u l=1u ng=4 ad=7.6e-12 as=1.06e-11 pd=4.152e-05 ps=6.212e-05 ; matches p_cas_n
+xp_cas_n mirror pcas fold_n vdda sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.8e-12 as=6.8e-12 pd=2.076e-05 ps=4.136e-05 ; short for a high fold pole
+xp_cas_p first pcas fold_p vdda sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.8e-12 as=6.8e-12 pd=2.076e-05 ps=4.136e-05 ; matches p_cas_n
 
 * cascoded nmos mirror
 xn_cas_n mirror ncas mirror_low vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52e-12 as=2.72e-12 pd=8.76e-06 ps=1.736e-05 ; cascode of the mirror input

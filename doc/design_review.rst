@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each fault in this table was found in the plan before design work, shown with a concrete failing case, and fixed in the plan or the design. Cases R1 to R10 come from the first reading of the plan and S1 and S2 from a second one. The last column names the deck, printed figure or recorded run that covers each case. A part that is not built yet keeps its case in ``signoff/pending``.
+Each fault in this table was found in the plan before design work, shown with a concrete failing case, and fixed in the plan or the design. Cases R1 to R10 come from the first reading of the plan and S1 and S2 from a second one. Cases C1 to C4 come from the review of the first working channel, run on its schematic at the corners and crossings, and C5 and C6 were found while closing them. The last column names the deck, printed figure or recorded run that covers each case. A part that is not built yet keeps its case in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,34 @@ Each fault in this table was found in the plan before design work, shown with a 
      - Blocks the packet size
      - The qc deck fires one 10 ns dump of each sign at codes 1, 2, 4 and 7 in kf_core and compares the delivered charge with 50 fC times the code, scaled by the corner's measured cap_cmim unit.
      - Rows packet_charge_code1_up to packet_charge_code7_down at every corner
+   * - C1
+     - The OTA gave 54 dB to 56 dB, least at the top of the window and at hot, low supply, so a code-1 down packet landed 1.049% short at ff, 1.08 V, 85 C, and the qc deck fired every packet near 0.80 V instead of from the window edges.
+     - Blocks packet charge and asymmetry at the crossings
+     - Folded-cascode first stage with the NMOS pair at vcm (64 dB or more at every corner and crossing), and qc fires down packets from 0.87 V and up packets from 0.53 V, as the channel does. The pin levels are unchanged.
+     - Rows ota_gain_window and its three crossing rows (ota deck); packet_charge rows at every corner on the extracted core; ``make crossings``
+   * - C2
+     - The asymmetry reached 1.198% in fast mismatch sample 6. The OTA offset sigma was 1.02 mV at ss 85 C and comparator reset kickback added 0.32% at fast.
+     - Blocks asymmetry_mismatch
+     - Isolating stage and clocked dummies in kf_comparator (kickback 13 to 16 times smaller), offset sigma 0.8 mV to 0.9 mV, the OTA's systematic offset cancelled by a 1.75% mirror ratio, and the top-plate switches opened on a squared edge (doc/notes/asym-mismatch.md).
+     - Row asymmetry_mismatch, 10 samples at every corner, on the extracted core; ``cmp.cmp_kick_mv``
+   * - C3
+     - With the start-up device removed, the startup deck still showed a start in 0.189 us, and start_ramp_ok was judged by no row.
+     - Hides a dead start-up
+     - A third kf_bias starts from its zero-current state with vdda up. start_us is printed only for cores that start from zero into the range of every corner.
+     - Row bias_startup with the planted fault tests/faults/no_bias_startup.patch; row bias_start_during_ramp
+   * - C4
+     - chan took 25 CPU minutes and set the CI critical path at 1,170 s before the extracted core, 30 mismatch samples and the model were added.
+     - Blocks the CI time
+     - chan runs two decks side by side (power-up with 40 up strobes, and power-down with the reversal and the down strobes). The figures keep their meaning.
+     - CPU time of each deck and the CI wall time in doc/runs.rst
+   * - C5
+     - en reset kf_ctrl asynchronously, so a low pulse shorter than a clock restarted the wake-up and en falling in a dump cut its strobe short.
+     - Loses counts and state on a glitch of en
+     - en is synchronised, filtered over two clean samples, and resets the logic synchronously. No packet starts once en has been seen low.
+     - Rows mode_en_fall_strobe, mode_en_low_strobes, mode_short_high and mode_short_low (enable deck)
+   * - C6
+     - On the first drawn core the Cinj top plates coupled up to 13 fF to their own and other bottom plates and gate nets (packets up to 20% large), and the late bottom-plate step left the largest packet 6.8% short at slow.
+     - Blocks packet charge and rate on the extracted core
+     - Shielded top-plate and bottom-plate routes, the unit trimmed for its drawn fringe, the top plates held on the summing node into the precharge period, and the OTA compensation set on the extracted core.
+     - packet_charge, asymmetry and phase_margin rows on the extracted core; the planted layout fault tests/faults/cinj_unit_wrong_bit.patch
+
