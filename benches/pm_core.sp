@@ -91,6 +91,8 @@ xload_r1 0 vout_r 0 0 sg13_lv_nmos w=16u l=0.25u ng=4 ad=3.04p as=4.24p pd=17.52
 xload_r2 0 vout_r 0 0 sg13_lv_nmos w=16u l=0.25u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 .nodeset v(vout_a)=0.7 v(vout_b)=0.7 v(vout_r)=0.8 v(iin_a)=0.8 v(iin_b)=0.8 v(iin_r)=0.8
+* a 1e12 ohm shunt on every node keeps the operating points before each ac from stalling at slow
+.option rshunt=1e12
 
 .control
 save all
