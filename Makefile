@@ -60,7 +60,7 @@ crossings: layout
 	mkdir -p $(BUILD)/crossings
 	status=0; for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench > $(BUILD)/crossings/$$bench.txt 2>&1 || status=1; \
-		grep -E '^(row|$$bench )' $(BUILD)/crossings/$$bench.txt; \
+		grep -E "^(row|$$bench )" $(BUILD)/crossings/$$bench.txt; \
 	done; exit $$status
 
 # mode decks at the slow and fast corners, outside CI
