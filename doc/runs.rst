@@ -60,3 +60,98 @@ The two runs below are of the chan deck of commit 2288ae2 at the typical corner.
      - 0.0000
 
 The rate and count errors move by less than 0.1%, so CI runs at the default tolerance. The difference between the signs moves by 0.11%, which is small against its 1% limit but shows that the sign figures carry about 0.1% of simulator error.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of each block once at the crossings of the specification's ranges, outside CI, with kf_core from its layout (benches/crossings.toml). The figures below are from commit eeeb088. kf_ctrl has no bench of its own yet (its logic bench is not built), so it is covered only by the whole-channel runs at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - ss, 1.08 V, 85 C
+     - ff, 1.08 V, 85 C
+     - ff, 1.32 V, -20 C
+     - tt, passives wcs
+     - tt, passives bcs
+   * - least OTA gain over 0.5 V to 0.9 V, dB (ota)
+     - 73.0
+     - 64.4
+     - 82.3
+     - 80.5
+     - 79.9
+   * - PMOS cascode margin vds - vdsat, V (ota)
+     - 0.094
+     - -0.053
+     - 0.115
+     - 0.120
+     - 0.109
+   * - fold source margin, V (ota)
+     - 0.011
+     - 0.026
+     - 0.017
+     - 0.010
+     - 0.019
+   * - mirror load margin, V (ota)
+     - -0.005
+     - 0.010
+     - 0.001
+     - -0.006
+     - 0.001
+   * - phase margin, integrator loop, deg (pm)
+     - 69.5
+     - 63.9
+     - 59.3
+     - 63.8
+     - 63.6
+   * - phase margin, reset loop, deg (pm)
+     - 68.3
+     - 62.0
+     - 57.2
+     - 62.9
+     - 61.7
+   * - worst packet charge of codes 1 to 7, % (qc)
+     - -0.66 (code 7 up)
+     - -0.60 (code 1 down)
+     - -0.94 (code 7 down)
+     - **-1.09 (code 4 down)**, -1.02 (code 7 down)
+     - -0.53 (code 4 down)
+   * - asymmetry at code 1, % (asym)
+     - -0.05
+     - 0.25
+     - 0.15
+     - 0.22
+     - 0.15
+   * - OTA input offset, mV (asym)
+     - 0.13
+     - 0.54
+     - 0.50
+     - 0.42
+     - 0.24
+   * - bias start, us (startup)
+     - 0.088
+     - 0.079
+     - 0.085
+     - 0.093
+     - 0.088
+   * - header drop with 0.3 mA more load, mV (startup)
+     - 26.8
+     - 23.8
+     - 12.1
+     - 15.8
+     - 18.5
+   * - comparator delay at 1 mV, ps (cmp)
+     - 775
+     - 496
+     - 287
+     - 448
+     - 450
+   * - comparator kickback on the rising edge, mV (cmp)
+     - 0.049
+     - 0.051
+     - 0.077
+     - 0.059
+     - 0.059
+
+Two cases miss. With the passives at wcs and typical transistors, the code-4 and code-7 down packets land 1.09% and 1.02% short, which is the same settling margin of the OTA that leaves packet_charge_code7_up at -1.07% at slow; both stand in ``signoff/pending``. The OTA at ff, 1.08 V, 85 C runs its PMOS cascodes 53 mV out of saturation at the top of the window and keeps 64.4 dB there, above the 60 dB of row ota_gain_window_fast_low_supply, which holds that case in CI. The mirror loads sit at the edge of saturation (within 6 mV) at ss and tt wcs without a loss of gain. The header drops 27 mV at ss, 1.08 V, 85 C with 0.3 mA more than the channel draws, against the 20 mV that the plan gives for the slow corner; it is a headroom figure of the plan with no row.
