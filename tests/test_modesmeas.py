@@ -6,21 +6,13 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import chanmeas  # noqa: E402
 import modesmeas  # noqa: E402
-from test_chanmeas import CINT, QC, ideal_channel  # noqa: E402
+from test_chanmeas import CINT, QC, ideal_channel, write_run  # noqa: E402
 
 STEP = 0.5e-9
 
 
-def write(folder, bench, names, rows, scalars=None):
-    with open(os.path.join(folder, f"{bench}.dat"), "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    values = {"qc": QC, "cint": CINT, "vlogic": 0.6}
-    values.update(scalars or {})
-    with open(os.path.join(folder, f"{bench}.scalars"), "w") as handle:
-        for name, value in values.items():
-            handle.write(f"{name} {value}\n")
+def write(folder, bench, names, rows):
+    write_run(folder, rows, bench=bench, header=" ".join(names))
 
 
 def overrange_rows(packet=QC, swap=False):

@@ -66,29 +66,33 @@ The chan and rate40 figures are from commit 2288ae2. Those of pm, startup, qc an
 
 | block | file | content |
 |---|---|---|
-| kf_ota | cells/kf_ota.spice | two-stage Miller OTA, NMOS input pair at vcm |
+| kf_ota | cells/kf_ota.spice | Miller OTA with a folded-cascode first stage, NMOS input pair at vcm |
 | kf_injector | cells/kf_injector.spice | Cinj array, PMOS top-plate switches with dummies, bottom-plate switches, local non-overlap generator |
-| kf_core | cells/kf_core.spice | kf_ota, Cint, reset switch and kf_injector (the block to be drawn) |
-| kf_comparator | cells/kf_comparator.spice | NMOS preamplifier, StrongARM latch on the falling edge, SR latch |
+| kf_core | cells/kf_core.spice, layout/kf_core.py | kf_ota, Cint, reset switch and kf_injector, drawn and extracted |
+| kf_comparator | cells/kf_comparator.spice | NMOS preamplifier, isolating stage, StrongARM latch on the falling edge, SR latch |
 | kf_bias | cells/kf_bias.spice | vdd header, beta multiplier with start-up, mirrored bias outputs |
 | kf_io | cells/kf_io.spice | input buffers, strobe drivers, comparator level clamps |
-| kf_ctrl | rtl/kf_ctrl.sv | enable synchroniser, wake-up timer, packet sequencer, strobe registers |
+| kf_ctrl | rtl/kf_ctrl.sv | enable synchroniser and filter, wake-up timer, packet sequencer, strobe registers |
 | kf_channel | cells/kf_channel.spice | the whole channel |
 
 ## Use
 
-The project needs ngspice 45, Yosys with read_slang, Python 3 with pytest, GNU make and the IHP SG13G2 kit under `PDK_ROOT`. It also needs `signoff`, the sign-off command of this workplace, which judges every figure against the specification. Only its last line, `SIGNOFF PASS`, is a sign-off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`.
+The project needs ngspice 45, Yosys with read_slang, Magic, Netgen, KLayout's Python module (`PYTHON_EXE`), Python 3 with pytest, GNU make and the IHP SG13G2 kit under `PDK_ROOT`. It also needs `signoff`, the sign-off command of this workplace, which judges every figure against the specification. Only its last line, `SIGNOFF PASS`, is a sign-off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | synthesises kf_ctrl and writes its transistor-level netlist to build/rtl/kf_ctrl.spice |
+| `make` | synthesises kf_ctrl to build/rtl/kf_ctrl.spice and draws the core to build/gds/kf_core.gds |
 | `make sim` | runs the whole channel at the typical corner and prints its rate error, wake-up time and count error |
 | `make check` | runs the project's own tests (the test command of CI) |
+| `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges |
+| `make modes-corners` | runs the mode decks (overrange, enable) at the slow and fast corners |
+| `make converge` | runs chan at typical at the default tolerance and at reltol 1e-4 |
 | `signoff run signoff/kaoflux.toml` | runs every bench at every corner and judges the rows |
+| `signoff run signoff/core.toml` | DRC, LVS and the phase margin of the drawn core alone |
 | `signoff sim signoff/kaoflux.toml BENCH --corner typical` | runs one bench at one corner |
 
 CI (`.ci/run`) builds everything from source, runs `signoff run` on each configuration in signoff/, prints the pending list and calls `make check`.
 
 ## Documents
 
-doc/datasheet.rst holds the figures and curves, doc/design_review.rst the review of the plan and how each case is covered, doc/runs.rst the recorded runs (CPU time, convergence), and doc/notes/ the design failures met on the way with their causes and fixes.
+doc/datasheet.rst holds the figures and curves, doc/design_review.rst the reviews of the plan and of the first channel and how each case is covered, doc/runs.rst the recorded runs (CPU time, CI time, convergence, crossings), and doc/notes/ the design failures met on the way with their causes and fixes.
