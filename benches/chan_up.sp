@@ -3,7 +3,7 @@ Kaoflux whole channel: wake-up at +1 uA and 40 up strobes
 .include ../cells/kf_core.spice
 .include ../cells/kf_channel.spice
 
-.param tin=1n ten=53n trev=10u
+.param tin=1n ten=103n trev=10u
 * the unpowered ota of the qc replica leaves nets with no dc path, which a 1e12 ohm shunt on every node defines
 .option method=gear rshunt=1e12
 .param emf='1u*(10Meg+1.6k)'

@@ -1,6 +1,6 @@
-* supplies
-vvdd vdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* supplies, ramped from 0 over 50 ns so that the operating point is all zero
+vvdd vdd 0 pwl(0 0 50n {vdd})
+vdvdd dvdd 0 pwl(0 0 50n {dvdd})
 
 * references: source decoupled by 1 nF, 50 Ohm and an ammeter at each pin
 vcm_s vcm_d 0 0.8
@@ -44,7 +44,7 @@ cdn dn 0 200f
 crdy rdy 0 200f
 
 * replica core with its summing node on a bench source at vcm, for Qc
-vddr vddr 0 {vdd}
+vddr vddr 0 pwl(0 0 50n {vdd})
 vsum_r sum_r 0 0.8
 vcm_r vcm_r 0 0.8
 vrp_rs vrp_rs 0 1.0

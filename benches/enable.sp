@@ -19,7 +19,7 @@ rtrig trig 0 1g
 
 * before the trigger en follows en_a; after it, en_b: a 5 ns high pulse across a rising clock edge at 1.852 us,
 * the second wake-up at 2.0 us, and a 5 ns low pulse across the rising edge at 3.302 us
-ven_a en_a 0 pwl(0 0 53n 0 53.1n {dvdd})
+ven_a en_a 0 pwl(0 0 103n 0 103.1n {dvdd})
 ven_b en_b 0 pwl(0 0 1.85u 0 1.8501u {dvdd} 1.855u {dvdd} 1.8551u 0 2u 0 2.0001u {dvdd}
 + 3.3u {dvdd} 3.3001u 0 3.305u 0 3.3051u {dvdd})
 ben en_s 0 v = v(trig) < 0.5 ? v(en_a) : v(en_b)

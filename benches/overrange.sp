@@ -13,7 +13,7 @@ Kaoflux whole channel at qsel 0: no input through wake-up, then 3 uA for 0.6 us,
 vcoil coil vcm_d pwl(0 0 1.3u 0 1.31u {3*unit_emf} 1.9u {3*unit_emf} 1.91u {unit_emf})
 
 * enable at 53 ns, code 0
-ven en_s 0 pwl(0 0 53n 0 53.1n {dvdd})
+ven en_s 0 pwl(0 0 103n 0 103.1n {dvdd})
 ren en_s en 50
 rq0 qsel0 0 50
 rq1 qsel1 0 50

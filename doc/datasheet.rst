@@ -1,14 +1,14 @@
 Kaoflux datasheet
 =================
 
-Kaoflux converts the current from a dipole pickup coil into up and down strobes, one for each charge packet Qc that the channel sends back into its summing node. The count rate is I/Qc, 20 MHz at 1 uA and Qc = 50 fC. Every figure below comes from the schematic with junction areas and estimated wire loads, simulated in ngspice on the IHP SG13G2 models. No layout has been drawn yet, so no figure is extracted, and no figure comes from a model.
+Kaoflux converts the current from a dipole pickup coil into up and down strobes, one for each charge packet Qc that the channel sends back into its summing node. The count rate is I/Qc, 20 MHz at 1 uA and Qc = 50 fC. The core (kf_ota, Cint, the reset switch and kf_injector) is drawn, and every bench that holds it simulates its extracted netlist. The bias, the comparators, kf_io and the synthesised kf_ctrl are simulated from their schematics with junction areas and estimated wire loads, in ngspice on the IHP SG13G2 models. No figure comes from a model yet.
 
 Operation
 ---------
 
-With en low, the analog supply vdda is off behind the header in kf_bias, kf_ctrl is held in reset, the top plates of the injector hold the summing node at vcm and every strobe is low. After en rises it passes a two-stage synchroniser, pwr_on rises and the integrator is held in reset (vout joined to iin through a resistive switch) for 64 clock periods while the bias and the OTA settle. rdy rises when the reset ends, and the first strobe follows after the first ramp from vcm to the edge of the window.
+With en low, the analog supply vdda is off behind the header in kf_bias, kf_ctrl is held in reset, the top plates of the injector hold the summing node at vcm and every strobe is low. After en rises it passes a synchroniser that acts only on two equal clean samples, so a pulse of en shorter than one clock changes nothing. pwr_on then rises and the integrator is held in reset (vout joined to iin through a resistive switch) for 64 clock periods while the bias and the OTA settle. rdy rises when the reset ends, and the first strobe follows after the first ramp from vcm to the edge of the window.
 
-A positive input current makes vout fall. When vout is below vthl at a falling clock edge, kf_ctrl starts an up packet at the next rising edge: for one clock period the top plates of the selected Cinj units join the summing node while their bottom plates step from vrefp to vrefn, which removes Qc = Cinj (vrefp - vrefn) from the summing node. The next period is a precharge, with the top plates back on vcm. A down packet is the same with the bottom plates precharged on vrefn. The strobe is registered on the edge that starts the dump. Packets of one sign can follow every second clock (50 MHz), and a change of sign costs one more clock.
+A positive input current makes vout fall. When vout is below vthl at a falling clock edge, kf_ctrl starts an up packet at the next rising edge: for one clock period the top plates of the selected Cinj units join the summing node while their bottom plates step from vrefp to vrefn, which removes Qc = Cinj (vrefp - vrefn) from the summing node. The top plates stay on the summing node for 2 ns to 4.5 ns of the next period, so the OTA settles the largest packet at the slow corner, and then return to vcm for the precharge. A down packet is the same with the bottom plates precharged on vrefn. The strobe is registered on the edge that starts the dump. Packets of one sign can follow every second clock (50 MHz), and a change of sign costs one more clock.
 
 Conditions
 ----------
