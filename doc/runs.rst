@@ -1,28 +1,16 @@
 Recorded runs
 =============
 
-Run time of chan
-----------------
+Run time of the whole-channel benches
+-------------------------------------
 
-chan simulates 5.05 us of the whole channel, 1,064 transistors of which 754 are the kit standard cells of kf_ctrl. It runs on one ngspice thread at the default reltol with method=gear, which the deck sets because the trapezoidal method stopped with 'timestep too small' during the up strobes (doc/notes/chan-timestep.md).
+chan is a command bench (scripts/chan_bench.py) that runs two decks side by side, each on one ngspice thread. chan_up wakes the channel at +1 uA and runs 40 up strobes (3.6 us), and gives wake_us, rate_error_pct and idd_ma. chan_down starts in power-down, wakes at +1 uA, reverses to -1 uA after a few up strobes and runs ten down strobes (3.05 us), and gives idd_pd_na, rate_error_dn_pct and count_error_pct. rate_sign_diff_pct is the down-strobe rate error of chan_down less the up-strobe rate error of chan_up. Before the split, chan was one 5.05 us deck of 25 CPU minutes (commit 2288ae2).
 
-.. list-table::
-   :header-rows: 1
+The whole channel now holds 866 transistors in kf_ctrl (the synchronised enable added two flip-flops and their logic), the extracted core with about 1,700 wiring capacitors, a whole kf_core as the Qc replica, and a 0.2 ns step limit that keeps the fast corner off a collapsing time step (chan_up at fast stopped at 1.272 us without it). Each bench prints or records its CPU time as below.
 
-   * - Corner
-     - CPU time
-     - Run
-   * - typical
-     - 25 min 5 s
-     - ``signoff sim signoff/kaoflux.toml chan --corner typical``, commit 2288ae2
-   * - slow
-     - 24 min 51 s
-     - ``signoff sim signoff/kaoflux.toml chan --corner slow``, commit 2288ae2
-   * - fast
-     - 25 min 24 s
-     - ``signoff sim signoff/kaoflux.toml chan --corner fast``, commit 2288ae2
+CPU_TABLE
 
-The three runs shared the machine with two other simulations. The deck of commit 6904135, with 100 ns less of up strobes and a 0.5 ns step limit, took 21 min 27 s at typical with three simulations sharing the machine, and that of commit a498959 took 25 min 39 s with five. Raising the step limit from 0.5 ns to 1 ns (commit 2288ae2) did not shorten the run, since the step is set by the switching of kf_ctrl and the comparators on every clock edge. chan therefore sits at the 25-minute limit of one whole-channel run and is listed in ``signoff/pending`` until the deck or the logic is shortened. ``.ci/run`` prints its own wall time at the end. On this 8-core machine a whole run of commit cfca617 took 1,533 s, with 96 min of CPU in all.
+CI_TIME
 
 Convergence
 -----------
