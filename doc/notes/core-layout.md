@@ -32,7 +32,7 @@ Every row is drawn in its own cell above a routing channel. Each terminal (each 
 
 Cint's top plate drops on TopMetal1 to the iin track at the left end of the switch channel, and its bottom plate on Metal5 to the vout track. The vcm decoupling capacitor is beside the OTA, where vcm feeds the n_inp gates and the p_vcm switches, and the reference capacitors are beside the gate rows that hold n_ref and p_ref. c_comp is centred on ota_out, right of r_zero and clear of every row beside it, and the trunks of first and zero are placed just right of that row. first therefore runs only through the channels of ota_out, ota_mirror and ota_cascode, which hold no switching net.
 
-The bounding box is 131.6 x 232.5 um, 30,606 um2, and the wiring capacitance is 1671 fF (figures kf_core.area_um2 and kf_core.wiring_fF of `signoff run signoff/core.toml --only drc,lvs,pex`, layout/kf_core.py at commit 137009d). The folded-cascode OTA added two rows and 29 um of height. The drawing with the two-stage OTA was 131.6 x 203.6 um, 26,794 um2 and 1372 fF at commit bdf76ee, and the first cut, with every track running to trunks at the right-hand side, was 68,365 um2 and 4324 fF at commit d664fbb.
+The drawing of commit 37fd434, with the larger compensation capacitor and zero resistor and the two inverters that square the late dumpb edge, is 131.6 x 238.5 um, 31,395 um2 (`make layout`). Before those changes the bounding box was 131.6 x 232.5 um, 30,606 um2, and the wiring capacitance is 1671 fF (figures kf_core.area_um2 and kf_core.wiring_fF of `signoff run signoff/core.toml --only drc,lvs,pex`, layout/kf_core.py at commit 137009d). The folded-cascode OTA added two rows and 29 um of height. The drawing with the two-stage OTA was 131.6 x 203.6 um, 26,794 um2 and 1372 fF at commit bdf76ee, and the first cut, with every track running to trunks at the right-hand side, was 68,365 um2 and 4324 fF at commit d664fbb.
 
 ## OTA
 
