@@ -21,30 +21,37 @@ Both packet signs use one binary-weighted cap_cmim Cinj array and one reference 
 
 ## Results
 
-Every figure is from the schematic (hand-written blocks with junction areas and estimated wire loads, kf_ctrl as the kit's transistors) in ngspice 45. None is extracted and none comes from the model, since neither exists yet. Each was printed by `signoff sim signoff/kaoflux.toml DECK --corner CORNER` at the commit named under the table, and CI's `signoff run` prints the same rows on every landing. A row marked pending is in `signoff/pending`.
+kf_core (kf_ota, Cint, the reset switch and kf_injector) is drawn by layout/kf_core.py, is DRC and LVS clean, and every bench that holds it simulates its extracted netlist (signoff/kaoflux.toml lists it with its layout). kf_bias, kf_comparator, kf_io and the synthesised kf_ctrl are simulated from their schematics with junction areas and estimated wire loads, as the kit's transistors, in ngspice 45. No figure comes from a model yet. The column "netlist" says which core the figure saw.
 
-| row | figure (deck) | limit | typical | slow | fast | status |
+The figures of the core benches (ota, pm, qc, asym, startup) are those of the CI run of commit 37fd434 on a clean clone, read from its run folders. The whole-channel benches (chan, rate40, overrange, enable) of that run had not finished when these figures were written, so their column gives the last finished run, on the schematic core, and names it. A row marked pending is in `signoff/pending`.
+
+| row | figure (bench) | limit | typical | slow | fast | netlist, run |
 |---|---|---|---|---|---|---|
-| function_typical, function_corners | count error, % (chan) | -1 to 1 | 0.074 | 0.233 | -0.111 | met |
-| count_rate_1uA | rate error over 40 up strobes at 1 uA, % (chan) | -1 to 1 | -0.141 | 0.012 | -0.358 | met on the schematic; the extracted core is pending |
-| count_rate_down | rate error over the down strobes at -1 uA, % (chan) | -1 to 1 | 0.062 | -0.032 | 0.313 | met |
-| count_rate_sign_difference | down less up rate error, % (chan) | -1 to 1 | 0.204 | -0.044 | 0.671 | met |
-| count_rate_2uA (stretch) | rate error at 2 uA, 40 MHz, % (rate40) | -1 to 1 | -0.222 | | | met, gates nothing |
-| wake_up | en to the first valid count, us (chan) | 2 max | 1.130 | 1.170 | 1.089 | met |
-| powerdown_current | vdd and reference pins, en low, nA (chan) | 200 max, fast | 13.1 | 4.8 | 140.2 | met |
-| active_current | vdd while counting at 20 MHz, mA (chan) | 0.9 max, typical | 0.623 | 0.414 | 0.920 | met (held at typical only) |
-| asymmetry | up against down packet at code 1, % (asym) | -1 to 1 | 0.066 | -0.061 | 0.689 | met on the schematic; the extracted core is pending |
-| asymmetry_mismatch | the same, 10 fixed-seed samples, % (asym) | -1 to 1 | -0.356 to 0.689 | -0.384 to 0.668 | -0.239 to 1.198 | met at typical, where CI draws the samples; missed at fast in sample 6, pending as asymmetry-mismatch-fast |
-| packet_charge_code1_up to _code7_down | packet charge at codes 1, 2, 4, 7 against 50 fC times the code, worst of eight, % (qc) | -1 to 1 | -0.446 | -0.687 | -0.659 | met |
-| phase_margin | integrator loop, dump and precharge, deg (pm) | 55 min | 65.2 | 67.6 | 63.1 | met on the schematic; the extracted core is pending |
-| phase_margin_reset | OTA in the wake-up reset, deg (pm) | 45 min | 64.1 | 66.7 | 61.4 | met on the schematic; the extracted core is pending |
-| bias_startup | pwr_on to bias within 5%, us (startup) | 1 max | 0.090 | 0.094 | 0.082 | met |
-| model_agreement, nonlinearity | model (model) | 1%, 0.5% | | | | not built, pending |
-| logic_bench, logic_reset | logic bench and reset test (logic) | 0 | | | | not built, pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | OpenROAD flow on kf_ctrl (flow) | 0, 0 ns | | | | not built, pending |
-| core_area (reported) | drawn kf_core, um2 | | | | | not drawn yet |
+| function_typical, function_corners | count error, % (chan) | -1 to 1 | 0.348 | | | schematic core, commit 892071a; slow and fast of that run stopped on their operating point, which commit 37fd434 mends |
+| count_rate_1uA | rate error over 40 up strobes at 1 uA, % (chan) | -1 to 1 | -0.168 | | | as above |
+| count_rate_down, count_rate_sign_difference | down rate error, down less up, % (chan) | -1 to 1 | 0.040, 0.208 | | | as above |
+| wake_up | en to the first valid count, us (chan) | 2 max | 1.160 | | | as above |
+| active_current | vdd while counting at 20 MHz, mA (chan) | 0.9 max, typical | 0.755 | | | as above |
+| powerdown_current | vdd and reference pins, en low, nA (chan) | 200 max, fast | 14.8 | | | as above |
+| mode rows (overrange, enable) | no input 0 strobes, 50.0 MHz above full scale, count error 0.034%, code 1 at qsel 0, code held while counting, full strobe when en falls, no strobe while en is low, no wake on a 5 ns pulse, wake-up 1.152 us, no reset on a 5 ns low pulse | see signoff/kaoflux.toml | all met | not run | not run | schematic core and the two-stage OTA, commit 3dc695c (overrange, enable at typical) |
+| asymmetry | up against down packet at code 1, % (asym) | -1 to 1 | 0.177 | 0.068 | 0.339 | extracted core, CI of 37fd434 |
+| asymmetry_mismatch | the same, 10 fixed-seed samples at each corner, % (asym) | -1 to 1 | -0.87 to 0.67 over the 30 samples | | | extracted core, commit 1e6dbc4 (`signoff sim ... asym`) |
+| packet_charge_code1_up to _code7_down | packet charge against 50 fC times the code, worst of eight, % (qc) | -1 to 1 | -0.836 | **-1.067** (code 7 up) | -0.787 | extracted core, CI of 37fd434; code 7 up at slow is pending |
+| phase_margin | integrator loop, dump and precharge, deg (pm) | 55 min | 64.4 | 68.6 | 62.4 | extracted core, CI of 37fd434 |
+| phase_margin_reset | OTA in the wake-up reset, deg (pm) | 45 min | 63.0 | 67.2 | 60.0 | extracted core, CI of 37fd434 |
+| phase_margin (core configuration) | the drawn core alone, bias at 0.85 to 1.15 times kf_bias's, deg (pm_core) | 55 min | 59.6 to 71.0 over the corners | | | extracted core, commit 6ffa211 (`signoff sim signoff/core.toml pm`) |
+| ota_gain_window and three crossing rows | least OTA gain over vout 0.5 V to 0.9 V, dB (ota) | 60 min | 80.2 | 79.6 | 68.9 | kf_ota and Cint, CI of 37fd434; 73.0, 64.4 and 82.3 dB at the crossings |
+| bias_startup | start from zero current, and after release, us (startup) | 1 max | 0.089 | 0.097 | 0.086 | schematic (kf_bias), CI of 37fd434 |
+| bias_start_during_ramp | core enabled during a 100 us ramp settles (startup) | 1 | 1 | 1 | 1 | as above |
+| count_rate_2uA (stretch) | rate error at 2 uA, 40 MHz, % (rate40) | -1 to 1 | | | | running in the CI of 37fd434 |
+| core_area (reported) | bounding box of the drawn core, um2 | | 31,395 | | | `make layout`, commit 37fd434 |
+| model_agreement, nonlinearity, logic_bench, logic_reset, flow rows | | | | | | not built, pending |
 
-The chan and rate40 figures are from commit 2288ae2. Those of pm, startup, qc and asym are from commit 6904135, except asym and qc at the slow corner, which are from commit ac5caa8 after their operating-point hint was added. Each chan run also prints the input current measured in the coil branch beside its rate figures (999.9 nA and -1000.0 nA at typical), the replica packet (50.08 fC up and 49.93 fC down at typical) and the current of each pin in power-down.
+The packet charges are referred to the unit capacitor of each corner (cap_cmim at wcs and bcs), and the drawn unit is trimmed for its plate fringe (doc/notes/injector-unit-fringe.md). The crossings outside CI are in doc/runs.rst; one of them misses (code-4 and code-7 down packets at -1.09% and -1.02% with typical transistors and passives at wcs) and stands in `signoff/pending`.
+
+![kf_core layout](doc/plots/kf_core_layout.png)
+
+The drawn core, from `make doc/plots/kf_core_layout.png` (scripts/plot_layout.py). The decoupling capacitors of vrefp, vrefn and vcm and Cint stand in the left column, the Cinj array with its ring of dummies at the top, the injector's gate rows in the middle, and the OTA rows at the bottom with the compensation capacitor beside the second stage.
 
 ## Pins
 
