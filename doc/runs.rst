@@ -8,9 +8,37 @@ chan is a command bench (scripts/chan_bench.py) that runs two decks side by side
 
 The whole channel now holds 866 transistors in kf_ctrl (the synchronised enable added two flip-flops and their logic), the extracted core with about 1,700 wiring capacitors, a whole kf_core as the Qc replica, and a 0.2 ns step limit that keeps the fast corner off a collapsing time step (chan_up at fast stopped at 1.272 us without it). Each bench prints or records its CPU time as below.
 
-CPU_TABLE
+.. list-table::
+   :header-rows: 1
 
-CI_TIME
+   * - Bench, corner
+     - CPU time
+     - Run
+   * - chan_up, typical
+     - 938 s
+     - schematic core, two-stage OTA, ``signoff sim signoff/kaoflux.toml chan --corner typical``, commit 3dc695c (chan_up_cpu_s)
+   * - chan_down, typical
+     - 694 s
+     - the same run (chan_down_cpu_s)
+   * - chan_up, typical
+     - 1,001 s
+     - schematic core, folded-cascode OTA, ``signoff sim signoff/kaoflux.toml chan``, commit 892071a
+   * - chan_down, typical
+     - 746 s
+     - the same run
+   * - overrange, typical
+     - about 12 min
+     - wall time of ``signoff sim ... overrange --corner typical`` with seven other simulations, commit 3dc695c
+   * - enable, typical
+     - about 19 min
+     - the same for enable
+   * - asym, qc, pm, ota, startup, cmp
+     - about 1 min each
+     - one corner, one run each
+
+The CPU times of the extracted core were not recorded before the end of this work: in the CI run of commit 37fd434 on a clean clone, chan, overrange and enable on the extracted core were still running after 26 minutes of wall time, with nine simulations sharing the eight cores, so the extracted core with its whole-core Qc replica and the 0.2 ns step limit at least doubles the cost of a whole-channel run.
+
+A clean clone of commit eeeb088 ran ``.ci/run`` and failed: chan at the slow corner found no operating point (both decks stopped at the initial time point), which commit 37fd434 mends by ramping the supplies from zero. The CI run of commit 37fd434 was started at once; its whole-channel benches had not finished when this record was written, so the CI wall time of the drawn core is not known yet. It is expected to exceed the 30-minute aim: the longest decks (enable, 3.8 us, and chan_up, 3.6 us) are the critical path, and the extracted core made them slower. Splitting enable into two decks of about 2 us (its first wake-up, and a wake-up from power-down with qsel = 2) and starting chan's two decks at once are the next steps for the CI time, and the model bench still has to fit.
 
 Convergence
 -----------
@@ -47,7 +75,7 @@ The two runs below are of the chan deck of commit 2288ae2 at the typical corner.
      - 1.1295
      - 0.0000
 
-The rate and count errors move by less than 0.1%, so CI runs at the default tolerance. The difference between the signs moves by 0.11%, which is small against its 1% limit but shows that the sign figures carry about 0.1% of simulator error.
+The rate and count errors move by less than 0.1%, so CI runs at the default tolerance. make converge was not run again after chan was split into two decks. The difference between the signs moves by 0.11%, which is small against its 1% limit but shows that the sign figures carry about 0.1% of simulator error.
 
 Crossings
 ---------

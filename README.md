@@ -43,7 +43,7 @@ The figures of the core benches (ota, pm, qc, asym, startup) are those of the CI
 | ota_gain_window and three crossing rows | least OTA gain over vout 0.5 V to 0.9 V, dB (ota) | 60 min | 80.2 | 79.6 | 68.9 | kf_ota and Cint, CI of 37fd434; 73.0, 64.4 and 82.3 dB at the crossings |
 | bias_startup | start from zero current, and after release, us (startup) | 1 max | 0.089 | 0.097 | 0.086 | schematic (kf_bias), CI of 37fd434 |
 | bias_start_during_ramp | core enabled during a 100 us ramp settles (startup) | 1 | 1 | 1 | 1 | as above |
-| count_rate_2uA (stretch) | rate error at 2 uA, 40 MHz, % (rate40) | -1 to 1 | | | | running in the CI of 37fd434 |
+| count_rate_2uA (stretch) | rate error at 2 uA, 40 MHz, % (rate40) | -1 to 1 | -0.211 | | | extracted core, CI of 37fd434 |
 | core_area (reported) | bounding box of the drawn core, um2 | | 31,395 | | | `make layout`, commit 37fd434 |
 | model_agreement, nonlinearity, logic_bench, logic_reset, flow rows | | | | | | not built, pending |
 
