@@ -49,127 +49,109 @@ Figures
      - Typical
      - Slow
      - Fast
-     - Deck
-   * - Count rate error at +1 uA, 40 up strobes
-     - -0.141%
-     - 0.012%
-     - -0.358%
-     - chan
-   * - Count rate error at -1 uA, down strobes
-     - 0.062%
-     - -0.032%
-     - 0.313%
-     - chan
-   * - Count error, +1 uA then -1 uA
-     - 0.074%
-     - 0.233%
-     - -0.111%
-     - chan
-   * - Input current measured in the coil branch, up and down
-     - 999.9 nA, -1000.0 nA
-     - 1000.0 nA, -1000.0 nA
-     - 999.9 nA, -1000.1 nA
-     - chan
-   * - Replica packet at code 1, up and down
-     - 50.08 fC, 49.93 fC
-     - 54.97 fC, 54.88 fC
-     - 45.13 fC, 45.06 fC
-     - chan
-   * - Replica Cint
-     - 2.000 pF
-     - 2.199 pF
-     - 1.801 pF
-     - chan
-   * - Wake-up, en to the first valid count
-     - 1.130 us
-     - 1.170 us
-     - 1.089 us
-     - chan
-   * - Power-down current, vdd and references
-     - 13.1 nA
-     - 4.8 nA
-     - 140.2 nA
-     - chan
-   * - vdd current counting at 20 MHz
-     - 0.623 mA
-     - 0.414 mA
-     - 0.920 mA
-     - chan
-   * - Count rate error at 2 uA (40 MHz)
-     - -0.222%
-     -
-     -
-     - rate40
-   * - Packet asymmetry at code 1
-     - 0.066%
-     - -0.061%
-     - 0.689%
-     - asym
-   * - Packet asymmetry, 10 mismatch samples
-     - -0.356% to 0.689%
-     - -0.384% to 0.668%
-     - -0.239% to 1.198%
-     - asym
-   * - OTA input offset, 10 mismatch samples
-     - -1.38 mV to 1.75 mV
-     - -1.56 mV to 1.36 mV
-     - -1.13 mV to 2.36 mV
-     - asym
-   * - Packet charge error, codes 1, 2, 4, 7, both signs, worst
-     - -0.446%
-     - -0.687%
-     - -0.659%
-     - qc
-   * - Phase margin, integrator loop (dump, precharge)
-     - 65.6, 65.2 deg
-     - 68.1, 67.6 deg
-     - 63.5, 63.1 deg
-     - pm
-   * - Unity-gain frequency of the integrator loop
-     - 79.7 MHz
-     - 67.8 MHz
-     - 88.0 MHz
-     - pm
-   * - Phase margin, wake-up reset
-     - 64.1 deg
-     - 66.7 deg
-     - 61.4 deg
-     - pm
-   * - OTA low-frequency gain
-     - 55.5 dB
-     - 54.2 dB
-     - 56.2 dB
-     - pm
-   * - OTA supply current
-     - 492 uA
-     - 333 uA
-     - 714 uA
-     - asym
-   * - Bias start-up after pwr_on
-     - 0.090 us
-     - 0.094 us
-     - 0.082 us
-     - startup
-   * - OTA bias current
+     - Netlist and run
+   * - Count error, +1 uA then -1 uA (chan)
+     - 0.348%
+     - 
+     - 
+     - schematic core, commit 892071a
+   * - Rate error at +1 uA, 40 up strobes (chan)
+     - -0.168%
+     - 
+     - 
+     - schematic core, commit 892071a
+   * - Rate error at 2 uA, 40 MHz (rate40)
+     - -0.211%
+     - 
+     - 
+     - extracted core, CI of 37fd434
+   * - Wake-up, en to the first valid count (chan)
+     - 1.160 us
+     - 
+     - 
+     - schematic core, commit 892071a
+   * - Active supply current at 20 MHz (chan)
+     - 0.755 mA
+     - 
+     - 
+     - schematic core, commit 892071a
+   * - Asymmetry at code 1 (asym)
+     - 0.177%
+     - 0.068%
+     - 0.339%
+     - extracted core, CI of 37fd434
+   * - Asymmetry, 10 mismatch samples a corner (asym)
+     - -0.87% to 0.67% over the 30 samples
+     - 
+     - 
+     - extracted core, commit 1e6dbc4
+   * - OTA input offset, nominal (asym)
+     - 0.34 mV
+     - 0.19 mV
+     - 0.93 mV
+     - extracted core, CI of 37fd434
+   * - Worst packet charge, codes 1 to 7 (qc)
+     - -0.84%
+     - -1.07%
+     - -0.79%
+     - extracted core, CI of 37fd434
+   * - Phase margin, integrator loop (pm)
+     - 64.4 deg
+     - 68.6 deg
+     - 62.4 deg
+     - extracted core, CI of 37fd434
+   * - Loop crossover (pm)
+     - 62 MHz
+     - 50 MHz
+     - 67 MHz
+     - extracted core, CI of 37fd434
+   * - Phase margin, reset loop (pm)
+     - 63.0 deg
+     - 67.2 deg
+     - 60.0 deg
+     - extracted core, CI of 37fd434
+   * - Least OTA gain over 0.5 V to 0.9 V (ota)
+     - 80.2 dB
+     - 79.6 dB
+     - 68.9 dB
+     - kf_ota and Cint, CI of 37fd434
+   * - Bias start from zero current (startup)
+     - 0.089 us
+     - 0.097 us
+     - 0.086 us
+     - kf_bias, CI of 37fd434
+   * - Bias current into the OTA (startup)
      - 19.8 uA
      - 13.2 uA
      - 29.2 uA
-     - startup
-   * - Header drop at full load
-     - 17.1 mV
-     - 18.9 mV
-     - 18.7 mV
-     - startup
+     - kf_bias, CI of 37fd434
+   * - Header drop with the analog load and 0.3 mA more (startup)
+     - 17.0 mV
+     - 19.9 mV
+     - 17.3 mV
+     - kf_bias, CI of 37fd434
+   * - Core area (make layout)
+     - 31,395 um2
+     - 
+     - 
+     - drawn core, commit 37fd434
 
-The chan and rate40 figures are from commit 2288ae2, the others from commit 6904135 (asym and qc at the slow corner from commit ac5caa8), each printed by ``signoff sim`` on the schematic. The packet asymmetry misses its 1% limit in one fast mismatch sample and stays in ``signoff/pending`` (doc/notes/asym-fast-kickback.md).
+The whole-channel figures on the extracted core were still being run when this sheet was written, so the chan figures above are the last finished run, on the schematic core. The packet charge of a code-7 up packet at slow misses its 1% limit and stands in ``signoff/pending``. The mode decks (overrange and enable) met every row at typical on the schematic core of commit 3dc695c and have not been run at slow and fast (``make modes-corners``).
 
-The rate error is f Qc / I - 1 over the last 40 up strobes (or all down strobes after the first), with I measured in the coil branch and the input charge corrected by Cint times the change of vout over the same interval. Qc is the mean of one up and one down packet of a replica kf_injector in the same deck whose summing side is a bench source at vcm. The count error is the signed strobe count times Qc against the signed coil charge from the first to the last strobe, corrected the same way, over the gross coil charge. The power-down figure is the sum of the magnitudes of the currents into vdd and every reference pin with en low and no input, averaged from 200 ns to 290 ns of a transient. Wake-up is the time from en rising to the first strobe whose interval to the next lies within one clock period of Qc/I.
+The rate error is f Qc / I - 1 over the last 40 up strobes (or all down strobes after the first), with I measured in the coil branch and the input charge corrected by Cint times the change of vout over the same interval. Qc is the mean of one up and one down packet of a replica kf_core in the same deck (drawn, like the core of the channel) whose summing node is a bench source at vcm, with vout held at the same level and its OTA unpowered. The count error is the signed strobe count times Qc against the signed coil charge from the first to the last strobe, corrected the same way, over the gross coil charge. The power-down figure is the sum of the magnitudes of the currents into vdd and every reference pin with en low and no input, averaged from 200 ns to 290 ns of a transient. Wake-up is the time from en rising to the first strobe whose interval to the next lies within one clock period of Qc/I.
 
 .. image:: plots/chan_typical.png
 
 The plot, drawn by ``make plots`` (scripts/plot_chan.py) from chan at the typical corner of commit 2288ae2, shows vout and the strobes of chan at the typical corner: power-down, the reset after en rises, 40 up strobes at +1 uA and the down strobes after the input reverses.
 
+Layout
+------
+
+.. image:: plots/kf_core_layout.png
+
+The drawn core (layout/kf_core.py, picture from scripts/plot_layout.py): decoupling capacitors and Cint in the left column, the Cinj array in a 3 by 3 common centroid with a ring of dummy units at the top, the injector's gate rows with shielded top-plate and bottom-plate routes in the middle, and the OTA at the bottom with its input pair, sources, cascodes and mirror interdigitated with dummies. DRC and LVS are run by ``signoff run signoff/core.toml``.
+
 Not yet shown
 -------------
 
-Layout, extraction, the real-number model with its nonlinearity sweep, the logic bench, the OpenROAD flow and the planted faults are not built yet, and the crossings outside CI have not been run. ``signoff/pending`` lists each of them and every figure that misses its limit.
+The real-number model with its nonlinearity sweep, the logic bench and reset test, the OpenROAD flow, the planted model and logic faults, and the mode decks at slow and fast are not built or not run yet. ``signoff/pending`` lists each of them and every figure that misses its limit.
