@@ -23,17 +23,17 @@ Both packet signs use one binary-weighted cap_cmim Cinj array and one reference 
 
 kf_core (kf_ota, Cint, the reset switch and kf_injector) is drawn by layout/kf_core.py, is DRC and LVS clean, and every bench that holds it simulates its extracted netlist (signoff/kaoflux.toml lists it with its layout). kf_bias, kf_comparator, kf_io and the synthesised kf_ctrl are simulated from their schematics with junction areas and estimated wire loads, as the kit's transistors, in ngspice 45. No figure comes from a model yet. The column "netlist" says which core the figure saw.
 
-The figures of the core benches (ota, pm, qc, asym, startup) are those of the CI run of commit 37fd434 on a clean clone, read from its run folders. The whole-channel benches (chan, rate40, overrange, enable) of that run had not finished when these figures were written, so their column gives the last finished run, on the schematic core, and names it. A row marked pending is in `signoff/pending`.
+The figures of the core benches (ota, pm, qc, asym, startup) are those of the CI run of commit 37fd434 on a clean clone, read from its run folders. The whole-channel figures (chan, rate40, overrange) are from the same run. enable had not finished when these figures were written, so the mode row gives the last finished run, on the schematic core, and names it. A row marked pending is in `signoff/pending`.
 
 | row | figure (bench) | limit | typical | slow | fast | netlist, run |
 |---|---|---|---|---|---|---|
-| function_typical, function_corners | count error, % (chan) | -1 to 1 | 0.348 | | | schematic core, commit 892071a; slow and fast of that run stopped on their operating point, which commit 37fd434 mends |
-| count_rate_1uA | rate error over 40 up strobes at 1 uA, % (chan) | -1 to 1 | -0.168 | | | as above |
-| count_rate_down, count_rate_sign_difference | down rate error, down less up, % (chan) | -1 to 1 | 0.040, 0.208 | | | as above |
-| wake_up | en to the first valid count, us (chan) | 2 max | 1.160 | | | as above |
-| active_current | vdd while counting at 20 MHz, mA (chan) | 0.9 max, typical | 0.755 | | | as above |
-| powerdown_current | vdd and reference pins, en low, nA (chan) | 200 max, fast | 14.8 | | | as above |
-| mode rows (overrange, enable) | no input 0 strobes, 50.0 MHz above full scale, count error 0.034%, code 1 at qsel 0, code held while counting, full strobe when en falls, no strobe while en is low, no wake on a 5 ns pulse, wake-up 1.152 us, no reset on a 5 ns low pulse | see signoff/kaoflux.toml | all met | not run | not run | schematic core and the two-stage OTA, commit 3dc695c (overrange, enable at typical) |
+| function_typical, function_corners | count error, % (chan) | -1 to 1 | 0.471 | 0.709 | **-1.238** | extracted core, CI of 37fd434; fast pending |
+| count_rate_1uA | rate error over 40 up strobes at 1 uA, % (chan) | -1 to 1 | -0.094 | -0.939 | **10.53** | extracted core, CI of 37fd434; fast pending (Qc replica drift) |
+| count_rate_down, count_rate_sign_difference | down rate error, down less up, % (chan) | -1 to 1 | 0.101, 0.195 | -0.434, 0.505 | **10.93**, 0.406 | extracted core, CI of 37fd434; fast pending |
+| wake_up | en to the first valid count, us (chan) | 2 max | 1.159 | 1.200 | 1.169 | extracted core, CI of 37fd434 |
+| active_current | vdd while counting at 20 MHz, mA (chan) | 0.9 max, typical | 0.767 | 0.505 | 1.138 | extracted core, CI of 37fd434 |
+| powerdown_current | vdd and reference pins, en low, nA (chan) | 200 max, fast | 1309 | 1353 | **842** | extracted core, CI of 37fd434; pending (652 nA into vcm at fast) |
+| mode rows (overrange, enable) | overrange on the extracted core (CI of 37fd434): no input 0 strobes, 50.0 MHz above full scale, count error 0.100%, code 1.001 at qsel 0; enable on the schematic core: code held while counting, full strobe when en falls, no strobe while en is low, no wake on a 5 ns pulse, wake-up 1.152 us, no reset on a 5 ns low pulse | see signoff/kaoflux.toml | all met | not run | not run | schematic core and the two-stage OTA, commit 3dc695c (overrange, enable at typical) |
 | asymmetry | up against down packet at code 1, % (asym) | -1 to 1 | 0.177 | 0.068 | 0.339 | extracted core, CI of 37fd434 |
 | asymmetry_mismatch | the same, 10 fixed-seed samples at each corner, % (asym) | -1 to 1 | -0.87 to 0.67 over the 30 samples | | | extracted core, commit 1e6dbc4 (`signoff sim ... asym`) |
 | packet_charge_code1_up to _code7_down | packet charge against 50 fC times the code, worst of eight, % (qc) | -1 to 1 | -0.836 | **-1.067** (code 7 up) | -0.787 | extracted core, CI of 37fd434; code 7 up at slow is pending |
