@@ -51,30 +51,30 @@ Figures
      - Fast
      - Netlist and run
    * - Count error, +1 uA then -1 uA (chan)
-     - 0.348%
-     - 
-     - 
-     - schematic core, commit 892071a
+     - 0.471%
+     - 0.709%
+     - -1.238% (pending)
+     - extracted core, CI of 37fd434
    * - Rate error at +1 uA, 40 up strobes (chan)
-     - -0.168%
-     - 
-     - 
-     - schematic core, commit 892071a
+     - -0.094%
+     - -0.939%
+     - 10.53% (pending)
+     - extracted core, CI of 37fd434
    * - Rate error at 2 uA, 40 MHz (rate40)
      - -0.211%
      - 
      - 
      - extracted core, CI of 37fd434
    * - Wake-up, en to the first valid count (chan)
-     - 1.160 us
-     - 
-     - 
-     - schematic core, commit 892071a
+     - 1.159 us
+     - 1.200 us
+     - 1.169 us
+     - extracted core, CI of 37fd434
    * - Active supply current at 20 MHz (chan)
-     - 0.755 mA
-     - 
-     - 
-     - schematic core, commit 892071a
+     - 0.767 mA
+     - 0.505 mA
+     - 1.138 mA
+     - extracted core, CI of 37fd434
    * - Asymmetry at code 1 (asym)
      - 0.177%
      - 0.068%
@@ -136,7 +136,7 @@ Figures
      - 
      - drawn core, commit 37fd434
 
-The whole-channel figures on the extracted core were still being run when this sheet was written, so the chan figures above are the last finished run, on the schematic core. The packet charge of a code-7 up packet at slow misses its 1% limit and stands in ``signoff/pending``. The mode decks (overrange and enable) met every row at typical on the schematic core of commit 3dc695c and have not been run at slow and fast (``make modes-corners``).
+At the fast corner the Qc replica of the chan decks (a whole drawn kf_core) shows a drift of its summing-node charge that makes the fast rate figures unusable, and the power-down current of the drawn core is 842 nA at fast, 652 nA of it into vcm; both are pending and still to be traced. The packet charge of a code-7 up packet at slow misses its 1% limit and stands in ``signoff/pending``. The mode decks (overrange and enable) met every row at typical on the schematic core of commit 3dc695c and have not been run at slow and fast (``make modes-corners``).
 
 The rate error is f Qc / I - 1 over the last 40 up strobes (or all down strobes after the first), with I measured in the coil branch and the input charge corrected by Cint times the change of vout over the same interval. Qc is the mean of one up and one down packet of a replica kf_core in the same deck (drawn, like the core of the channel) whose summing node is a bench source at vcm, with vout held at the same level and its OTA unpowered. The count error is the signed strobe count times Qc against the signed coil charge from the first to the last strobe, corrected the same way, over the gross coil charge. The power-down figure is the sum of the magnitudes of the currents into vdd and every reference pin with en low and no input, averaged from 200 ns to 290 ns of a transient. Wake-up is the time from en rising to the first strobe whose interval to the next lies within one clock period of Qc/I.
 

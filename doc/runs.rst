@@ -36,7 +36,7 @@ The whole channel now holds 866 transistors in kf_ctrl (the synchronised enable 
      - about 1 min each
      - one corner, one run each
 
-The CPU times of the extracted core were not recorded before the end of this work: in the CI run of commit 37fd434 on a clean clone, chan, overrange and enable on the extracted core were still running after 26 minutes of wall time, with nine simulations sharing the eight cores, so the extracted core with its whole-core Qc replica and the 0.2 ns step limit at least doubles the cost of a whole-channel run.
+In the CI run of commit 37fd434 on a clean clone, with the extracted core, its whole-core Qc replica and the 0.2 ns step limit, chan_up took 1,638 s, 1,636 s and 1,700 s of CPU at typical, slow and fast, and chan_down 1,290 s, 1,282 s and 1,305 s (chan_up_cpu_s and chan_down_cpu_s), with nine simulations sharing the eight cores.
 
 A clean clone of commit eeeb088 ran ``.ci/run`` and failed: chan at the slow corner found no operating point (both decks stopped at the initial time point), which commit 37fd434 mends by ramping the supplies from zero. The CI run of commit 37fd434 was started at once; its whole-channel benches had not finished when this record was written, so the CI wall time of the drawn core is not known yet. It is expected to exceed the 30-minute aim: the longest decks (enable, 3.8 us, and chan_up, 3.6 us) are the critical path, and the extracted core made them slower. Splitting enable into two decks of about 2 us (its first wake-up, and a wake-up from power-down with qsel = 2) and starting chan's two decks at once are the next steps for the CI time, and the model bench still has to fit.
 
