@@ -1,10 +1,12 @@
-Kaoflux whole channel: power-down, wake-up at +1 uA, a few up strobes, then -1 uA for 10 down strobes
+Kaoflux whole channel: wake-up at +1 uA, a few up strobes, then -1 uA for 10 down strobes
 .include ../build/rtl/kf_ctrl.spice
 .include ../cells/kf_core.spice
 .include ../cells/kf_channel.spice
 
-.param tin=300n ten=353n trev=1.85u
-* the unpowered ota of the qc replica leaves nets with no dc path, which a 1e12 ohm shunt on every node defines
+.param tin=50n ten=103n trev=1.6u
+* supplies and references ramp from 0; nodes of the unpowered vdda domain before wake-up have no dc path
+* but leakage, which a 1e12 ohm shunt on every node backs
+.param vstart=0
 .option method=gear rshunt=1e12
 .param emf='1u*(10Meg+1.6k)'
 
@@ -20,49 +22,12 @@ rq1 qsel1 0 50
 rq2 qsel2 0 50
 
 .control
-save v(up) v(dn) v(en) v(dvdd) v(xchan.vout) i(vam_in) i(vvdd) i(vam_cm) i(vam_rp) i(vam_rn) i(vam_th) i(vam_tl) v(q_r) v(q_cint)
+save v(up) v(dn) v(en) v(dvdd) v(xchan.vout) i(vam_in) i(vvdd)
 * a step limit of 0.2 ns keeps the fast corner off a collapsing step at the packet edges
-tran 1n 3.05u 0 0.2n
+tran 1n 2.8u 0 0.2n
 
-* power-down current, summed over vdd and every reference pin
-meas tran pd_vdd avg i(vvdd) from=200n to=290n
-meas tran pd_vcm avg i(vam_cm) from=200n to=290n
-meas tran pd_vrefp avg i(vam_rp) from=200n to=290n
-meas tran pd_vrefn avg i(vam_rn) from=200n to=290n
-meas tran pd_vthh avg i(vam_th) from=200n to=290n
-meas tran pd_vthl avg i(vam_tl) from=200n to=290n
-let idd_pd_vdd_na = -pd_vdd*1e9
-let idd_pd_vcm_na = pd_vcm*1e9
-let idd_pd_vrefp_na = pd_vrefp*1e9
-let idd_pd_vrefn_na = pd_vrefn*1e9
-let idd_pd_vthh_na = pd_vthh*1e9
-let idd_pd_vthl_na = pd_vthl*1e9
-let idd_pd_na = abs(idd_pd_vdd_na)+abs(idd_pd_vcm_na)+abs(idd_pd_vrefp_na)+abs(idd_pd_vrefn_na)+abs(idd_pd_vthh_na)+abs(idd_pd_vthl_na)
-echo "idd_pd_na = $&idd_pd_na"
-echo "idd_pd_vdd_na = $&idd_pd_vdd_na"
-echo "idd_pd_vcm_na = $&idd_pd_vcm_na"
-echo "idd_pd_vrefp_na = $&idd_pd_vrefp_na"
-echo "idd_pd_vrefn_na = $&idd_pd_vrefn_na"
-echo "idd_pd_vthh_na = $&idd_pd_vthh_na"
-echo "idd_pd_vthl_na = $&idd_pd_vthl_na"
 
-* replica packet charge; an up packet draws charge out of the summing node
-meas tran q_up0 find v(q_r) at=99n
-meas tran q_up1 find v(q_r) at=130n
-meas tran q_dn0 find v(q_r) at=199n
-meas tran q_dn1 find v(q_r) at=230n
-let qc_up_ff = -(q_up1-q_up0)*1e3
-let qc_dn_ff = (q_dn1-q_dn0)*1e3
-let qc = (qc_up_ff+qc_dn_ff)/2*1e-15
-echo "qc_up_ff = $&qc_up_ff"
-echo "qc_dn_ff = $&qc_dn_ff"
 
-* replica Cint from its charge at a 0.8 V step
-meas tran q_cint0 find v(q_cint) at=19n
-meas tran q_cint1 find v(q_cint) at=200n
-let cint = (q_cint1-q_cint0)*1e-12/0.8
-let cint_pf = cint*1e12
-echo "cint_pf = $&cint_pf"
 
 let vout = v(xchan.vout)
 let iin = i(vam_in)
@@ -70,10 +35,8 @@ let idd = -i(vvdd)
 set wr_singlescale
 set wr_vecnames
 wrdata chan_down.dat up dn en vout iin idd
-echo "qc $&qc" > chan_down.scalars
-echo "cint $&cint" >> chan_down.scalars
 meas tran dvdd_avg avg v(dvdd) from=0 to=100n
 let vlogic = dvdd_avg/2
-echo "vlogic $&vlogic" >> chan_down.scalars
+echo "vlogic $&vlogic" > chan_down.scalars
 .endc
 .end

@@ -3,7 +3,9 @@ Kaoflux whole channel: qsel changed while counting, en falling during a dump, sh
 .include ../cells/kf_core.spice
 .include ../cells/kf_channel.spice
 
-* the unpowered ota of the qc replica leaves nets with no dc path, which a 1e12 ohm shunt on every node defines
+* supplies and references ramp from 0; nodes of the unpowered vdda domain before wake-up have no dc path
+* but leakage, which a 1e12 ohm shunt on every node backs
+.param vstart=0
 .option method=gear rshunt=1e12
 .param unit_emf='1u*(10Meg+1.6k)'
 
@@ -34,19 +36,10 @@ rq1 q1_s qsel1 50
 rq2 qsel2 0 50
 
 .control
-save v(up) v(dn) v(en) v(rdy) v(dvdd) v(xchan.vout) v(xchan.pwr_on) v(xchan.dump) i(vam_in) v(q_r) v(q_cint)
+save v(up) v(dn) v(en) v(rdy) v(dvdd) v(xchan.vout) v(xchan.pwr_on) v(xchan.dump) i(vam_in)
 * a step limit of 0.2 ns keeps the fast corner off a collapsing step at the packet edges
 tran 1n 3.8u 0 0.2n
 
-* replica packet at code 1, and replica Cint
-meas tran q_up0 find v(q_r) at=99n
-meas tran q_up1 find v(q_r) at=130n
-meas tran q_dn0 find v(q_r) at=199n
-meas tran q_dn1 find v(q_r) at=230n
-let qc = (q_dn1-q_dn0-q_up1+q_up0)/2*1e-12
-meas tran q_cint0 find v(q_cint) at=19n
-meas tran q_cint1 find v(q_cint) at=200n
-let cint = (q_cint1-q_cint0)*1e-12/0.8
 meas tran dvdd_avg avg v(dvdd) from=0 to=100n
 let vlogic = dvdd_avg/2
 
@@ -57,8 +50,6 @@ let dump = v(xchan.dump)
 set wr_singlescale
 set wr_vecnames
 wrdata enable.dat up dn en rdy vout iin pwr_on dump
-echo "qc $&qc" > enable.scalars
-echo "cint $&cint" >> enable.scalars
-echo "vlogic $&vlogic" >> enable.scalars
+echo "vlogic $&vlogic" > enable.scalars
 .endc
 .end

@@ -3,7 +3,9 @@ Kaoflux whole channel at qsel 0: no input through wake-up, then 3 uA for 0.6 us,
 .include ../cells/kf_core.spice
 .include ../cells/kf_channel.spice
 
-* the unpowered ota of the qc replica leaves nets with no dc path, which a 1e12 ohm shunt on every node defines
+* supplies and references ramp from 0; nodes of the unpowered vdda domain before wake-up have no dc path
+* but leakage, which a 1e12 ohm shunt on every node backs
+.param vstart=0
 .option method=gear rshunt=1e12
 .param unit_emf='1u*(10Meg+1.6k)'
 
@@ -20,19 +22,10 @@ rq1 qsel1 0 50
 rq2 qsel2 0 50
 
 .control
-save v(up) v(dn) v(en) v(rdy) v(dvdd) v(xchan.vout) i(vam_in) v(q_r) v(q_cint)
+save v(up) v(dn) v(en) v(rdy) v(dvdd) v(xchan.vout) i(vam_in)
 * a step limit of 0.2 ns keeps the fast corner off a collapsing step at the packet edges
 tran 1n 2.5u 0 0.2n
 
-* replica packet at code 1, and replica Cint
-meas tran q_up0 find v(q_r) at=99n
-meas tran q_up1 find v(q_r) at=130n
-meas tran q_dn0 find v(q_r) at=199n
-meas tran q_dn1 find v(q_r) at=230n
-let qc = (q_dn1-q_dn0-q_up1+q_up0)/2*1e-12
-meas tran q_cint0 find v(q_cint) at=19n
-meas tran q_cint1 find v(q_cint) at=200n
-let cint = (q_cint1-q_cint0)*1e-12/0.8
 meas tran dvdd_avg avg v(dvdd) from=0 to=100n
 let vlogic = dvdd_avg/2
 
@@ -41,8 +34,6 @@ let iin = i(vam_in)
 set wr_singlescale
 set wr_vecnames
 wrdata overrange.dat up dn en rdy vout iin
-echo "qc $&qc" > overrange.scalars
-echo "cint $&cint" >> overrange.scalars
-echo "vlogic $&vlogic" >> overrange.scalars
+echo "vlogic $&vlogic" > overrange.scalars
 .endc
 .end

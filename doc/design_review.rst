@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each fault in this table was found in the plan before design work, shown with a concrete failing case, and fixed in the plan or the design. Cases R1 to R10 come from the first reading of the plan and S1 and S2 from a second one. Cases C1 to C4 come from the review of the first working channel, run on its schematic at the corners and crossings, and C5 and C6 were found while closing them. The last column names the deck, printed figure or recorded run that covers each case. A part that is not built yet keeps its case in ``signoff/pending``.
+Each fault in this table was found in the plan before design work, shown with a concrete failing case, and fixed in the plan or the design. Cases R1 to R10 come from the first reading of the plan and S1 and S2 from a second one. Cases C1 to C4 come from the review of the first working channel, run on its schematic at the corners and crossings, and C5 to C7 were found while closing them. The last column names the deck, printed figure or recorded run that covers each case. A part that is not built yet keeps its case in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,4 +102,8 @@ Each fault in this table was found in the plan before design work, shown with a 
      - Blocks packet charge and rate on the extracted core
      - Shielded top-plate and bottom-plate routes, the unit trimmed for its drawn fringe, the top plates held on the summing node into the precharge period, and the OTA compensation set on the extracted core.
      - packet_charge, asymmetry and phase_margin rows on the extracted core; the planted layout fault tests/faults/cinj_unit_wrong_bit.patch
-
+   * - C7
+     - The Qc replica in the whole-channel decks had its OTA unpowered, so its floating nodes coupled charge into the metered summing node (a mean of 50 fC at fast, where the packets are 45.2 fC), and chan_down read the power-down current 150 ns after a supply ramp, while the vdda domain and vout were still falling (842 nA at fast). The rate rows failed at fast by 10.5%.
+     - Blocks the rate and power-down rows at fast
+     - The replica is its own deck (benches/chan_qc.sp) with its OTA powered and every source ramped from 0, run beside each whole-channel deck. The power-down figure comes from benches/chan_pd.sp, which starts from the settled power-down operating point (doc/notes/chan-replica-and-powerdown.md).
+     - Rows count_rate_1uA, count_rate_down, function_corners and powerdown_current at every corner they name; ``chan.qc_up_ff`` and ``chan.qc_dn_ff`` printed

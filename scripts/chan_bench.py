@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Whole-channel bench chan: the up and down decks side by side, then their strobe figures."""
+"""Whole-channel benches: each runs its decks side by side with chan_qc, then gives its strobe figures.
+
+chan runs chan_up, chan_down and chan_pd; rate40, overrange and enable run the deck of their name.
+chan_qc meters the packet charge and Cint of a kf_core of the same netlist, and its qc and cint are
+the scale of every strobe count of the run.
+"""
 
 import argparse
 import os
@@ -8,9 +13,16 @@ import subprocess
 import sys
 
 import chanmeas
+import modesmeas
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PARTS = ("chan_up", "chan_down")
+BENCHES = {
+    "chan": ("chan_up", "chan_down", "chan_pd"),
+    "rate40": ("rate40",),
+    "overrange": ("overrange",),
+    "enable": ("enable",),
+}
+SCALE = "chan_qc"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 FAILURE = re.compile(r"(^Error|error:|Timestep too small|timestep too small|simulation\(s\) aborted|doAnalyses)")
 
@@ -76,8 +88,8 @@ def deck(part, header, netlist, stdcells):
     return "\n".join([title, f".include {header}", f".include {netlist}", f".include {stdcells}", body])
 
 
-def simulate(directory, kit):
-    """Runs both parts at once, one ngspice thread each, and returns their logs."""
+def simulate(directory, kit, parts):
+    """Runs the parts at once, one ngspice thread each, and returns their logs."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -88,7 +100,7 @@ def simulate(directory, kit):
             raise BenchError(f"missing {path}")
     init = spiceinit(kit)
     runs = {}
-    for part in PARTS:
+    for part in parts:
         folder = os.path.join(directory, part)
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -136,14 +148,37 @@ def combine(up, down):
     return down["rate_error_dn_pct"] - up["rate_error_pct"]
 
 
-def measure(directory):
-    results = {}
-    parts = {}
-    for part in PARTS:
-        folder = os.path.join(directory, part)
-        table = chanmeas.read_table(os.path.join(folder, part + ".dat"))
-        scalars = chanmeas.read_scalars(os.path.join(folder, part + ".scalars"))
-        parts[part] = chanmeas.figures(chanmeas.Run(table, scalars), part)
+def scale(directory):
+    """qc and cint from the chan_qc part of the run."""
+    values = chanmeas.read_scalars(os.path.join(directory, SCALE, SCALE + ".scalars"))
+    for name in ("qc", "cint"):
+        if name not in values:
+            raise chanmeas.MeasureError(f"{SCALE} gave no {name}")
+    return {"qc": values["qc"], "cint": values["cint"]}
+
+
+def run_of(directory, part, scaled):
+    """A part's waveforms with its own scalars and the run's qc and cint."""
+    folder = os.path.join(directory, part)
+    table = chanmeas.read_table(os.path.join(folder, part + ".dat"))
+    scalars = chanmeas.read_scalars(os.path.join(folder, part + ".scalars"))
+    for name in scaled:
+        if name in scalars:
+            raise chanmeas.MeasureError(f"{part}.scalars holds {name}, which only {SCALE} gives")
+    scalars.update(scaled)
+    return table, chanmeas.Run(table, scalars)
+
+
+def measure(directory, bench):
+    scaled = scale(directory)
+    if bench in ("overrange", "enable"):
+        table, run = run_of(directory, bench, scaled)
+        return modesmeas.MEASURES[bench](run, table)
+    if bench == "rate40":
+        return chanmeas.figures(run_of(directory, bench, scaled)[1], bench)
+    results, parts = {}, {}
+    for part in ("chan_up", "chan_down"):
+        parts[part] = chanmeas.figures(run_of(directory, part, scaled)[1], part)
         results.update(parts[part])
     results["rate_sign_diff_pct"] = combine(parts["chan_up"], parts["chan_down"])
     return results
@@ -151,17 +186,19 @@ def measure(directory):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", nargs="?", default="chan", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--measure-only", action="store_true", help="read the waveforms of an earlier run")
     args = parser.parse_args(argv)
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
     try:
+        parts = BENCHES[args.bench] + (SCALE,)
         if not args.measure_only:
-            logs = simulate(args.dir, kit)
-            for part in PARTS:
+            logs = simulate(args.dir, kit, parts)
+            for part in parts:
                 for name, value in printed(logs[part]).items():
                     print(f"{name} = {value:.6g}")
-        results = measure(args.dir)
+        results = measure(args.dir, args.bench)
     except (BenchError, chanmeas.MeasureError) as error:
         print(f"chan_bench: {error}", file=sys.stderr)
         return 1

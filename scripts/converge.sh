@@ -7,6 +7,8 @@ cp "$run"/command.log build/converge.default.txt
 tight=build/converge
 rm -rf "$tight"
 mkdir -p "$tight"
+# the packet charge and Cint of the default run scale both tight runs
+cp -r "$run/chan_qc" "$tight/"
 for part in chan_up chan_down; do
   cp -r "$run/$part" "$tight/"
   grep -q '^\.option method=gear rshunt=1e12$' "$tight/$part/$part.cir" || { echo "converge: no gear option line in $part" >&2; exit 1; }
@@ -14,7 +16,7 @@ for part in chan_up chan_down; do
   (cd "$tight/$part" && ngspice -b "$part.cir" > "$part.log" 2>&1) &
 done
 wait
-python3 scripts/chan_bench.py --dir "$tight" --measure-only > build/converge.tight.txt
+python3 scripts/chan_bench.py --dir "$tight" chan --measure-only > build/converge.tight.txt
 echo "gear, default reltol:"
 grep -E '^(rate_error|rate_sign|count_error|wake_us)' build/converge.default.txt
 echo "gear, reltol 1e-4:"

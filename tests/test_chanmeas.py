@@ -219,16 +219,43 @@ class TwoDecks(unittest.TestCase):
         self.assertIsInstance(missing, chanmeas.MeasureError)
         self.assertIsInstance(chan_bench.combine({"rate_error_pct": 0.1}, {}), chanmeas.MeasureError)
 
+    @staticmethod
+    def write_parts(folder, rows, parts=("chan_up", "chan_down"), qc=QC, cint=CINT, own=None):
+        """Parts with only vlogic of their own, and chan_qc with the run's qc and cint."""
+        for part in parts:
+            os.makedirs(os.path.join(folder, part))
+            write_run(os.path.join(folder, part), rows, bench=part)
+            with open(os.path.join(folder, part, f"{part}.scalars"), "w") as handle:
+                handle.write("vlogic 0.6\n")
+                for name, value in (own or {}).items():
+                    handle.write(f"{name} {value}\n")
+        os.makedirs(os.path.join(folder, "chan_qc"))
+        with open(os.path.join(folder, "chan_qc", "chan_qc.scalars"), "w") as handle:
+            if qc is not None:
+                handle.write(f"qc {qc}\n")
+            handle.write(f"cint {cint}\n")
+
     def test_both_parts_read(self):
         rows = ideal_channel(SEGMENTS, stop=4.4e-6)
         with tempfile.TemporaryDirectory() as folder:
-            for part in chan_bench.PARTS:
-                os.makedirs(os.path.join(folder, part))
-                write_run(os.path.join(folder, part), rows, bench=part)
-            figures = chan_bench.measure(folder)
+            self.write_parts(folder, rows)
+            figures = chan_bench.measure(folder, "chan")
         for name in ("rate_error_pct", "wake_us", "idd_ma", "rate_error_dn_pct", "count_error_pct"):
             self.assertAlmostEqual(figures[name], self.expected(name), delta=0.05)
         self.assertAlmostEqual(figures["rate_sign_diff_pct"], 0.0, delta=0.05)
+
+    def test_qc_of_the_replica_scales_the_rate(self):
+        # the channel packs 50 fC; a replica reading 55 fC makes each strobe 10% too large a count
+        rows = ideal_channel(SEGMENTS, stop=4.4e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_parts(folder, rows, qc=1.1 * QC)
+            figures = chan_bench.measure(folder, "chan")
+        self.assertAlmostEqual(figures["rate_error_pct"], 10.0, delta=0.1)
+        self.assertAlmostEqual(figures["rate_error_dn_pct"], 10.0, delta=0.1)
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_parts(folder, rows, parts=("rate40",), qc=0.9 * QC)
+            figures = chan_bench.measure(folder, "rate40")
+        self.assertAlmostEqual(figures["rate_error_pct"], -10.0, delta=0.1)
 
     @staticmethod
     def expected(name):
@@ -237,11 +264,26 @@ class TwoDecks(unittest.TestCase):
     def test_missing_part_fails(self):
         rows = ideal_channel(SEGMENTS, stop=4.4e-6)
         with tempfile.TemporaryDirectory() as folder:
-            os.makedirs(os.path.join(folder, "chan_up"))
-            write_run(os.path.join(folder, "chan_up"), rows, bench="chan_up")
+            self.write_parts(folder, rows, parts=("chan_up",))
             with self.assertRaises(chanmeas.MeasureError):
-                chan_bench.measure(folder)
-            self.assertEqual(chan_bench.main(["--dir", folder, "--measure-only"]), 1)
+                chan_bench.measure(folder, "chan")
+            self.assertEqual(chan_bench.main(["chan", "--dir", folder, "--measure-only"]), 1)
+
+    def test_missing_or_doubled_scale_fails(self):
+        rows = ideal_channel(SEGMENTS, stop=4.4e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_parts(folder, rows, qc=None)
+            with self.assertRaises(chanmeas.MeasureError):
+                chan_bench.measure(folder, "chan")
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_parts(folder, rows, own={"qc": QC})
+            with self.assertRaises(chanmeas.MeasureError):
+                chan_bench.measure(folder, "chan")
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_parts(folder, rows)
+            os.remove(os.path.join(folder, "chan_qc", "chan_qc.scalars"))
+            with self.assertRaises(chanmeas.MeasureError):
+                chan_bench.measure(folder, "chan")
 
     def test_printed_figures(self):
         self.assertEqual(chan_bench.printed("x\nidd_pd_na = 13.1\n rate = 1e-3 \n"), {"idd_pd_na": 13.1, "rate": 1e-3})
@@ -273,7 +315,7 @@ class TwoDecks(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             saved = {name: os.environ.pop(name, None) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
             try:
-                self.assertEqual(chan_bench.main(["--dir", folder]), 1)
+                self.assertEqual(chan_bench.main(["chan", "--dir", folder]), 1)
             finally:
                 for name, value in saved.items():
                     if value is not None:
