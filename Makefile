@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD := build
 RTL_OUT := $(BUILD)/rtl
 
-.PHONY: all synth sim plots check test converge crossings modes-corners clean
+.PHONY: all synth sim plots check test converge crossings modes-corners flow clean
 
 all: synth layout
 
@@ -71,6 +71,10 @@ modes-corners: synth
 		signoff sim signoff/kaoflux.toml enable --corner $$corner > $(BUILD)/modes/enable.$$corner.txt 2>&1 || status=1; \
 		wait $$! || status=1; \
 	done; grep -h '^row' $(BUILD)/modes/*.txt; exit $$status
+
+# kf_ctrl through the kit's stock OpenROAD flow, work folder in build/flow
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf $(BUILD)
