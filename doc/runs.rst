@@ -171,3 +171,36 @@ Crossings
      - 0.059
 
 Two cases miss. With the passives at wcs and typical transistors, the code-4 and code-7 down packets land 1.09% and 1.02% short, which is the same settling margin of the OTA that leaves packet_charge_code7_up at -1.07% at slow; both stand in ``signoff/pending``. The OTA at ff, 1.08 V, 85 C runs its PMOS cascodes 53 mV out of saturation at the top of the window and keeps 64.4 dB there, above the 60 dB of row ota_gain_window_fast_low_supply, which holds that case in CI. The mirror loads sit at the edge of saturation (within 6 mV) at ss and tt wcs without a loss of gain. The header drops 27 mV at ss, 1.08 V, 85 C with 0.3 mA more than the channel draws, against the 20 mV that the plan gives for the slow corner; it is a headroom figure of the plan with no row.
+
+OpenROAD flow
+-------------
+
+``make flow`` runs ``flow/run.sh``, which takes kf_ctrl from rtl/kf_ctrl.sv through the kit's stock OpenROAD-flow-scripts (platform ihp-sg13g2) on one thread, in build/flow. The flow repairs and times the design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners of sg13g2_stdcell at once, with a 100 MHz clock, a 5% derate on early and late paths and a 0.1 ns hold margin. cmp_hi and cmp_lo are timed from the falling edge, as the comparators decide on it. ``scripts/flow_figures.py`` reads the routing and antenna violations from the route log and the worst slack of each corner from a report that the flow writes after its final report, and the bench ``flow`` prints the worse corner of each slack.
+
+The run below is ``signoff sim signoff/kaoflux.toml flow`` at commit 17ab6e2, which took 55 s. ``make flow`` at the same commit gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+     - Printed
+     - Limit
+   * - setup slack, ns
+     - 3.2346
+     - 3.7013
+     - 3.2346
+     - at least 0
+   * - hold slack, ns
+     - 0.2983
+     - 0.1253
+     - 0.1253
+     - at least 0
+   * - routing and antenna violations
+     -
+     -
+     - 0
+     - at most 0
+
+The flow's own synthesis gives 70 cells with the same 19 flip-flops, and the placed design adds 5 clock buffers, a clock inverter and 24 buffers that the flow puts at the ports, on nets over the fanout limit and on hold paths, on a die of 105 um by 105 um with 39% of its core in cells. The worst setup path starts at cmp_lo, and the worst hold path is the synchroniser's en_meta to en_sync at fast. The flow's ``make lvs`` is not run.

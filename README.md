@@ -45,7 +45,9 @@ The figures of the core benches (ota, pm, qc, asym, startup) are those of the CI
 | bias_start_during_ramp | core enabled during a 100 us ramp settles (startup) | 1 | 1 | 1 | 1 | as above |
 | count_rate_2uA (stretch) | rate error at 2 uA, 40 MHz, % (rate40) | -1 to 1 | -0.211 | | | extracted core, CI of 37fd434 |
 | core_area (reported) | bounding box of the drawn core, um2 | | 31,395 | | | `make layout`, commit 37fd434 |
-| model_agreement, nonlinearity, logic_bench, logic_reset, flow rows | | | | | | not built, pending |
+| flow_violations | routing and antenna violations of kf_ctrl after the stock OpenROAD flow (flow) | 0 max | | | | 0, `signoff sim signoff/kaoflux.toml flow`, commit 17ab6e2 |
+| flow_setup_slack, flow_hold_slack | worst slack at 100 MHz with a 5% derate, ns (flow) | 0 min | | 3.2346, 0.2983 | 3.7013, 0.1253 | the same run |
+| model_agreement, nonlinearity, logic_bench, logic_reset | | | | | | not built, pending |
 
 The packet charges are referred to the unit capacitor of each corner (cap_cmim at wcs and bcs), and the drawn unit is trimmed for its plate fringe (doc/notes/injector-unit-fringe.md). The crossings outside CI are in doc/runs.rst; one of them misses (code-4 and code-7 down packets at -1.09% and -1.02% with typical transistors and passives at wcs) and stands in `signoff/pending`.
 
@@ -84,7 +86,7 @@ The drawn core, from `make doc/plots/kf_core_layout.png` (scripts/plot_layout.py
 
 ## Use
 
-The project needs ngspice 45, Yosys with read_slang, Magic, Netgen, KLayout's Python module (`PYTHON_EXE`), Python 3 with pytest, GNU make and the IHP SG13G2 kit under `PDK_ROOT`. It also needs `signoff`, the sign-off command of this workplace, which judges every figure against the specification. Only its last line, `SIGNOFF PASS`, is a sign-off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`.
+The project needs ngspice 45, Yosys with read_slang, Magic, Netgen, KLayout's Python module (`PYTHON_EXE`), Python 3 with pytest, GNU make and the IHP SG13G2 kit under `PDK_ROOT`, and OpenROAD-flow-scripts under `FLOW_HOME` for `make flow`. It also needs `signoff`, the sign-off command of this workplace, which judges every figure against the specification. Only its last line, `SIGNOFF PASS`, is a sign-off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -94,6 +96,7 @@ The project needs ngspice 45, Yosys with read_slang, Magic, Netgen, KLayout's Py
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges |
 | `make modes-corners` | runs the mode decks (overrange, enable) at the slow and fast corners |
 | `make converge` | runs chan at typical at the default tolerance and at reltol 1e-4 |
+| `make flow` | takes kf_ctrl through the stock OpenROAD flow at the slow and fast corners and prints its violations and worst slacks |
 | `signoff run signoff/kaoflux.toml` | runs every bench at every corner and judges the rows |
 | `signoff run signoff/core.toml` | DRC, LVS and the phase margin of the drawn core alone |
 | `signoff sim signoff/kaoflux.toml BENCH --corner typical` | runs one bench at one corner |
