@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD := build
 RTL_OUT := $(BUILD)/rtl
 
-.PHONY: all synth sim plots check test converge crossings modes-corners clean
+.PHONY: all synth sim plots check test converge crossings modes-corners model logic clean
 
 all: synth layout
 
@@ -49,6 +49,17 @@ check:
 	$(PYTHON) -m pytest -q tests
 
 test: check
+
+# channel model, run as vvp build/model/kf_run.vvp +kf_params=FILE +current=AMPS
+model: $(BUILD)/model/kf_run.vvp
+
+$(BUILD)/model/kf_run.vvp: model/kf_run.sv model/kf_channel.sv rtl/kf_ctrl.sv
+	mkdir -p $(BUILD)/model
+	iverilog -g2012 -o $@ $^
+
+# logic bench around the model and reset test of kf_ctrl
+logic:
+	$(PYTHON) scripts/logic_bench.py
 
 # chan at typical with gear and reltol 1e-4 against the default tolerances
 converge: synth

@@ -1,0 +1,58 @@
+`timescale 1ns/1ps
+
+module kf_run;
+
+    logic       clk = 1'b0;
+    logic       en = 1'b0;
+    logic [2:0] qsel = 3'd1;
+    real        iin = 0.0;
+    logic       up;
+    logic       dn;
+    logic       rdy;
+    real        vout;
+
+    real current = 1e-6;
+    real stop = 5e-6;
+    int  code = 1;
+    int  up_strobes = 0;
+    int  dn_strobes = 0;
+
+    kf_channel channel (
+        .clk  (clk),
+        .en   (en),
+        .qsel (qsel),
+        .iin  (iin),
+        .up   (up),
+        .dn   (dn),
+        .rdy  (rdy),
+        .vout (vout)
+    );
+
+    always #5 clk = ~clk;
+
+    always @(posedge up) begin
+        up_strobes++;
+        $display("up %.6e", $realtime * 1e-9);
+    end
+
+    always @(posedge dn) begin
+        dn_strobes++;
+        $display("dn %.6e", $realtime * 1e-9);
+    end
+
+    initial begin
+        void'($value$plusargs("current=%f", current));
+        void'($value$plusargs("stop=%f", stop));
+        void'($value$plusargs("qsel=%d", code));
+        qsel = 3'(code);
+        iin  = current;
+
+        // en rises between clock edges, as in the whole-channel decks
+        #53 en = 1'b1;
+        #(stop * 1e9 - 53);
+        $display("up_strobes = %0d", up_strobes);
+        $display("dn_strobes = %0d", dn_strobes);
+        $finish;
+    end
+
+endmodule
