@@ -151,7 +151,12 @@ Layout
 
 The drawn core (layout/kf_core.py, picture from scripts/plot_layout.py): decoupling capacitors and Cint in the left column, the Cinj array in a 3 by 3 common centroid with a ring of dummy units at the top, the injector's gate rows with shielded top-plate and bottom-plate routes in the middle, and the OTA at the bottom with its input pair, sources, cascodes and mirror interdigitated with dummies. DRC and LVS are run by ``signoff run signoff/core.toml``.
 
+Conversion control
+------------------
+
+kf_ctrl passes every check of the logic bench around the real-number model and leaves no output unknown after eight clocks with en low (``signoff sim signoff/kaoflux.toml logic``, commit 2d9c791). doc/notes/model-design.md lists the checks.
+
 Not yet shown
 -------------
 
-The real-number model with its nonlinearity sweep, the logic bench and reset test, the OpenROAD flow, the planted model and logic faults, and the mode decks at slow and fast are not built or not run yet. ``signoff/pending`` lists each of them and every figure that misses its limit.
+The model bench with its agreement and nonlinearity figures, the OpenROAD flow, the planted model and logic faults, and the mode decks at slow and fast are not built or not run yet. ``signoff/pending`` lists each of them and every figure that misses its limit.

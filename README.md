@@ -45,7 +45,9 @@ The figures of the core benches (ota, pm, qc, asym, startup) are those of the CI
 | bias_start_during_ramp | core enabled during a 100 us ramp settles (startup) | 1 | 1 | 1 | 1 | as above |
 | count_rate_2uA (stretch) | rate error at 2 uA, 40 MHz, % (rate40) | -1 to 1 | -0.211 | | | extracted core, CI of 37fd434 |
 | core_area (reported) | bounding box of the drawn core, um2 | | 31,395 | | | `make layout`, commit 37fd434 |
-| model_agreement, nonlinearity, logic_bench, logic_reset, flow rows | | | | | | not built, pending |
+| logic_bench | failed checks of the logic bench around the model (logic) | 0 max | 0 | | | kf_ctrl RTL in Verilator, `signoff sim signoff/kaoflux.toml logic` at commit 2d9c791 |
+| logic_reset | kf_ctrl outputs still unknown after 8 clocks with en low (logic) | 0 max | 0 | | | kf_ctrl RTL in Icarus, the same run |
+| model_agreement, nonlinearity, flow rows | | | | | | not built, pending |
 
 The packet charges are referred to the unit capacitor of each corner (cap_cmim at wcs and bcs), and the drawn unit is trimmed for its plate fringe (doc/notes/injector-unit-fringe.md). The crossings outside CI are in doc/runs.rst; one of them misses (code-4 and code-7 down packets at -1.09% and -1.02% with typical transistors and passives at wcs) and stands in `signoff/pending`.
 
@@ -81,16 +83,19 @@ The drawn core, from `make doc/plots/kf_core_layout.png` (scripts/plot_layout.py
 | kf_io | cells/kf_io.spice | input buffers, strobe drivers, comparator level clamps |
 | kf_ctrl | rtl/kf_ctrl.sv | enable synchroniser and filter, wake-up timer, packet sequencer, strobe registers |
 | kf_channel | cells/kf_channel.spice | the whole channel |
+| kf_channel model | model/kf_channel.sv | real-number model of the analog part around the kf_ctrl RTL, parameters from a text file (doc/notes/model-design.md) |
 
 ## Use
 
-The project needs ngspice 45, Yosys with read_slang, Magic, Netgen, KLayout's Python module (`PYTHON_EXE`), Python 3 with pytest, GNU make and the IHP SG13G2 kit under `PDK_ROOT`. It also needs `signoff`, the sign-off command of this workplace, which judges every figure against the specification. Only its last line, `SIGNOFF PASS`, is a sign-off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`.
+The project needs ngspice 45, Yosys with read_slang, Magic, Netgen, Icarus Verilog, Verilator, KLayout's Python module (`PYTHON_EXE`), Python 3 with pytest, GNU make and the IHP SG13G2 kit under `PDK_ROOT`. It also needs `signoff`, the sign-off command of this workplace, which judges every figure against the specification. Only its last line, `SIGNOFF PASS`, is a sign-off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | synthesises kf_ctrl to build/rtl/kf_ctrl.spice and draws the core to build/gds/kf_core.gds |
 | `make sim` | runs the whole channel at the typical corner and prints its rate error, wake-up time and count error |
 | `make check` | runs the project's own tests (the test command of CI) |
+| `make model` | builds the model with a constant input current to build/model/kf_run.vvp |
+| `make logic` | runs the logic bench around the model and the reset test of kf_ctrl |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges |
 | `make modes-corners` | runs the mode decks (overrange, enable) at the slow and fast corners |
 | `make converge` | runs chan at typical at the default tolerance and at reltol 1e-4 |
