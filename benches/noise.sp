@@ -92,9 +92,11 @@ setplot noise1
 let density = inoise_spectrum
 let power = integ(density^2)
 
-* points at 1 mhz and 10 mhz, the rms from 10 hz to half the 20 mhz count rate
+* points at 10 khz, 1 mhz and 10 mhz, the rms from 10 hz to half the 20 mhz count rate
+let at_10khz = 20*3
 let at_1mhz = 20*5
 let at_10mhz = 20*6
+let in_density_10khz_pa = density[at_10khz]*1e12
 let in_density_pa = density[at_1mhz]*1e12
 let in_density_10mhz_pa = density[at_10mhz]*1e12
 let in_rms_na = sqrt(power[at_10mhz])*1e9
@@ -120,6 +122,7 @@ echo "rhigh_noise_ratio = $rhigh_ratio"
 echo "temp_k = $&op1.temp_k"
 echo "cunit_ff = $&cunit_ff"
 if vout_op > 0.6 & vout_op < 0.8
+  echo "in_density_10khz_pa = $&in_density_10khz_pa"
   echo "in_density_pa = $&in_density_pa"
   echo "in_density_10mhz_pa = $&in_density_10mhz_pa"
   echo "in_rms_na = $&in_rms_na"
