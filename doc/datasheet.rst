@@ -144,6 +144,37 @@ The rate error is f Qc / I - 1 over the last 40 up strobes (or all down strobes 
 
 The plot, drawn by ``make plots`` (scripts/plot_chan.py) from chan at the typical corner of commit 2288ae2, shows vout and the strobes of chan at the typical corner: power-down, the reset after en rises, 40 up strobes at +1 uA and the down strobes after the input reverses.
 
+Noise
+-----
+
+The noise figures are an estimate from a .noise analysis, since ngspice has no periodic noise analysis and its devices make no noise in a transient. The analysis holds the extracted core in precharge between packets, with kf_bias, the comparators, the coil's 1.6 kOhm, the 10 MOhm input resistor and the references through 50 Ohm. The packet noise is the kT/C of the code-1 unit sampled twice, in precharge and at the end of the dump, sqrt(2kTC) at the corner's temperature and capacitance. The figures are from ``signoff sim signoff/kaoflux.toml noise --corner NAME`` at commit 83167f8 (doc/runs.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Input current noise at 10 kHz
+     - 0.044 pA/sqrt(Hz)
+     - 0.040 pA/sqrt(Hz)
+     - 0.049 pA/sqrt(Hz)
+   * - Input current noise at 1 MHz
+     - 0.39 pA/sqrt(Hz)
+     - 0.38 pA/sqrt(Hz)
+     - 0.41 pA/sqrt(Hz)
+   * - Input current noise, 10 Hz to 10 MHz
+     - 6.7 nA rms
+     - 6.7 nA rms
+     - 6.9 nA rms
+   * - Charge noise of a code-1 packet
+     - 142 e rms (455 ppm)
+     - 137 e rms (399 ppm)
+     - 147 e rms (524 ppm)
+
+At low frequencies the 10 MOhm input resistor sets the input noise (40.7 fA/sqrt(Hz) at 27 C). Above about 100 kHz the noise rises in proportion to frequency, as the OTA's input voltage noise drives the capacitance on the summing node, so the band up to 10 MHz, half the 20 MHz count rate, is set by the OTA. The packet figure in ppm is against the corner's code-1 packet. The OTA noise sampled with each packet, the comparators' decision noise and clock jitter are not in these figures.
+
 Layout
 ------
 

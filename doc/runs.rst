@@ -77,6 +77,53 @@ The two runs below are of the chan deck of commit 2288ae2 at the typical corner.
 
 The rate and count errors move by less than 0.1%, so CI runs at the default tolerance. make converge was not run again after chan was split into two decks. The difference between the signs moves by 0.11%, which is small against its 1% limit but shows that the sign figures carry about 0.1% of simulator error.
 
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise figures are an estimate from a .noise analysis of the extracted kf_core held in precharge between packets, with its bias, comparators, coil path and references (benches/noise.sp, doc/notes/noise-estimate.md). The packet charge noise is computed in the deck as sqrt(2kTC) of the code-1 unit, one kT/C sample in precharge and one at the end of the dump, at the corner's temperature and cap_cmim. Each corner was run alone with ``signoff sim signoff/kaoflux.toml noise --corner NAME`` at commit 83167f8 and took 14 s (typical, slow) and 23 s (fast) of wall time, extraction included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Input current noise at 10 kHz, pA/sqrt(Hz) (in_density_10khz_pa)
+     - 0.0442
+     - 0.0404
+     - 0.0492
+   * - Input current noise at 1 MHz, pA/sqrt(Hz) (in_density_pa)
+     - 0.392
+     - 0.384
+     - 0.412
+   * - Input current noise at 10 MHz, pA/sqrt(Hz) (in_density_10mhz_pa)
+     - 3.67
+     - 3.69
+     - 3.78
+   * - Input current noise from 10 Hz to 10 MHz, nA rms (in_rms_na)
+     - 6.71
+     - 6.72
+     - 6.93
+   * - Charge noise of a code-1 packet, electrons rms (qn_packet_e)
+     - 142.1
+     - 136.7
+     - 147.4
+   * - The same against the corner's code-1 packet, ppm (qn_packet_ppm)
+     - 455
+     - 399
+     - 524
+   * - Unit capacitor of the corner, fF (cunit_ff)
+     - 62.50
+     - 68.64
+     - 56.37
+   * - Kit resistor noise against 4kT/R (rppd_noise_ratio, rhigh_noise_ratio)
+     - 1, 1
+     - 1, 1
+     - 1, 1
+
+The operating point at the fast corner needed source stepping after both gmin stepping methods failed, and settled with vout at 0.70004 V. The integrated noise is the trapezoidal integral of the squared input-referred density over the 20 points a decade of the analysis. The deck does not read ngspice's inoise_total, which came out several percent high on a resistor and capacitor alone, where the exact figure is known.
+
 Crossings
 ---------
 
