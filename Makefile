@@ -8,7 +8,7 @@ RTL_OUT := $(BUILD)/rtl
 
 .PHONY: all synth sim plots check test converge crossings modes-corners flow model logic clean
 
-all: synth layout
+all: synth layout model
 
 # synthesis of kf_ctrl
 synth: $(RTL_OUT)/kf_ctrl.spice

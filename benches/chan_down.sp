@@ -7,7 +7,7 @@ Kaoflux whole channel: wake-up at +1 uA, a few up strobes, then -1 uA for 10 dow
 * supplies and references ramp from 0; nodes of the unpowered vdda domain before wake-up have no dc path
 * but leakage, which a 1e12 ohm shunt on every node backs
 .param vstart=0
-.option method=gear rshunt=1e12
+.option method=gear rshunt=1e12 klu
 .param emf='1u*(10Meg+1.6k)'
 
 .include channel_bench.inc
@@ -23,8 +23,8 @@ rq2 qsel2 0 50
 
 .control
 save v(up) v(dn) v(en) v(dvdd) v(xchan.vout) i(vam_in) i(vvdd)
-* a step limit of 0.2 ns keeps the fast corner off a collapsing step at the packet edges
-tran 1n 2.8u 0 0.2n
+* a step limit of 0.5 ns keeps the fast corner off a collapsing step at the packet edges
+tran 1n 2.8u 0 0.5n
 
 
 

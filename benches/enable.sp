@@ -6,7 +6,7 @@ Kaoflux whole channel: qsel changed while counting, en falling during a dump, sh
 * supplies and references ramp from 0; nodes of the unpowered vdda domain before wake-up have no dc path
 * but leakage, which a 1e12 ohm shunt on every node backs
 .param vstart=0
-.option method=gear rshunt=1e12
+.option method=gear rshunt=1e12 klu
 .param unit_emf='1u*(10Meg+1.6k)'
 
 .include channel_bench.inc
@@ -37,8 +37,8 @@ rq2 qsel2 0 50
 
 .control
 save v(up) v(dn) v(en) v(rdy) v(dvdd) v(xchan.vout) v(xchan.pwr_on) v(xchan.dump) i(vam_in)
-* a step limit of 0.2 ns keeps the fast corner off a collapsing step at the packet edges
-tran 1n 3.8u 0 0.2n
+* a step limit of 0.5 ns keeps the fast corner off a collapsing step at the packet edges
+tran 1n 3.8u 0 0.5n
 
 meas tran dvdd_avg avg v(dvdd) from=0 to=100n
 let vlogic = dvdd_avg/2

@@ -6,7 +6,7 @@ Kaoflux whole channel at qsel 0: no input through wake-up, then 3 uA for 0.6 us,
 * supplies and references ramp from 0; nodes of the unpowered vdda domain before wake-up have no dc path
 * but leakage, which a 1e12 ohm shunt on every node backs
 .param vstart=0
-.option method=gear rshunt=1e12
+.option method=gear rshunt=1e12 klu
 .param unit_emf='1u*(10Meg+1.6k)'
 
 .include channel_bench.inc
@@ -23,8 +23,8 @@ rq2 qsel2 0 50
 
 .control
 save v(up) v(dn) v(en) v(rdy) v(dvdd) v(xchan.vout) i(vam_in)
-* a step limit of 0.2 ns keeps the fast corner off a collapsing step at the packet edges
-tran 1n 2.5u 0 0.2n
+* a step limit of 0.5 ns keeps the fast corner off a collapsing step at the packet edges
+tran 1n 2.5u 0 0.5n
 
 meas tran dvdd_avg avg v(dvdd) from=0 to=100n
 let vlogic = dvdd_avg/2

@@ -4,9 +4,9 @@ Recorded runs
 Run time of the whole-channel benches
 -------------------------------------
 
-chan is a command bench (scripts/chan_bench.py) that runs two decks side by side, each on one ngspice thread. chan_up wakes the channel at +1 uA and runs 40 up strobes (3.6 us), and gives wake_us, rate_error_pct and idd_ma. chan_down starts in power-down, wakes at +1 uA, reverses to -1 uA after a few up strobes and runs ten down strobes (3.05 us), and gives idd_pd_na, rate_error_dn_pct and count_error_pct. rate_sign_diff_pct is the down-strobe rate error of chan_down less the up-strobe rate error of chan_up. Before the split, chan was one 5.05 us deck of 25 CPU minutes (commit 2288ae2).
+chan is a command bench (scripts/chan_bench.py) that runs its decks side by side, each on one ngspice thread. chan_up wakes the channel at +1 uA and runs 40 up strobes (3.6 us), and gives wake_us, rate_error_pct and idd_ma. chan_down wakes at +1 uA, reverses to -1 uA after a few up strobes and runs ten down strobes (2.8 us), and gives rate_error_dn_pct and count_error_pct. chan_pd runs the channel for 300 ns from its power-down operating point and gives idd_pd_na. chan_qc meters Qc and Cint on a kf_core of the same netlist, and they scale the counts of the other decks. rate_sign_diff_pct is the down-strobe rate error of chan_down less the up-strobe rate error of chan_up. rate40, overrange and enable run the same way with chan_qc beside them. Before the first split, chan was one 5.05 us deck of 25 CPU minutes (commit 2288ae2).
 
-The whole channel now holds 866 transistors in kf_ctrl (the synchronised enable added two flip-flops and their logic), the extracted core with about 1,700 wiring capacitors, a whole kf_core as the Qc replica, and a 0.2 ns step limit that keeps the fast corner off a collapsing time step (chan_up at fast stopped at 1.272 us without it). Each bench prints or records its CPU time as below.
+The whole channel holds 866 transistors in kf_ctrl (the synchronised enable added two flip-flops and their logic) and the extracted core with about 1,700 wiring capacitors. Its decks once carried a whole kf_core as the Qc replica and a 0.2 ns step limit, which kept the fast corner off a collapsing time step (chan_up at fast stopped at 1.272 us without any limit). Each bench prints or records its CPU time as below.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,47 @@ The whole channel now holds 866 transistors in kf_ctrl (the synchronised enable 
 
 In the CI run of commit 37fd434 on a clean clone, with the extracted core, its whole-core Qc replica and the 0.2 ns step limit, chan_up took 1,638 s, 1,636 s and 1,700 s of CPU at typical, slow and fast, and chan_down 1,290 s, 1,282 s and 1,305 s (chan_up_cpu_s and chan_down_cpu_s), with nine simulations sharing the eight cores.
 
-A clean clone of commit eeeb088 ran ``.ci/run`` and failed: chan at the slow corner found no operating point (both decks stopped at the initial time point), which commit 37fd434 mends by ramping the supplies from zero. The CI run of commit 37fd434 was started at once; its whole-channel benches had not finished when this record was written, so the CI wall time of the drawn core is not known yet. It is expected to exceed the 30-minute aim: the longest decks (enable, 3.8 us, and chan_up, 3.6 us) are the critical path, and the extracted core made them slower. Splitting enable into two decks of about 2 us (its first wake-up, and a wake-up from power-down with qsel = 2) and starting chan's two decks at once are the next steps for the CI time, and the model bench still has to fit.
+A clean clone of commit eeeb088 ran ``.ci/run`` and failed: chan at the slow corner found no operating point (both decks stopped at the initial time point), which commit 37fd434 mends by ramping the supplies from zero. The CI run of commit 37fd434 passed in 2,435 s of wall time, over the 30-minute aim.
+
+From commit c417c3f the Qc replica is its own deck (chan_qc, 7 s), run beside each whole-channel deck, so the long decks no longer carry a second whole kf_core, and the power-down figure comes from its own short deck (chan_pd), so chan_down wakes at 103 ns. The clean-clone CI run of commit c417c3f (``CI=true`` with an empty HOME) took 1,803 s of wall time and failed on one new row of the project's own (powerdown_vdda_off, doc/notes/chan-replica-and-powerdown.md). Its CPU times, with the 0.2 ns step limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - typical
+     - slow
+     - fast
+   * - chan_up (3.6 us)
+     - 1,033 s
+     - 1,031 s
+     - 1,060 s
+   * - chan_down (2.8 us)
+     - 749 s
+     - 746 s
+     - 759 s
+   * - chan_pd (300 ns from the power-down operating point)
+     - 62 s
+     - 59 s
+     - 58 s
+   * - chan_qc
+     - 7 s
+     - 7 s
+     - 7 s
+   * - rate40 (2.4 us)
+     - 763 s
+     -
+     -
+   * - overrange (2.5 us)
+     - 711 s
+     -
+     -
+   * - enable (3.8 us)
+     - 945 s
+     -
+     -
+
+A step limit of 0.5 ns with ``.option klu`` ran chan_up at fast in 816 s on its own, against 1,250 s with the 0.2 ns limit and the default solver in the same conditions (``signoff sim signoff/kaoflux.toml chan``, before commit c417c3f). It finished without a collapsing step and gave rate_error_pct -0.120% against -0.141%, wake_us 1.1294 us against 1.1294 us and idd_ma 1.1372 mA against 1.1379 mA. The whole-channel decks use both from the commit that adds the model bench.
 
 Convergence
 -----------

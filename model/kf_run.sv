@@ -16,6 +16,7 @@ module kf_run;
     int  code = 1;
     int  up_strobes = 0;
     int  dn_strobes = 0;
+    real table_step = 0.0;
 
     kf_channel channel (
         .clk  (clk),
@@ -38,6 +39,15 @@ module kf_run;
     always @(posedge dn) begin
         dn_strobes++;
         $display("dn %.6e", $realtime * 1e-9);
+    end
+
+    // waveform rows for the residue-corrected rate, when asked
+    initial begin
+        if ($value$plusargs("table=%f", table_step) && table_step > 0.0)
+            forever begin
+                $display("row %.6e %0d %0d %.9e", $realtime * 1e-9, up, dn, vout);
+                #(table_step * 1e9);
+            end
     end
 
     initial begin

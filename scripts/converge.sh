@@ -11,8 +11,8 @@ mkdir -p "$tight"
 cp -r "$run/chan_qc" "$tight/"
 for part in chan_up chan_down; do
   cp -r "$run/$part" "$tight/"
-  grep -q '^\.option method=gear rshunt=1e12$' "$tight/$part/$part.cir" || { echo "converge: no gear option line in $part" >&2; exit 1; }
-  sed -i 's/^\.option method=gear rshunt=1e12$/.option method=gear rshunt=1e12 reltol=1e-4/' "$tight/$part/$part.cir"
+  grep -q '^\.option method=gear rshunt=1e12 klu$' "$tight/$part/$part.cir" || { echo "converge: no gear option line in $part" >&2; exit 1; }
+  sed -i 's/^\.option method=gear rshunt=1e12 klu$/.option method=gear rshunt=1e12 klu reltol=1e-4/' "$tight/$part/$part.cir"
   (cd "$tight/$part" && ngspice -b "$part.cir" > "$part.log" 2>&1) &
 done
 wait

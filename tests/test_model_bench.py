@@ -1,0 +1,99 @@
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import model_bench  # noqa: E402
+
+CURRENTS = [n * 1e-9 for n in (10, 19.3, 37.3, 72, 139, 268, 518, 1000)]
+
+
+class Fit(unittest.TestCase):
+    def test_straight_line_has_no_deviation(self):
+        rates = [i / 50e-15 + 1e3 for i in CURRENTS]
+        gain, offset, worst = model_bench.fit(CURRENTS, rates)
+        self.assertAlmostEqual(1e15 / gain, 50.0, places=6)
+        self.assertAlmostEqual(offset, 1e3, delta=1e-3)
+        self.assertAlmostEqual(worst, 0.0, places=9)
+
+    def test_one_point_off_is_found_at_either_end(self):
+        for index in (0, len(CURRENTS) - 1):
+            rates = [i / 50e-15 for i in CURRENTS]
+            rates[index] *= 1.01
+            _, _, worst = model_bench.fit(CURRENTS, rates)
+            self.assertGreater(worst, 0.5)
+            other = [i / 50e-15 for i in CURRENTS]
+            other[index] *= 0.99
+            _, _, low = model_bench.fit(CURRENTS, other)
+            self.assertLess(low, -0.5)
+
+    def test_short_sweep_fails(self):
+        with self.assertRaises(model_bench.ModelError):
+            model_bench.fit(CURRENTS[:7], [i / 50e-15 for i in CURRENTS[:7]])
+
+
+class Parsing(unittest.TestCase):
+    def test_strobes_read(self):
+        output = "up 1.0e-06\nup 1.05e-06\ndn 2e-6\nup_strobes = 2\n"
+        self.assertEqual(model_bench.strobe_times(output), [1.0e-06, 1.05e-06])
+        self.assertEqual(model_bench.strobe_times(output, "dn"), [2e-6])
+        with self.assertRaises(model_bench.ModelError):
+            model_bench.strobe_times("up 1.0e-6x\n")
+
+    def test_sweep_rate_known_answer_and_short_run(self):
+        times = [2e-6 + k * 50e-9 for k in range(model_bench.SWEEP_STROBES + 1)]
+        output = "".join(f"up {t:.9e}\n" for t in [1e-6] + times)
+        self.assertAlmostEqual(model_bench.sweep_rate(output), 20e6, delta=1.0)
+        with self.assertRaises(model_bench.ModelError):
+            model_bench.sweep_rate("".join(f"up {t:.9e}\n" for t in times[:100]))
+
+    def test_rows_read_and_garbled_rows_fail(self):
+        table = model_bench.model_table("row 0 x x 0.8\nrow 2e-7 1 0 0.7\nnoise\n", 1e-6)
+        self.assertEqual(table["up"], [0.0, 1.2])
+        self.assertEqual(table["vout"], [0.8, 0.7])
+        with self.assertRaises(model_bench.ModelError):
+            model_bench.model_table("row 2e-7 x 0 0.7\nrow 3e-7 0 0 0.7\n", 1e-6)
+        with self.assertRaises(model_bench.ModelError):
+            model_bench.model_table("row 2e-7 0 0\n", 1e-6)
+        with self.assertRaises(model_bench.ModelError):
+            model_bench.model_table("", 1e-6)
+
+
+class Parameters(unittest.TestCase):
+    @staticmethod
+    def figures():
+        qc = {f"qc_{s}_{c}_ff": 50.0 * c for s in ("up", "dn") for c in range(1, 8)}
+        gains = {f"gain_{s}_{n}ns": 1.0 for s in ("up", "dn") for n in (20, 30, 50, 100)}
+        gains["gain_up_20ns"] = 0.98
+        gains["gain_dn_20ns"] = 0.96
+        return {
+            "chan_qc": {"cint_pf": 2.0},
+            "ota": {"gain_mid_db": 80.0},
+            "model_int": dict(gains, vreset_mv=0.5),
+            "model_leak": {"leak_lo_pa": -300.0, "leak_mid_pa": -500.0, "leak_hi_pa": -700.0},
+            "cmp": {"cmp_offset_mv": 1.0, "cmp_delay_ps": 400.0},
+            "model_qc": qc,
+        }
+
+    def test_known_values(self):
+        values = model_bench.parameters(self.figures(), 1.2)
+        self.assertAlmostEqual(values["cint"], 2e-12)
+        self.assertAlmostEqual(values["gain_a"], 1e4)
+        self.assertAlmostEqual(values["i_leak"], 500e-12)
+        self.assertAlmostEqual(values["qc_dn_7"], 350e-15)
+        self.assertAlmostEqual(values["packet_gain_1"], 0.97)
+        self.assertAlmostEqual(values["cmp_delay"], 400e-12)
+
+    def test_missing_figure_fails(self):
+        figures = self.figures()
+        del figures["model_qc"]["qc_dn_4_ff"]
+        with self.assertRaises(model_bench.ModelError):
+            model_bench.parameters(figures, 1.2)
+        figures = self.figures()
+        figures["cmp"]["cmp_delay_ps"] = float("nan")
+        with self.assertRaises(model_bench.ModelError):
+            model_bench.parameters(figures, 1.2)
+
+
+if __name__ == "__main__":
+    unittest.main()

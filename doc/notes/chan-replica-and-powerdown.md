@@ -29,3 +29,9 @@ In a copy of chan_down at fast that held en low for 2 us, with the references ra
 It was still falling at the end. A 1 um clamp from vdda to vss in power-down gave 1,769 nA, 432 nA and 93 nA in the same windows, so a vdda clamp alone does not settle the reading: vout and the OTA's bias lines still float.
 
 The architecture asks for the figure late in a settled transient. The deck benches/chan_pd.sp now starts from the operating point with every supply and reference up and en low, which is the state that a long power-down settles to. It then runs 300 ns with the clock running and averages the pin currents from 100 ns to 300 ns. It gives 142.1 nA at fast (83.8 nA into vdd, 56.1 nA into vcm), 15.4 nA at typical and 3.6 nA at slow, on the extracted core of commit 37fd434. The operating point solved at all three corners. chan_down now wakes at 103 ns, as chan_up does.
+
+## vdda in power-down
+
+The row powerdown_vdda_off holds vdda under 50 mV over the power-down run, to show that the current is read with the header off. The CI run of commit c417c3f gave 6.1 mV at typical, 3.5 mV at fast and 92.9 mV at slow. At slow the off header still leaks more than the vdda domain does, so the settled vdda sits at 93 mV. That is well below any threshold, but above the row.
+
+A 1 um sg13_lv_nmos clamp from vdda to vss, driven by the header's gate, held vdda at 2.5 mV at fast with the same 142 nA. At slow the operating point of chan_pd then failed ('timestep too small' at the initial time point, on a copy of the run's netlist). The clamp is not in, and the row stands in signoff/pending at 92.9 mV.
