@@ -196,7 +196,7 @@ def main(argv=None):
         currents, rates = [], []
         for nanoamps in SWEEP_NA:
             current = nanoamps * 1e-9
-            stop = 2e-6 + 1.05 * SWEEP_STROBES * values["qc_up_1"] / current
+            stop = 2e-6 + 1.3 * SWEEP_STROBES * values["qc_up_1"] / current
             rates.append(sweep_rate(run_model(params, current, stop)))
             currents.append(current)
         gain, offset, worst = fit(currents, rates)

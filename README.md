@@ -93,10 +93,10 @@ The project needs ngspice 45, Yosys with read_slang, Magic, Netgen, Icarus Veril
 
 | command | what it does |
 |---|---|
-| `make` | synthesises kf_ctrl to build/rtl/kf_ctrl.spice and draws the core to build/gds/kf_core.gds |
+| `make` | synthesises kf_ctrl to build/rtl/kf_ctrl.spice, draws the core to build/gds/kf_core.gds and builds the model runner |
 | `make sim` | runs the whole channel at the typical corner and prints its rate error, wake-up time and count error |
 | `make check` | runs the project's own tests (the test command of CI) |
-| `make model` | builds the model with a constant input current to build/model/kf_run.vvp |
+| `make model` | builds the model runner (a constant input current) to build/model/kf_run.vvp; `signoff sim signoff/kaoflux.toml model` runs the model bench |
 | `make logic` | runs the logic bench around the model and the reset test of kf_ctrl |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges |
 | `make modes-corners` | runs the mode decks (overrange, enable) at the slow and fast corners |

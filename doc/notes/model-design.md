@@ -97,3 +97,21 @@ scripts/logic_bench.py builds and runs both in its work folder and prints `failu
 |---|---|---|---|---|
 | logic_bench | logic.failures | 0 max | 0 | `signoff sim signoff/kaoflux.toml logic`, commit 2d9c791 |
 | logic_reset | logic.unknown_outputs | 0 max | 0 | the same run |
+
+## Parameters from the block runs
+
+The command bench `model` (scripts/model_bench.py) runs these decks at the corner, side by side, on the same netlists as the other benches (kf_core extracted), and writes the parameter file from what they print. Nothing is carried over from another run.
+
+| parameter | deck | how |
+|---|---|---|
+| qc_up_N, qc_dn_N | benches/model_qc.sp | one packet of each sign at each code on a kf_core whose summing node is held by a metered source |
+| cint | benches/chan_qc.sp | charge of Cint at a 0.8 V step |
+| packet_gain_1 to 3 | benches/model_int.sp | vout step of four code-1 packets at 20, 30 and 50 ns spacing over the step at 100 ns spacing, both signs averaged; packet_settled is 100 ns |
+| vos | benches/model_int.sp | vout at the end of the reset, less vcm |
+| i_leak | benches/model_leak.sp | current that holds the summing node at vcm with vout held at 0.55 V, 0.7 V and 0.85 V, the mean of the three |
+| gain_a | benches/ota.sp | open-loop gain at vout = 0.7 V (gain_mid_db), schematic kf_ota |
+| cmp_hi_offset, cmp_lo_offset, cmp_delay | benches/cmp.sp | offset of one comparator for both, and its decision delay at 10 mV overdrive |
+
+vcm, vthh and vthl are the pin levels, vout_min and vout_max are 0.05 V and 0.1 V below vdd, and reset_tau is 50 ns, near the 20 kOhm reset switch times Cint.
+
+The bench also runs its own transistor channel (benches/chan_up.sp with chan_qc.sp, wake-up at +1 uA and 40 up strobes). agreement_pct is the model's residue-corrected rate error at 1 uA less that of the transistor channel, both against I/Qc with the Qc of chan_qc, so it is the difference of the two count rates in percent. The nonlinearity sweep runs the model at eight currents from 10 nA to 1 uA, log spaced, counting 2,500 strobes after 2 us at each, so one count is 0.04% of the reading. nonlinearity_pct is the largest deviation from a least-squares gain and offset in % of reading, and fit_qc_ff and fit_offset_khz are the fitted gain (as a charge) and offset.
