@@ -1,7 +1,7 @@
 Kaoflux datasheet
 =================
 
-Kaoflux converts the current from a dipole pickup coil into up and down strobes, one for each charge packet Qc that the channel sends back into its summing node. The count rate is I/Qc, 20 MHz at 1 uA and Qc = 50 fC. The core (kf_ota, Cint, the reset switch and kf_injector) is drawn, and every bench that holds it simulates its extracted netlist. The bias, the comparators, kf_io and the synthesised kf_ctrl are simulated from their schematics with junction areas and estimated wire loads, in ngspice on the IHP SG13G2 models. No figure comes from a model yet.
+Kaoflux converts the current from a dipole pickup coil into up and down strobes, one for each charge packet Qc that the channel sends back into its summing node. The count rate is I/Qc, 20 MHz at 1 uA and Qc = 50 fC. The core (kf_ota, Cint, the reset switch and kf_injector) is drawn, and every bench that holds it simulates its extracted netlist. The bias, the comparators, kf_io and the synthesised kf_ctrl are simulated from their schematics with junction areas and estimated wire loads, in ngspice on the IHP SG13G2 models. The model rows come from the real-number model on parameters that the model bench takes from block runs at the same corner.
 
 Operation
 ---------
@@ -51,94 +51,106 @@ Figures
      - Fast
      - Netlist and run
    * - Count error, +1 uA then -1 uA (chan)
-     - 0.471%
-     - 0.709%
-     - -1.238% (pending)
-     - extracted core, CI of 37fd434
+     - 0.477%
+     - 0.641%
+     - 0.339%
+     - extracted core, CI of 3386222
    * - Rate error at +1 uA, 40 up strobes (chan)
-     - -0.094%
-     - -0.939%
-     - 10.53% (pending)
-     - extracted core, CI of 37fd434
+     - -0.074%
+     - -0.218%
+     - -0.120%
+     - extracted core, CI of 3386222
+   * - Rate error at -1 uA, down strobes (chan)
+     - 0.085%
+     - 0.262%
+     - 0.205%
+     - extracted core, CI of 3386222
    * - Rate error at 2 uA, 40 MHz (rate40)
-     - -0.211%
+     - -0.166%
      - 
      - 
-     - extracted core, CI of 37fd434
+     - extracted core, CI of 3386222
    * - Wake-up, en to the first valid count (chan)
      - 1.159 us
      - 1.200 us
-     - 1.169 us
-     - extracted core, CI of 37fd434
+     - 1.129 us
+     - extracted core, CI of 3386222
    * - Active supply current at 20 MHz (chan)
      - 0.767 mA
-     - 0.505 mA
-     - 1.138 mA
-     - extracted core, CI of 37fd434
+     - 
+     - 
+     - extracted core, CI of 3386222
+   * - Power-down current, vdd and reference pins (chan)
+     - 15.4 nA
+     - 3.6 nA
+     - 142.1 nA
+     - extracted core, CI of 3386222
+   * - Packet charge, code 1 up and down (chan_qc)
+     - 50.04 fC, 50.01 fC
+     - 54.88 fC, 54.90 fC
+     - 45.17 fC, 45.17 fC
+     - extracted core, CI of 3386222
    * - Asymmetry at code 1 (asym)
      - 0.177%
      - 0.068%
      - 0.339%
-     - extracted core, CI of 37fd434
+     - extracted core, CI of 3386222
    * - Asymmetry, 10 mismatch samples a corner (asym)
      - -0.87% to 0.67% over the 30 samples
      - 
      - 
-     - extracted core, commit 1e6dbc4
-   * - OTA input offset, nominal (asym)
-     - 0.34 mV
-     - 0.19 mV
-     - 0.93 mV
-     - extracted core, CI of 37fd434
+     - extracted core, CI of 3386222
    * - Worst packet charge, codes 1 to 7 (qc)
      - -0.84%
      - -1.07%
      - -0.79%
-     - extracted core, CI of 37fd434
+     - extracted core, CI of 3386222
    * - Phase margin, integrator loop (pm)
      - 64.4 deg
      - 68.6 deg
      - 62.4 deg
-     - extracted core, CI of 37fd434
-   * - Loop crossover (pm)
-     - 62 MHz
-     - 50 MHz
-     - 67 MHz
-     - extracted core, CI of 37fd434
+     - extracted core, CI of 3386222
    * - Phase margin, reset loop (pm)
      - 63.0 deg
      - 67.2 deg
      - 60.0 deg
-     - extracted core, CI of 37fd434
+     - extracted core, CI of 3386222
    * - Least OTA gain over 0.5 V to 0.9 V (ota)
      - 80.2 dB
      - 79.6 dB
      - 68.9 dB
-     - kf_ota and Cint, CI of 37fd434
+     - kf_ota and Cint, CI of 3386222
    * - Bias start from zero current (startup)
      - 0.089 us
      - 0.097 us
      - 0.086 us
-     - kf_bias, CI of 37fd434
-   * - Bias current into the OTA (startup)
-     - 19.8 uA
-     - 13.2 uA
-     - 29.2 uA
-     - kf_bias, CI of 37fd434
-   * - Header drop with the analog load and 0.3 mA more (startup)
-     - 17.0 mV
-     - 19.9 mV
-     - 17.3 mV
-     - kf_bias, CI of 37fd434
+     - kf_bias, CI of 3386222
+   * - Model against transistors at 1 uA (model)
+     - 0.039%
+     - 0.237%
+     - 0.064%
+     - model and extracted core, CI of 3386222
+   * - Model nonlinearity, 10 nA to 1 uA (model)
+     - 0.017%
+     - 0.052%
+     - 0.068%
+     - model, CI of 3386222
+   * - Summing-node leakage, mean over the window (model_leak)
+     - 68 pA
+     - 33 pA
+     - 463 pA
+     - extracted core, CI of 3386222
    * - Core area (make layout)
      - 31,395 um2
      - 
      - 
-     - drawn core, commit 37fd434
+     - drawn core, CI of 3386222
 
-At the fast corner the Qc replica of the chan decks (a whole drawn kf_core) shows a drift of its summing-node charge that makes the fast rate figures unusable, and the power-down current of the drawn core is 842 nA at fast, 652 nA of it into vcm; both are pending and still to be traced. The packet charge of a code-7 up packet at slow misses its 1% limit and stands in ``signoff/pending``. The mode decks (overrange and enable) met every row at typical on the schematic core of commit 3dc695c and have not been run at slow and fast (``make modes-corners``).
+The packet charge of a code-7 up packet at slow misses its 1% limit and stands in ``signoff/pending``, with the best figure of its attempts in doc/notes/injector-extracted-timing.md. The mode decks (overrange and enable) met every row at typical on the extracted core in the same run and have not been run at slow and fast (``make modes-corners``).
 
-The rate error is f Qc / I - 1 over the last 40 up strobes (or all down strobes after the first), with I measured in the coil branch and the input charge corrected by Cint times the change of vout over the same interval. Qc is the mean of one up and one down packet of a replica kf_core in the same deck (drawn, like the core of the channel) whose summing node is a bench source at vcm, with vout held at the same level and its OTA unpowered. The count error is the signed strobe count times Qc against the signed coil charge from the first to the last strobe, corrected the same way, over the gross coil charge. The power-down figure is the sum of the magnitudes of the currents into vdd and every reference pin with en low and no input, averaged from 200 ns to 290 ns of a transient. Wake-up is the time from en rising to the first strobe whose interval to the next lies within one clock period of Qc/I.
+The rate error is f Qc / I - 1 over the last 40 up strobes (or all down strobes after the first), with I measured in the coil branch and the input charge corrected by Cint times the change of vout over the same interval. Qc and Cint come from chan_qc, a kf_core of the same netlist beside each whole-channel deck, whose summing node is held at vcm by a metered source with vout held at the same level and its OTA powered. Qc is the mean of one up and one down packet. The count error is the signed strobe count times Qc against the signed coil charge from the first to the last strobe, corrected the same way, over the gross coil charge. The power-down figure is the sum of the magnitudes of the currents into vdd and every reference pin with en low, no input and the clock running, averaged over 200 ns of a run that starts from the power-down operating point, which is the state a long power-down settles to. Wake-up is the time from en rising to the first strobe whose interval to the next lies within one clock period of Qc/I.
+
+The model's agreement is its residue-corrected rate error at 1 uA less that of the model bench's own transistor channel. The summing-node leakage sets the fitted offset of the model (-10.1 kHz at fast, 4.6% of the reading at 10 nA), which the gain-and-offset fit takes out of the nonlinearity. doc/notes/model-design.md gives the model's equations and where each parameter comes from.
 
 .. image:: plots/chan_typical.png
 
@@ -185,9 +197,9 @@ The drawn core (layout/kf_core.py, picture from scripts/plot_layout.py): decoupl
 Conversion control
 ------------------
 
-kf_ctrl passes every check of the logic bench around the real-number model and leaves no output unknown after eight clocks with en low (``signoff sim signoff/kaoflux.toml logic``, commit 2d9c791). doc/notes/model-design.md lists the checks.
+kf_ctrl passes every check of the logic bench around the real-number model and leaves no output unknown after eight clocks with en low (CI of 3386222). It runs at 100 MHz through the kit's stock OpenROAD flow with no routing or antenna violation, 3.235 ns of setup slack and 0.125 ns of hold slack over the slow and fast Liberty with a 5% derate (same run). doc/notes/model-design.md lists the checks.
 
 Not yet shown
 -------------
 
-The model bench with its agreement and nonlinearity figures, the OpenROAD flow, the planted model and logic faults, and the mode decks at slow and fast are not built or not run yet. ``signoff/pending`` lists each of them and every figure that misses its limit.
+The planted cell fault that moves a model figure, the mode decks at slow and fast, and the datasheet's curves of count rate against input, loop gain and packet charge against code are not built or not run yet. ``signoff/pending`` lists each missing part and every figure that misses its limit.

@@ -90,7 +90,7 @@ Each fault in this table was found in the plan before design work, shown with a 
    * - C4
      - chan took 25 CPU minutes and set the CI critical path at 1,170 s before the extracted core, 30 mismatch samples and the model were added.
      - Blocks the CI time
-     - chan runs two decks side by side (power-up with 40 up strobes, and power-down with the reversal and the down strobes). The figures keep their meaning.
+     - chan runs its decks side by side (40 up strobes, the reversal with the down strobes, power-down from its operating point, and the Qc replica). The figures keep their meaning.
      - CPU time of each deck and the CI wall time in doc/runs.rst
    * - C5
      - en reset kf_ctrl asynchronously, so a low pulse shorter than a clock restarted the wake-up and en falling in a dump cut its strobe short.

@@ -80,6 +80,50 @@ From commit c417c3f the Qc replica is its own deck (chan_qc, 7 s), run beside ea
 
 A step limit of 0.5 ns with ``.option klu`` ran chan_up at fast in 816 s on its own, against 1,250 s with the 0.2 ns limit and the default solver in the same conditions (``signoff sim signoff/kaoflux.toml chan``, before commit c417c3f). It finished without a collapsing step and gave rate_error_pct -0.120% against -0.141%, wake_us 1.1294 us against 1.1294 us and idd_ma 1.1372 mA against 1.1379 mA. The whole-channel decks use both from the commit that adds the model bench.
 
+The clean-clone CI run of commit 3386222 adds the model, logic, flow and noise benches and runs the whole-channel decks at the 0.5 ns limit with KLU. It passed (SIGNOFF OPEN, every failing item on the pending list) in 2,022 s of wall time, over the 30-minute aim, so ``ci-time`` stays in ``signoff/pending``. Its CPU times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - typical
+     - slow
+     - fast
+   * - chan_up
+     - 891 s
+     - 894 s
+     - 912 s
+   * - chan_down
+     - 634 s
+     - 630 s
+     - 635 s
+   * - chan_pd
+     - 71 s
+     - 62 s
+     - 64 s
+   * - model: chan_up of its own
+     - 852 s
+     - 880 s
+     - 876 s
+   * - model: model_int, cmp, model_qc, model_leak, ota
+     - 363 s
+     - 364 s
+     - 378 s
+   * - rate40
+     - 678 s
+     -
+     -
+   * - overrange
+     - 589 s
+     -
+     -
+   * - enable
+     - 765 s
+     -
+     -
+
+The model bench's own transistor channel costs as much as chan_up, and it is what pushes the run over 30 minutes. The next steps for the CI time are a model transistor run that starts counting sooner than a full wake-up, and fewer block decks at the corners where they repeat another bench's netlist.
+
 Convergence
 -----------
 

@@ -21,35 +21,39 @@ Both packet signs use one binary-weighted cap_cmim Cinj array and one reference 
 
 ## Results
 
-kf_core (kf_ota, Cint, the reset switch and kf_injector) is drawn by layout/kf_core.py, is DRC and LVS clean, and every bench that holds it simulates its extracted netlist (signoff/kaoflux.toml lists it with its layout). kf_bias, kf_comparator, kf_io and the synthesised kf_ctrl are simulated from their schematics with junction areas and estimated wire loads, as the kit's transistors, in ngspice 45. No figure comes from a model yet. The column "netlist" says which core the figure saw.
+kf_core (kf_ota, Cint, the reset switch and kf_injector) is drawn by layout/kf_core.py, is DRC and LVS clean, and every bench that holds it simulates its extracted netlist (signoff/kaoflux.toml lists it with its layout). kf_bias, kf_comparator, kf_io and the synthesised kf_ctrl are simulated from their schematics with junction areas and estimated wire loads, as the kit's transistors, in ngspice 45. The model rows come from the real-number model model/kf_channel.sv, run in Icarus on parameters that the model bench takes from block runs at the same corner. The column "netlist, run" says what each figure saw.
 
-The figures of the core benches (ota, pm, qc, asym, startup) are those of the CI run of commit 37fd434 on a clean clone, read from its run folders. The whole-channel figures (chan, rate40, overrange) are from the same run. enable had not finished when these figures were written, so the mode row gives the last finished run, on the schematic core, and names it. A row marked pending is in `signoff/pending`.
+Every figure below is from the clean-clone CI run of commit 3386222 (`CI=true` with an empty HOME, 2,022 s, SIGNOFF OPEN), read from its run folders, unless the row names another run. A row marked pending is in `signoff/pending`.
 
 | row | figure (bench) | limit | typical | slow | fast | netlist, run |
 |---|---|---|---|---|---|---|
-| function_typical, function_corners | count error, % (chan) | -1 to 1 | 0.471 | 0.709 | **-1.238** | extracted core, CI of 37fd434; fast pending |
-| count_rate_1uA | rate error over 40 up strobes at 1 uA, % (chan) | -1 to 1 | -0.094 | -0.939 | **10.53** | extracted core, CI of 37fd434; fast pending (Qc replica drift) |
-| count_rate_down, count_rate_sign_difference | down rate error, down less up, % (chan) | -1 to 1 | 0.101, 0.195 | -0.434, 0.505 | **10.93**, 0.406 | extracted core, CI of 37fd434; fast pending |
-| wake_up | en to the first valid count, us (chan) | 2 max | 1.159 | 1.200 | 1.169 | extracted core, CI of 37fd434 |
-| active_current | vdd while counting at 20 MHz, mA (chan) | 0.9 max, typical | 0.767 | 0.505 | 1.138 | extracted core, CI of 37fd434 |
-| powerdown_current | vdd and reference pins, en low, nA (chan) | 200 max, fast | 1309 | 1353 | **842** | extracted core, CI of 37fd434; pending (652 nA into vcm at fast) |
-| mode rows (overrange, enable) | overrange on the extracted core (CI of 37fd434): no input 0 strobes, 50.0 MHz above full scale, count error 0.100%, code 1.001 at qsel 0; enable on the schematic core: code held while counting, full strobe when en falls, no strobe while en is low, no wake on a 5 ns pulse, wake-up 1.152 us, no reset on a 5 ns low pulse | see signoff/kaoflux.toml | all met | not run | not run | schematic core and the two-stage OTA, commit 3dc695c (overrange, enable at typical) |
-| asymmetry | up against down packet at code 1, % (asym) | -1 to 1 | 0.177 | 0.068 | 0.339 | extracted core, CI of 37fd434 |
-| asymmetry_mismatch | the same, 10 fixed-seed samples at each corner, % (asym) | -1 to 1 | -0.87 to 0.67 over the 30 samples | | | extracted core, commit 1e6dbc4 (`signoff sim ... asym`) |
-| packet_charge_code1_up to _code7_down | packet charge against 50 fC times the code, worst of eight, % (qc) | -1 to 1 | -0.836 | **-1.067** (code 7 up) | -0.787 | extracted core, CI of 37fd434; code 7 up at slow is pending |
-| phase_margin | integrator loop, dump and precharge, deg (pm) | 55 min | 64.4 | 68.6 | 62.4 | extracted core, CI of 37fd434 |
-| phase_margin_reset | OTA in the wake-up reset, deg (pm) | 45 min | 63.0 | 67.2 | 60.0 | extracted core, CI of 37fd434 |
-| phase_margin (core configuration) | the drawn core alone, bias at 0.85 to 1.15 times kf_bias's, deg (pm_core) | 55 min | 59.6 to 71.0 over the corners | | | extracted core, commit 6ffa211 (`signoff sim signoff/core.toml pm`) |
-| ota_gain_window and three crossing rows | least OTA gain over vout 0.5 V to 0.9 V, dB (ota) | 60 min | 80.2 | 79.6 | 68.9 | kf_ota and Cint, CI of 37fd434; 73.0, 64.4 and 82.3 dB at the crossings |
-| bias_startup | start from zero current, and after release, us (startup) | 1 max | 0.089 | 0.097 | 0.086 | schematic (kf_bias), CI of 37fd434 |
+| function_typical, function_corners | count error, % (chan) | -1 to 1 | 0.477 | 0.641 | 0.339 | extracted core, CI of 3386222 |
+| count_rate_1uA | rate error over 40 up strobes at 1 uA, % (chan) | -1 to 1 | -0.074 | -0.218 | -0.120 | extracted core, CI of 3386222 |
+| count_rate_down, count_rate_sign_difference | down rate error, down less up, % (chan) | -1 to 1 | 0.085, 0.159 | 0.262, 0.480 | 0.205, 0.325 | extracted core, CI of 3386222 |
+| wake_up | en to the first valid count, us (chan) | 2 max | 1.159 | 1.200 | 1.129 | extracted core, CI of 3386222 |
+| active_current | vdd while counting at 20 MHz, mA (chan) | 0.9 max, typical | 0.767 | | | extracted core, CI of 3386222 |
+| powerdown_current | vdd and reference pins, en low, settled, nA (chan) | 200 max, fast | 15.4 | 3.6 | 142.1 | extracted core, CI of 3386222 |
+| powerdown_vdda_off (own row) | vdda over the power-down run, mV (chan) | 50 max | 6.1 | **92.9** | 3.5 | extracted core, CI of 3386222; slow pending |
+| mode rows (overrange, enable) | no input 0 strobes, 50.0 MHz above full scale, count error 0.111%, code 1.001 at qsel 0; code held while counting (1.001), code 2 at the next wake-up, 10.1 ns strobe when en falls, no strobe while en is low, no wake on a 5 ns pulse, wake-up again in 1.152 us, no reset on a 5 ns low pulse | see signoff/kaoflux.toml | all met | not run | not run | extracted core, CI of 3386222 |
+| asymmetry | up against down packet at code 1, % (asym) | -1 to 1 | 0.177 | 0.068 | 0.339 | extracted core, CI of 3386222 |
+| asymmetry_mismatch | the same, 10 fixed-seed samples at each corner, % (asym) | -1 to 1 | -0.87 to 0.67 over the 30 samples | | | extracted core, CI of 3386222 |
+| packet_charge_code1_up to _code7_down | packet charge against 50 fC times the code, worst of eight, % (qc) | -1 to 1 | -0.836 | **-1.067** (code 7 up) | -0.787 | extracted core, CI of 3386222; code 7 up at slow is pending |
+| phase_margin | integrator loop, dump and precharge, deg (pm) | 55 min | 64.4 | 68.6 | 62.4 | extracted core, CI of 3386222 |
+| phase_margin_reset | OTA in the wake-up reset, deg (pm) | 45 min | 63.0 | 67.2 | 60.0 | extracted core, CI of 3386222 |
+| phase_margin (core configuration) | the drawn core alone, bias at 0.85 to 1.15 times kf_bias's, deg (pm_core) | 55 min | met at every corner | | | extracted core, CI of 3386222 (`signoff run signoff/core.toml`) |
+| ota_gain_window and three crossing rows | least OTA gain over vout 0.5 V to 0.9 V, dB (ota) | 60 min | 80.2 | 79.6 | 68.9 | kf_ota and Cint, CI of 3386222; 73.0, 64.4 and 82.3 dB at the crossings |
+| bias_startup | start from zero current, and after release, us (startup) | 1 max | 0.089 | 0.097 | 0.086 | schematic (kf_bias), CI of 3386222 |
 | bias_start_during_ramp | core enabled during a 100 us ramp settles (startup) | 1 | 1 | 1 | 1 | as above |
-| count_rate_2uA (stretch) | rate error at 2 uA, 40 MHz, % (rate40) | -1 to 1 | -0.211 | | | extracted core, CI of 37fd434 |
-| core_area (reported) | bounding box of the drawn core, um2 | | 31,395 | | | `make layout`, commit 37fd434 |
-| flow_violations | routing and antenna violations of kf_ctrl after the stock OpenROAD flow (flow) | 0 max | | | | 0, `signoff sim signoff/kaoflux.toml flow`, commit 17ab6e2 |
-| flow_setup_slack, flow_hold_slack | worst slack at 100 MHz with a 5% derate, ns (flow) | 0 min | | 3.2346, 0.2983 | 3.7013, 0.1253 | the same run |
-| logic_bench | failed checks of the logic bench around the model (logic) | 0 max | 0 | | | kf_ctrl RTL in Verilator, `signoff sim signoff/kaoflux.toml logic` at commit 2d9c791 |
-| logic_reset | kf_ctrl outputs still unknown after 8 clocks with en low (logic) | 0 max | 0 | | | kf_ctrl RTL in Icarus, the same run |
-| model_agreement, nonlinearity | | | | | | not built, pending |
+| count_rate_2uA (stretch) | rate error at 2 uA, 40 MHz, % (rate40) | -1 to 1 | -0.166 | | | extracted core, CI of 3386222 |
+| model_agreement | model rate error less transistor rate error at 1 uA over 40 strobes, % (model) | -1 to 1 | 0.039 | 0.237 | 0.064 | model on block runs of the extracted core, against its own transistor channel, CI of 3386222 |
+| nonlinearity | largest deviation from a fitted gain and offset, 10 nA to 1 uA, % of reading (model) | 0.5 max | 0.017 | 0.052 | 0.068 | model, CI of 3386222; fitted Qc 50.04, 54.88 and 45.18 fC, offset -1.4, -0.7 and -10.1 kHz |
+| logic_bench | failed checks of the logic bench around the model (logic) | 0 max | 0 | | | kf_ctrl RTL in Verilator, CI of 3386222 |
+| logic_reset | kf_ctrl outputs still unknown after 8 clocks with en low (logic) | 0 max | 0 | | | kf_ctrl RTL in Icarus, CI of 3386222 |
+| flow_violations | routing and antenna violations of kf_ctrl after the stock OpenROAD flow (flow) | 0 max | 0 | | | CI of 3386222 |
+| flow_setup_slack, flow_hold_slack | worst slack at 100 MHz with a 5% derate over the slow and fast Liberty, ns (flow) | 0 min | 3.235, 0.125 | | | CI of 3386222 |
+| core_area (reported) | bounding box of the drawn core, um2 | | 31,395 | | | `make layout`, CI of 3386222 |
+
+The planted faults tests/faults/no_bias_startup.patch (bias_startup), tests/faults/up_dn_swapped.patch (logic_bench) and, in the core configuration, tests/faults/cinj_unit_wrong_bit.patch (LVS) were each caught in the same run. No planted fault moves a model figure yet (pending). The noise estimate from .noise is in doc/datasheet.rst.
 
 The packet charges are referred to the unit capacitor of each corner (cap_cmim at wcs and bcs), and the drawn unit is trimmed for its plate fringe (doc/notes/injector-unit-fringe.md). The crossings outside CI are in doc/runs.rst; one of them misses (code-4 and code-7 down packets at -1.09% and -1.02% with typical transistors and passives at wcs) and stands in `signoff/pending`.
 
