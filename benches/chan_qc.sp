@@ -4,35 +4,14 @@ Kaoflux packet charge and Cint for the whole-channel benches: a kf_core with its
 * run beside each whole-channel deck by scripts/chan_bench.py, which scales that deck's strobe count by
 * the qc and cint written here; the core is the same netlist (extracted where it is drawn) as the channel's
 
-* supplies, references and the held nodes all ramp from 0 over 50 ns, so no junction is forward-biased
-* at the operating point and the charge meters start from zero
-vddr vddr 0 pwl(0 0 50n {vdd})
-vsum_r sum_r 0 pwl(0 0 50n 0.8)
-vcm_r vcm_r 0 pwl(0 0 50n 0.8)
-vrp_rs vrp_rs 0 pwl(0 0 50n 1.0)
-rrp_r vrp_rs vrefp_r 50
-vrn_rs vrn_rs 0 pwl(0 0 50n 0.2)
-rrn_r vrn_rs vrefn_r 50
+.include qc_replica.inc
 
-* one code-1 up packet at 100 ns and one down packet at 200 ns, through kit buffers
+* one code-1 up packet at 100 ns and one down packet at 200 ns
 vdump_r dump_rs 0 pwl(0 0 100n 0 100.1n {dvdd} 110n {dvdd} 110.1n 0 200n 0 200.1n {dvdd} 210n {dvdd} 210.1n 0)
 vsign_r sign_rs 0 pwl(0 {dvdd} 140n {dvdd} 140.1n 0)
-rdump_r dump_rs dump_rb 50
-rsign_r sign_rs sign_rb 50
-xbdump dump_r dump_rb vddr 0 sg13g2_buf_2
-xbsign sign_r sign_rb vddr 0 sg13g2_buf_2
-
-* vout is held at the summing-node level, so only the injector moves charge; the ota is powered and
-* biased, so that none of its nodes floats and drifts and couples charge into the summing node
-* through its input device's gate while a packet is metered
-vout_r vout_r 0 pwl(0 0 50n 0.8)
-iib_r vddr ibias_r pwl(0 0 50n 20u)
-xrep sum_r vout_r vout_r vcm_r vrefp_r vrefn_r dump_r sign_r vddr 0 0 0 vddr ibias_r vddr vddr 0 kf_core
-
-* charge meter on the summing node: its current integrated on 1 pF, 1 V per pC
-fq_r 0 q_r vsum_r 1
-cq_r q_r 0 1p
-rq_r q_r 0 1G
+vcsel0_r csel0_r vddr 0
+vcsel1_r csel1_r 0 0
+vcsel2_r csel2_r 0 0
 
 * Cint, for the residue correction, from its charge at a 0.8 V step
 vcint_s cint_s 0 pwl(0 0 20n 0 20.1n 0.8)

@@ -71,8 +71,8 @@ tran 0.05n 2580n 0 0.2n
 
 * vout steps, each read before its sign is set and 90 ns after its last dump
 meas tran v_iso_dn0 find v(vout) at=290n
-meas tran v_iso_dn1 find v(vout) at=395n
-meas tran v_iso_up1 find v(vout) at=495n
+meas tran v_iso_dn1 find v(vout) at=390n
+meas tran v_iso_up1 find v(vout) at=490n
 let step_dn = v_iso_dn1-v_iso_dn0
 let step_up = v_iso_up1-v_iso_dn1
 let step_dn_mv = step_dn*1e3

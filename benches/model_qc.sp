@@ -1,43 +1,20 @@
 Kaoflux packet charge of every code and sign for the model: a kf_core with its summing node on a source
 .include ../cells/kf_core.spice
 
+.include qc_replica.inc
 
-* supplies, references and the held nodes all ramp from 0 over 50 ns, so no junction is forward-biased
-* at the operating point and the charge meters start from zero
-vddr vddr 0 pwl(0 0 50n {vdd})
-vsum_r sum_r 0 pwl(0 0 50n 0.8)
-vcm_r vcm_r 0 pwl(0 0 50n 0.8)
-vrp_rs vrp_rs 0 pwl(0 0 50n 1.0)
-rrp_r vrp_rs vrefp_r 50
-vrn_rs vrn_rs 0 pwl(0 0 50n 0.2)
-rrn_r vrn_rs vrefn_r 50
-
-* one up packet and one down packet at each code from 1 to 7, 100 ns apart, through kit buffers
+* one up packet and one down packet at each code from 1 to 7, 100 ns apart, the code through kit buffers
 vdump_r dump_rs 0 pwl(0 0 100n 0 100.1n {dvdd} 110n {dvdd} 110.1n 0 200n 0 200.1n {dvdd} 210n {dvdd} 210.1n 0 300n 0 300.1n {dvdd} 310n {dvdd} 310.1n 0 400n 0 400.1n {dvdd} 410n {dvdd} 410.1n 0 500n 0 500.1n {dvdd} 510n {dvdd} 510.1n 0 600n 0 600.1n {dvdd} 610n {dvdd} 610.1n 0 700n 0 700.1n {dvdd} 710n {dvdd} 710.1n 0 800n 0 800.1n {dvdd} 810n {dvdd} 810.1n 0 900n 0 900.1n {dvdd} 910n {dvdd} 910.1n 0 1000n 0 1000.1n {dvdd} 1010n {dvdd} 1010.1n 0 1100n 0 1100.1n {dvdd} 1110n {dvdd} 1110.1n 0 1200n 0 1200.1n {dvdd} 1210n {dvdd} 1210.1n 0 1300n 0 1300.1n {dvdd} 1310n {dvdd} 1310.1n 0 1400n 0 1400.1n {dvdd} 1410n {dvdd} 1410.1n 0)
 vsign_r sign_rs 0 pwl(0 {dvdd} 140n {dvdd} 140.1n 0 240n 0 240.1n {dvdd} 340n {dvdd} 340.1n 0 440n 0 440.1n {dvdd} 540n {dvdd} 540.1n 0 640n 0 640.1n {dvdd} 740n {dvdd} 740.1n 0 840n 0 840.1n {dvdd} 940n {dvdd} 940.1n 0 1040n 0 1040.1n {dvdd} 1140n {dvdd} 1140.1n 0 1240n 0 1240.1n {dvdd} 1340n {dvdd} 1340.1n 0 1440n 0 1440.1n {dvdd})
 vcsel0 csel0_s 0 pwl(0 0 50n 0 50.1n {dvdd} 250n {dvdd} 250.1n 0 450n 0 450.1n {dvdd} 650n {dvdd} 650.1n 0 850n 0 850.1n {dvdd} 1050n {dvdd} 1050.1n 0 1250n 0 1250.1n {dvdd})
 vcsel1 csel1_s 0 pwl(0 0 50n 0 50.1n 0 250n 0 250.1n {dvdd} 450n {dvdd} 450.1n {dvdd} 650n {dvdd} 650.1n 0 850n 0 850.1n 0 1050n 0 1050.1n {dvdd} 1250n {dvdd} 1250.1n {dvdd})
 vcsel2 csel2_s 0 pwl(0 0 50n 0 50.1n 0 250n 0 250.1n 0 450n 0 450.1n 0 650n 0 650.1n {dvdd} 850n {dvdd} 850.1n {dvdd} 1050n {dvdd} 1050.1n {dvdd} 1250n {dvdd} 1250.1n {dvdd})
-rdump_r dump_rs dump_rb 50
-rsign_r sign_rs sign_rb 50
 rcsel0 csel0_s csel0_b 50
 rcsel1 csel1_s csel1_b 50
 rcsel2 csel2_s csel2_b 50
-xbdump dump_r dump_rb vddr 0 sg13g2_buf_2
-xbsign sign_r sign_rb vddr 0 sg13g2_buf_2
 xbcsel0 csel0_r csel0_b vddr 0 sg13g2_buf_2
 xbcsel1 csel1_r csel1_b vddr 0 sg13g2_buf_2
 xbcsel2 csel2_r csel2_b vddr 0 sg13g2_buf_2
-
-* vout is held at the summing-node level, so only the injector moves charge, and the ota is powered
-vout_r vout_r 0 pwl(0 0 50n 0.8)
-iib_r vddr ibias_r pwl(0 0 50n 20u)
-xrep sum_r vout_r vout_r vcm_r vrefp_r vrefn_r dump_r sign_r csel0_r csel1_r csel2_r 0 vddr ibias_r vddr vddr 0 kf_core
-
-* charge meter on the summing node, 1 V per pC
-fq_r 0 q_r vsum_r 1
-cq_r q_r 0 1p
-rq_r q_r 0 1G
 
 .option method=gear
 

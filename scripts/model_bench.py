@@ -18,6 +18,7 @@ SWEEP_STROBES = 2500
 AGREEMENT_CURRENT = 1e-6
 SPACINGS_NS = (20, 30, 50)
 SETTLED_NS = 100
+EN_RISE = 53e-9  # as model/kf_run.sv raises en
 
 
 class ModelError(Exception):
@@ -113,7 +114,7 @@ def model_table(output, current):
         table["dn"].append(1.2 * dn)
         table["vout"].append(vout)
         table["iin"].append(current)
-        table["en"].append(1.2 if time > 53e-9 else 0.0)
+        table["en"].append(1.2 if time > EN_RISE else 0.0)
         table["idd"].append(0.0)
     if len(table["time"]) < 2:
         raise ModelError("the model wrote no waveform rows")
@@ -149,7 +150,7 @@ def fit(currents, rates):
 
 
 def transistor_rate_error(directory, scaled):
-    table, run = chan_bench.run_of(directory, "chan_up", scaled)
+    run = chan_bench.run_of(directory, "chan_up", scaled)[1]
     figures = chanmeas.figures(run, "chan_up")
     value = figures.get("rate_error_pct")
     if not isinstance(value, float):
@@ -174,7 +175,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
     try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        if "SIGNOFF_VDD" not in os.environ:
+            raise ModelError("SIGNOFF_VDD must be set")
+        vdd = float(os.environ["SIGNOFF_VDD"])
         if not os.path.isfile(os.path.join(ROOT, RUNNER)):
             subprocess.run(["make", "-s", "-C", ROOT, "model"], check=True)
         if not args.measure_only:

@@ -95,5 +95,16 @@ class Parameters(unittest.TestCase):
             model_bench.parameters(figures, 1.2)
 
 
+
+class Environment(unittest.TestCase):
+    def test_missing_corner_supply_fails(self):
+        saved = os.environ.pop("SIGNOFF_VDD", None)
+        try:
+            self.assertEqual(model_bench.main(["--dir", os.path.dirname(__file__), "--measure-only"]), 1)
+        finally:
+            if saved is not None:
+                os.environ["SIGNOFF_VDD"] = saved
+
+
 if __name__ == "__main__":
     unittest.main()
