@@ -12,7 +12,7 @@ import chanmeas
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = ("model_qc", "model_int", "model_leak", "cmp", "ota", "chan_up", "chan_qc")
-RUNNER = os.path.join("build", "model", "kf_run.vvp")
+SOURCES = ("model/kf_run.sv", "model/kf_channel.sv", "rtl/kf_ctrl.sv")
 SWEEP_NA = (10, 19.3, 37.3, 72, 139, 268, 518, 1000)
 SWEEP_STROBES = 2500
 AGREEMENT_CURRENT = 1e-6
@@ -68,8 +68,18 @@ def write_parameters(path, values):
             handle.write(f"{name} {value:.9e}\n")
 
 
-def run_model(params, current, stop, table_step=None):
-    command = ["vvp", "-n", os.path.join(ROOT, RUNNER), f"+kf_params={params}", f"+current={current:.9e}",
+def compile_model(directory):
+    """The model and kf_ctrl's RTL as they stand, built into the run's own folder."""
+    image = os.path.join(os.path.abspath(directory), "kf_run.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-o", image] + [os.path.join(ROOT, f) for f in SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return image
+
+
+def run_model(image, params, current, stop, table_step=None):
+    command = ["vvp", "-n", image, f"+kf_params={params}", f"+current={current:.9e}",
                "+qsel=1", f"+stop={stop:.9e}"]
     if table_step:
         command.append(f"+table={table_step:.3e}")
@@ -158,8 +168,8 @@ def transistor_rate_error(directory, scaled):
     return value
 
 
-def model_rate_error(params, qc, cint):
-    output = run_model(params, AGREEMENT_CURRENT, 3.6e-6, table_step=0.5e-9)
+def model_rate_error(image, params, qc, cint):
+    output = run_model(image, params, AGREEMENT_CURRENT, 3.6e-6, table_step=0.5e-9)
     table = model_table(output, AGREEMENT_CURRENT)
     run = chanmeas.Run(table, {"qc": qc, "cint": cint, "vlogic": 0.6})
     value = chanmeas.figures(run, "chan_up").get("rate_error_pct")
@@ -178,8 +188,7 @@ def main(argv=None):
         if "SIGNOFF_VDD" not in os.environ:
             raise ModelError("SIGNOFF_VDD must be set")
         vdd = float(os.environ["SIGNOFF_VDD"])
-        if not os.path.isfile(os.path.join(ROOT, RUNNER)):
-            subprocess.run(["make", "-s", "-C", ROOT, "model"], check=True)
+        image = compile_model(args.dir)
         if not args.measure_only:
             logs = chan_bench.simulate(args.dir, kit, BLOCKS)
         else:
@@ -194,17 +203,16 @@ def main(argv=None):
 
         scaled = chan_bench.scale(args.dir)
         transistor = transistor_rate_error(args.dir, scaled)
-        model = model_rate_error(params, scaled["qc"], values["cint"])
+        model = model_rate_error(image, params, scaled["qc"], values["cint"])
 
         currents, rates = [], []
         for nanoamps in SWEEP_NA:
             current = nanoamps * 1e-9
             stop = 2e-6 + 1.3 * SWEEP_STROBES * values["qc_up_1"] / current
-            rates.append(sweep_rate(run_model(params, current, stop)))
+            rates.append(sweep_rate(run_model(image, params, current, stop)))
             currents.append(current)
         gain, offset, worst = fit(currents, rates)
-    except (ModelError, chan_bench.BenchError, chanmeas.MeasureError, subprocess.CalledProcessError,
-            OSError, ValueError) as error:
+    except (ModelError, chan_bench.BenchError, chanmeas.MeasureError, OSError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
