@@ -77,11 +77,8 @@ crossings: layout
 # mode decks at the slow and fast corners, outside CI
 modes-corners: synth
 	mkdir -p $(BUILD)/modes
-	status=0; for corner in slow fast; do \
-		signoff sim signoff/kaoflux.toml overrange --corner $$corner > $(BUILD)/modes/overrange.$$corner.txt 2>&1 & \
-		signoff sim signoff/kaoflux.toml enable --corner $$corner > $(BUILD)/modes/enable.$$corner.txt 2>&1 || status=1; \
-		wait $$! || status=1; \
-	done; grep -h '^row' $(BUILD)/modes/*.txt; exit $$status
+	signoff sim signoff/kaoflux.toml rate40 --corner slow,fast --out $(BUILD)/modes/signoff > $(BUILD)/modes/rate40.txt 2>&1; \
+		status=$$?; grep -h '^row' $(BUILD)/modes/rate40.txt; exit $$status
 
 # kf_ctrl through the kit's stock OpenROAD flow, work folder in build/flow
 flow:

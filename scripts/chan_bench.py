@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Whole-channel benches: each runs its decks side by side with chan_qc, then gives its strobe figures.
 
-chan runs chan_up, chan_down and chan_pd; rate40, overrange and enable run the deck of their name.
-chan_qc meters the packet charge and Cint of a kf_core of the same netlist, and its qc and cint are
-the scale of every strobe count of the run.
+chan runs chan_up, chan_down and chan_pd. rate40 runs the 2 uA deck and the two mode decks, overrange
+and enable, which are held at the same corner. chan_qc meters the packet charge and Cint of a kf_core
+of the same netlist, and its qc and cint are the scale of every strobe count of the run.
 """
 
 import argparse
@@ -18,9 +18,7 @@ import modesmeas
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = {
     "chan": ("chan_up", "chan_down", "chan_pd"),
-    "rate40": ("rate40",),
-    "overrange": ("overrange",),
-    "enable": ("enable",),
+    "rate40": ("rate40", "overrange", "enable"),
 }
 SCALE = "chan_qc"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
@@ -171,11 +169,20 @@ def run_of(directory, part, scaled):
 
 def measure(directory, bench):
     scaled = scale(directory)
-    if bench in ("overrange", "enable"):
-        table, run = run_of(directory, bench, scaled)
-        return modesmeas.MEASURES[bench](run, table)
     if bench == "rate40":
-        return chanmeas.figures(run_of(directory, bench, scaled)[1], bench)
+        results = chanmeas.figures(run_of(directory, "rate40", scaled)[1], "rate40")
+        for part in ("overrange", "enable"):
+            table, run = run_of(directory, part, scaled)
+            try:
+                figures = modesmeas.MEASURES[part](run, table)
+            except chanmeas.MeasureError as error:
+                results[part] = error
+                continue
+            repeated = set(figures) & set(results)
+            if repeated:
+                raise BenchError(f"{part} gives {sorted(repeated)} again")
+            results.update(figures)
+        return results
     results, parts = {}, {}
     for part in ("chan_up", "chan_down"):
         parts[part] = chanmeas.figures(run_of(directory, part, scaled)[1], part)

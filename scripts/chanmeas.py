@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Strobe-count figures of the whole-channel decks (chan_up, chan_down, rate40)."""
+"""Strobe-count figures of the whole-channel decks (chan_up, chan_down, rate40, model_chan)."""
 
 import argparse
 import math
@@ -219,11 +219,17 @@ def figures(run, bench):
         rate, current, intervals = run.rate_error(run.dn, -1, DOWN_INTERVALS)
         return rate, current * 1e9, intervals, len(run.dn)
 
+    def forty_down():
+        rate, current, intervals = run.rate_error(run.dn, -1, RATE_INTERVALS, RATE_INTERVALS)
+        return rate, current * 1e9, intervals, len(run.dn)
+
     if bench in ("rate40", "chan_up"):
         take(("rate_error_pct", "iin_up_na", "up_intervals", "up_strobes"), up_rate)
     if bench == "chan_up":
         take(("wake_us",), lambda: (run.wake_time() * 1e6,))
         take(("idd_ma",), lambda: (run.supply_current() * 1e3,))
+    if bench == "model_chan":
+        take(("rate_error_pct", "iin_na", "intervals", "strobes"), forty_down)
     if bench == "chan_down":
         take(("rate_error_dn_pct", "iin_dn_na", "dn_intervals", "dn_strobes"), down_rate)
         take(("count_error_pct",), lambda: (run.count_error(),))
@@ -232,7 +238,7 @@ def figures(run, bench):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("chan_up", "chan_down", "rate40"))
+    parser.add_argument("bench", choices=("chan_up", "chan_down", "rate40", "model_chan"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:

@@ -11,11 +11,13 @@ import chan_bench
 import chanmeas
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BLOCKS = ("model_qc", "model_int", "model_leak", "cmp", "ota", "chan_up", "chan_qc")
+BLOCKS = ("model_qc", "model_int", "model_leak", "cmp", "ota", "model_chan", "chan_qc")
 SOURCES = ("model/kf_run.sv", "model/kf_channel.sv", "rtl/kf_ctrl.sv")
 SWEEP_NA = (10, 19.3, 37.3, 72, 139, 268, 518, 1000)
 SWEEP_STROBES = 2500
-AGREEMENT_CURRENT = 1e-6
+# benches/model_chan.sp runs at -1 uA to 3.1 us
+AGREEMENT_CURRENT = -1e-6
+AGREEMENT_STOP = 3.1e-6
 SPACINGS_NS = (20, 30, 50)
 SETTLED_NS = 100
 EN_RISE = 53e-9  # as model/kf_run.sv raises en
@@ -160,8 +162,8 @@ def fit(currents, rates):
 
 
 def transistor_rate_error(directory, scaled):
-    run = chan_bench.run_of(directory, "chan_up", scaled)[1]
-    figures = chanmeas.figures(run, "chan_up")
+    run = chan_bench.run_of(directory, "model_chan", scaled)[1]
+    figures = chanmeas.figures(run, "model_chan")
     value = figures.get("rate_error_pct")
     if not isinstance(value, float):
         raise ModelError(f"transistor rate not measured: {value}")
@@ -169,10 +171,10 @@ def transistor_rate_error(directory, scaled):
 
 
 def model_rate_error(image, params, qc, cint):
-    output = run_model(image, params, AGREEMENT_CURRENT, 3.6e-6, table_step=0.5e-9)
+    output = run_model(image, params, AGREEMENT_CURRENT, AGREEMENT_STOP, table_step=0.5e-9)
     table = model_table(output, AGREEMENT_CURRENT)
     run = chanmeas.Run(table, {"qc": qc, "cint": cint, "vlogic": 0.6})
-    value = chanmeas.figures(run, "chan_up").get("rate_error_pct")
+    value = chanmeas.figures(run, "model_chan").get("rate_error_pct")
     if not isinstance(value, float):
         raise ModelError(f"model rate not measured: {value}")
     return value

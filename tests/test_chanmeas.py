@@ -145,6 +145,31 @@ class ChannelFigures(unittest.TestCase):
         self.assertNotIn("count_error_pct", figures)
 
 
+class ModelChannelFigures(unittest.TestCase):
+    def test_exact_and_large_packets(self):
+        exact = measure(ideal_channel([(0.0, -1e-6)], stop=2.4e-6), bench="model_chan")
+        self.assertAlmostEqual(exact["rate_error_pct"], 0.0, delta=0.05)
+        self.assertEqual(exact["intervals"], 40)
+        self.assertAlmostEqual(exact["iin_na"], -1000.0, delta=0.5)
+        large = measure(ideal_channel([(0.0, -1e-6)], packet=1.02 * QC, stop=2.4e-6), bench="model_chan")
+        self.assertAlmostEqual(large["rate_error_pct"], 100 * (1 / 1.02 - 1), delta=0.05)
+        self.assertNotIn("wake_us", exact)
+
+    def test_up_strobes_are_not_read(self):
+        figures = measure(ideal_channel([(0.0, 1e-6)], stop=2.9e-6), bench="model_chan")
+        self.assertIsInstance(figures["rate_error_pct"], chanmeas.MeasureError)
+
+    def test_swapped_strobes_fail(self):
+        rows = ideal_channel([(0.0, -1e-6)], stop=2.4e-6)
+        swapped = [(t, dn, up, v, i, en, idd) for t, up, dn, v, i, en, idd in rows]
+        figures = measure(swapped, bench="model_chan")
+        self.assertIsInstance(figures["rate_error_pct"], chanmeas.MeasureError)
+
+    def test_too_few_strobes_fail(self):
+        figures = measure(ideal_channel([(0.0, -1e-6)], stop=2.1e-6), bench="model_chan")
+        self.assertIsInstance(figures["rate_error_pct"], chanmeas.MeasureError)
+
+
 class Integration(unittest.TestCase):
     def test_integral_and_magnitude(self):
         time = [0.0, 1.0, 2.0]
@@ -253,9 +278,26 @@ class TwoDecks(unittest.TestCase):
         self.assertAlmostEqual(figures["rate_error_pct"], 10.0, delta=0.1)
         self.assertAlmostEqual(figures["rate_error_dn_pct"], 10.0, delta=0.1)
         with tempfile.TemporaryDirectory() as folder:
-            self.write_parts(folder, rows, parts=("rate40",), qc=0.9 * QC)
+            self.write_parts(folder, rows, parts=("rate40", "overrange", "enable"), qc=0.9 * QC)
             figures = chan_bench.measure(folder, "rate40")
         self.assertAlmostEqual(figures["rate_error_pct"], -10.0, delta=0.1)
+
+    def test_rate40_needs_its_mode_decks(self):
+        rows = ideal_channel([(0.0, 2e-6)], stop=2.6e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_parts(folder, rows, parts=("rate40", "overrange"))
+            with self.assertRaises(chanmeas.MeasureError):
+                chan_bench.measure(folder, "rate40")
+
+    def test_unmeasured_mode_leaves_the_rate(self):
+        # a steady 2 uA has no episode above full scale and no second wake-up
+        rows = ideal_channel([(0.0, 2e-6)], stop=2.6e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_parts(folder, rows, parts=("rate40", "overrange", "enable"))
+            figures = chan_bench.measure(folder, "rate40")
+        self.assertAlmostEqual(figures["rate_error_pct"], 0.0, delta=0.05)
+        self.assertIsInstance(figures["enable"], chanmeas.MeasureError)
+        self.assertNotIn("wake_again_us", figures)
 
     @staticmethod
     def expected(name):
