@@ -28,9 +28,14 @@ sim: synth
 	signoff sim signoff/kaoflux.toml chan --corner typical > build/sim.chan.txt
 	grep -E '^(rate_error_pct|wake_us|count_error_pct) = ' build/signoff/kaoflux.sim.chan/spec/chan/typical/command.log
 
-# datasheet plot from the last typical chan run (needs matplotlib)
+# datasheet plots from the spec folder of a signoff run (needs matplotlib)
+RUN ?= $(BUILD)/signoff/kaoflux/spec
+
 plots:
-	$(PYTHON) scripts/plot_chan.py build/signoff/kaoflux.sim.chan/spec/chan/typical/chan_down -o doc/plots/chan_typical.png
+	$(PYTHON) scripts/plot_loop.py $(RUN)/pm -o doc/plots/loop_gain.png
+	$(PYTHON) scripts/plot_qc.py $(RUN)/qc -o doc/plots/qc_codes.png
+	$(PYTHON) scripts/plot_rate.py $(RUN)/model -o doc/plots/rate_sweep.png
+	$(PYTHON) scripts/plot_chan.py $(RUN)/chan/typical -o doc/plots/chan_typical.png
 
 # drawn core and its picture (needs the kit's PCells and klayout)
 PYTHON_EXE ?= $(PYTHON)

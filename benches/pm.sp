@@ -151,5 +151,10 @@ if vout_op > 0.5 & vout_op < 0.9 & vout_op_precharge > 0.5 & vout_op_precharge <
 else
   echo "operating point outside 0.5 to 0.9 v, no margin printed"
 end
+
+* loop gains for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata pm_loop.dat mag_a ph_a mag_b ph_b mag_r ph_r
 .endc
 .end

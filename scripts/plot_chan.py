@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's whole-channel plot from a chan run folder (doc/plots/chan_typical.png)."""
+"""Draws chan_down of a chan run, vout and the strobes (doc/plots/chan_typical.png)."""
 
 import argparse
 import os
@@ -11,27 +11,48 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(__file__))
+import chan_bench  # noqa: E402
 import chanmeas  # noqa: E402
+import plotdata  # noqa: E402
+
+# window thresholds of benches/channel_bench.inc
+THRESHOLDS = ((0.85, "vthh"), (0.55, "vthl"))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="run folder holding chan_down.dat and chan_down.scalars")
+    parser.add_argument("run", help="chan run folder, holding chan_down/ and chan_qc/")
     parser.add_argument("-o", "--output", default="doc/plots/chan_typical.png")
-    parser.add_argument("--title", default="chan, typical corner (tt, 1.2 V, 27 C), schematic")
+    parser.add_argument("--title", help="default: chan_down and the corner that names the run folder")
     args = parser.parse_args(argv)
 
-    table = chanmeas.read_table(os.path.join(args.run, "chan_down.dat"))
-    run = chanmeas.Run(table, chanmeas.read_scalars(os.path.join(args.run, "chan_down.scalars")))
+    try:
+        if not os.path.isdir(args.run):
+            raise plotdata.PlotError(f"missing run folder {args.run}")
+        scaled = chan_bench.scale(args.run)
+        _, run = chan_bench.run_of(args.run, "chan_down", scaled)
+        deck = os.path.join(args.run, "chan_down", "chan_down.cir")
+        plotdata.check_span(os.path.join(args.run, "chan_down", "chan_down.dat"), run.time,
+                            max(plotdata.analysis_stops(deck, "tran")))
+        if not run.up or not run.dn:
+            raise plotdata.PlotError(f"chan_down in {args.run} has {len(run.up)} up and {len(run.dn)} down strobes")
+    except (chanmeas.MeasureError, plotdata.PlotError) as error:
+        print(f"plot_chan: {error}", file=sys.stderr)
+        return 1
+
+    title = args.title
+    if title is None:
+        corner = os.path.basename(os.path.normpath(args.run))
+        title = f"chan_down, {corner} corner" if corner in plotdata.CORNERS else "chan_down"
     time_us = [t * 1e6 for t in run.time]
 
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 4.8), height_ratios=[3, 1])
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4), height_ratios=[3, 1])
     top.plot(time_us, run.vout, linewidth=0.7, color="tab:blue", label="vout")
-    for level, name in ((0.85, "vthh"), (0.55, "vthl")):
+    for level, name in THRESHOLDS:
         top.axhline(level, color="grey", linewidth=0.6, linestyle="--")
         top.text(time_us[-1], level, f" {name}", va="center", fontsize=8)
     top.set_ylabel("vout (V)")
-    top.set_title(args.title, fontsize=10)
+    top.set_title(title, fontsize=9)
     top.legend(loc="upper right", fontsize=8)
 
     bottom.eventplot([[t * 1e6 for t in run.up], [t * 1e6 for t in run.dn]], colors=["tab:green", "tab:red"],
@@ -41,11 +62,11 @@ def main(argv=None):
     if run.en is not None:
         for axis in (top, bottom):
             axis.axvline(run.en * 1e6, color="black", linewidth=0.6)
-        top.text(run.en * 1e6, 0.9, " en", fontsize=8)
+        top.text(run.en * 1e6, 0.05, " en", fontsize=8)
 
     figure.tight_layout()
     os.makedirs(os.path.dirname(args.output) or ".", exist_ok=True)
-    figure.savefig(args.output, dpi=110)
+    figure.savefig(args.output, dpi=100)
     return 0
 
 

@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""Draws the model bench's count rate sweep and its deviation from the fitted line (doc/plots/rate_sweep.png)."""
+
+import argparse
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(__file__))
+import model_bench  # noqa: E402
+import plotdata  # noqa: E402
+
+SWEEP = re.compile(r"^sweep_(.+)na_mhz$")
+COLORS = {"typical": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
+# the printed rates and fit carry six digits, which moves a deviation by a few thousandths of a percent
+ROUNDING_PCT = 0.01
+
+
+def read_corner(folder):
+    log = os.path.join(folder, "command.log")
+    figures = plotdata.printed(log)
+    points = {}
+    for name in figures:
+        match = SWEEP.match(name)
+        if not match:
+            continue
+        try:
+            nanoamps = float(match.group(1))
+        except ValueError:
+            raise plotdata.PlotError(f"{log}: unreadable sweep current in {name}") from None
+        points[nanoamps] = plotdata.number(figures, name, log)
+    expected = sorted(model_bench.SWEEP_NA)
+    if len(points) != len(expected) or any(abs(a - b) > 1e-6 * b for a, b in zip(sorted(points), expected)):
+        found = ", ".join(f"{value:g}" for value in sorted(points))
+        raise plotdata.PlotError(f"{log}: sweep at {found} nA, expected {', '.join(f'{v:g}' for v in expected)} nA")
+
+    qc = plotdata.number(figures, "fit_qc_ff", log) * 1e-15
+    offset = plotdata.number(figures, "fit_offset_khz", log) * 1e3
+    nonlinearity = plotdata.number(figures, "nonlinearity_pct", log)
+    if qc <= 0:
+        raise plotdata.PlotError(f"{log}: fit_qc_ff is not positive")
+    if any(rate <= 0 for rate in points.values()):
+        raise plotdata.PlotError(f"{log}: a sweep rate is not positive")
+
+    currents = [nanoamps * 1e-9 for nanoamps in sorted(points)]
+    rates = [points[nanoamps] * 1e6 for nanoamps in sorted(points)]
+    deviations = [100.0 * (rate - (current / qc + offset)) / rate for current, rate in zip(currents, rates)]
+    worst = max(abs(value) for value in deviations)
+    if abs(worst - nonlinearity) > ROUNDING_PCT:
+        raise plotdata.PlotError(f"{log}: the sweep deviates by up to {worst:.4f}% from the printed fit, "
+                                 f"but nonlinearity_pct = {nonlinearity}")
+    return {"currents": currents, "rates": rates, "deviations": deviations, "qc": qc, "offset": offset,
+            "nonlinearity": nonlinearity}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", help="model folder of a signoff run, holding a folder for each corner run")
+    parser.add_argument("-o", "--output", default="doc/plots/rate_sweep.png")
+    args = parser.parse_args(argv)
+    try:
+        corners = {name: read_corner(plotdata.corner_folder(args.bench, name))
+                   for name in plotdata.present_corners(args.bench)}
+    except plotdata.PlotError as error:
+        print(f"plot_rate: {error}", file=sys.stderr)
+        return 1
+
+    figure, (rate, deviation) = plt.subplots(1, 2, figsize=(7, 3.6))
+    for name, corner in corners.items():
+        color = COLORS[name]
+        nanoamps = [current * 1e9 for current in corner["currents"]]
+        fitted = [(current / corner["qc"] + corner["offset"]) * 1e-6 for current in corner["currents"]]
+        rate.loglog(nanoamps, [value * 1e-6 for value in corner["rates"]], "o", color=color, markersize=4,
+                    label=f"{name}, fitted Qc {corner['qc'] * 1e15:.2f} fC")
+        rate.loglog(nanoamps, fitted, color=color, linewidth=0.7)
+        deviation.semilogx(nanoamps, corner["deviations"], "o-", color=color, markersize=4, linewidth=0.7,
+                           label=f"{name}, nonlinearity {corner['nonlinearity']:.3f}%")
+
+    rate.set_xlabel("input current (nA)")
+    rate.set_ylabel("count rate (MHz)")
+    rate.grid(True, which="major", linewidth=0.3)
+    rate.legend(loc="upper left", fontsize=7, frameon=False)
+
+    deviation.axhline(0, color="grey", linewidth=0.5)
+    deviation.set_xlabel("input current (nA)")
+    deviation.set_ylabel("deviation from the fit (% of reading)")
+    deviation.grid(True, which="major", linewidth=0.3)
+    deviation.legend(loc="best", fontsize=7, frameon=False)
+
+    figure.tight_layout()
+    os.makedirs(os.path.dirname(args.output) or ".", exist_ok=True)
+    figure.savefig(args.output, dpi=100)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
