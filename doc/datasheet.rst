@@ -148,13 +148,23 @@ Figures
 
 The packet charge of a code-7 up packet at slow misses its 1% limit and stands in ``signoff/pending``, with the best figure of its attempts in doc/notes/injector-extracted-timing.md. The mode decks (overrange and enable) met every row at typical on the extracted core in the same run and have not been run at slow and fast (``make modes-corners``).
 
+.. image:: plots/qc_codes.png
+
+The packet charge error of the qc bench at codes 1, 2, 4 and 7, up and down, against 50 fC a unit scaled by the corner's cap_cmim, with the 1% limits. scripts/plot_qc.py drew it from ``signoff sim signoff/kaoflux.toml qc`` at the typical, slow and fast corners, commit 9b0fb22.
+
+.. image:: plots/loop_gain.png
+
+The loop gain of the pm bench at each corner, with the integrator loop in the dump (solid) and precharge (dashed) configurations and the reset loop (dotted). The phase is drawn plus 180 deg, so it reads as margin, and the dots mark the unity-gain frequency and phase margin that the deck prints. scripts/plot_loop.py drew it from ``signoff sim signoff/kaoflux.toml pm`` at the typical, slow and fast corners, commit 9b0fb22.
+
 The rate error is f Qc / I - 1 over the last 40 up strobes (or all down strobes after the first), with I measured in the coil branch and the input charge corrected by Cint times the change of vout over the same interval. Qc and Cint come from chan_qc, a kf_core of the same netlist beside each whole-channel deck, whose summing node is held at vcm by a metered source with vout held at the same level and its OTA powered. Qc is the mean of one up and one down packet. The count error is the signed strobe count times Qc against the signed coil charge from the first to the last strobe, corrected the same way, over the gross coil charge. The power-down figure is the sum of the magnitudes of the currents into vdd and every reference pin with en low, no input and the clock running, averaged over 200 ns of a run that starts from the power-down operating point, which is the state a long power-down settles to. Wake-up is the time from en rising to the first strobe whose interval to the next lies within one clock period of Qc/I.
 
 The model's agreement is its residue-corrected rate error at 1 uA less that of the model bench's own transistor channel. The summing-node leakage sets the fitted offset of the model (-10.1 kHz at fast, 4.6% of the reading at 10 nA), which the gain-and-offset fit takes out of the nonlinearity. doc/notes/model-design.md gives the model's equations and where each parameter comes from.
 
+scripts/plot_rate.py draws the model's count rate against the input from 10 nA to 1 uA at each corner of a model bench run, with the deviation from the fitted gain and offset in % of reading, as doc/plots/rate_sweep.png (``make plots``). That plot has not been drawn from a run yet.
+
 .. image:: plots/chan_typical.png
 
-The plot, drawn by ``make plots`` (scripts/plot_chan.py) from chan at the typical corner of commit 2288ae2, shows vout and the strobes of chan at the typical corner: power-down, the reset after en rises, 40 up strobes at +1 uA and the down strobes after the input reverses.
+The plot shows vout of chan_down at the typical corner on the extracted core, with the window thresholds and the strobes: power-down, the reset after en rises, 8 up strobes at +1 uA and 13 down strobes after the input reverses to -1 uA. scripts/plot_chan.py drew it from a run of the chan decks of commit 72fea92 that is equivalent to ``signoff sim signoff/kaoflux.toml chan --corner typical``.
 
 Noise
 -----
@@ -202,4 +212,4 @@ kf_ctrl passes every check of the logic bench around the real-number model and l
 Not yet shown
 -------------
 
-The planted cell fault that moves a model figure, the mode decks at slow and fast, and the datasheet's curves of count rate against input, loop gain and packet charge against code are not built or not run yet. ``signoff/pending`` lists each missing part and every figure that misses its limit.
+The planted cell fault that moves a model figure, the mode decks at slow and fast, and the plot of count rate against input are not built or not run yet. ``signoff/pending`` lists each missing part and every figure that misses its limit.
