@@ -33,12 +33,12 @@ module kf_run;
 
     always @(posedge up) begin
         up_strobes++;
-        $display("up %.6e", $realtime * 1e-9);
+        $display("up %.6e %.9e", $realtime * 1e-9, vout);
     end
 
     always @(posedge dn) begin
         dn_strobes++;
-        $display("dn %.6e", $realtime * 1e-9);
+        $display("dn %.6e %.9e", $realtime * 1e-9, vout);
     end
 
     // waveform rows for the residue-corrected rate, when asked

@@ -15,9 +15,11 @@ BLOCKS = ("model_qc", "model_int", "model_leak", "cmp", "ota", "model_chan", "ch
 SOURCES = ("model/kf_run.sv", "model/kf_channel.sv", "rtl/kf_ctrl.sv")
 SWEEP_NA = (10, 19.3, 37.3, 72, 139, 268, 518, 1000)
 SWEEP_STROBES = 2500
-# benches/model_chan.sp runs at -1 uA to 3.1 us
+# benches/model_chan.sp runs at -1 uA to 3.1 us. The model's first strobe comes up to 0.1 us later, as its
+# reset level is the vout that model_int reads after the reset, so it runs on to 3.6 us; both rates are
+# taken over the last 40 intervals, long after wake-up
 AGREEMENT_CURRENT = -1e-6
-AGREEMENT_STOP = 3.1e-6
+AGREEMENT_STOP = 3.6e-6
 SPACINGS_NS = (20, 30, 50)
 SETTLED_NS = 100
 EN_RISE = 53e-9  # as model/kf_run.sv raises en
@@ -91,16 +93,23 @@ def run_model(image, params, current, stop, table_step=None):
     return result.stdout
 
 
-def strobe_times(output, kind="up"):
-    times = []
+def strobe_rows(output, kind="up"):
+    """(time, vout) at each strobe of one sign, as the model prints them."""
+    rows = []
     for line in output.splitlines():
         fields = line.split()
-        if len(fields) == 2 and fields[0] == kind:
+        if fields and fields[0] == kind:
+            if len(fields) != 3:
+                raise ModelError(f"unreadable strobe line: {line}")
             try:
-                times.append(float(fields[1]))
+                rows.append((float(fields[1]), float(fields[2])))
             except ValueError:
                 raise ModelError(f"unreadable strobe line: {line}") from None
-    return times
+    return rows
+
+
+def strobe_times(output, kind="up"):
+    return [time for time, _ in strobe_rows(output, kind)]
 
 
 def model_table(output, current):
@@ -133,12 +142,18 @@ def model_table(output, current):
     return table
 
 
-def sweep_rate(output):
-    """Strobes per second over the strobes after wake-up."""
-    times = [t for t in strobe_times(output) if t > 2e-6]
-    if len(times) < SWEEP_STROBES:
-        raise ModelError(f"{len(times)} strobes, fewer than {SWEEP_STROBES}")
-    return (len(times) - 1) / (times[-1] - times[0])
+def sweep_rate(output, cint, qc):
+    """Strobes per second after wake-up, corrected by the integrator residue between the first and last strobe.
+
+    Both ends are read at a strobe, so the packet that starts there is in the same state at each end.
+    """
+    rows = [row for row in strobe_rows(output) if row[0] > 2e-6]
+    if len(rows) < SWEEP_STROBES:
+        raise ModelError(f"{len(rows)} strobes, fewer than {SWEEP_STROBES}")
+    (first, v_first), (last, v_last) = rows[0], rows[-1]
+    # up packets raise vout, so a rise over the window is charge counted ahead of the input
+    packets = len(rows) - 1 - cint * (v_last - v_first) / qc
+    return packets / (last - first)
 
 
 def fit(currents, rates):
@@ -211,7 +226,7 @@ def main(argv=None):
         for nanoamps in SWEEP_NA:
             current = nanoamps * 1e-9
             stop = 2e-6 + 1.3 * SWEEP_STROBES * values["qc_up_1"] / current
-            rates.append(sweep_rate(run_model(image, params, current, stop)))
+            rates.append(sweep_rate(run_model(image, params, current, stop), values["cint"], values["qc_up_1"]))
             currents.append(current)
         gain, offset, worst = fit(currents, rates)
     except (ModelError, chan_bench.BenchError, chanmeas.MeasureError, OSError, ValueError) as error:

@@ -34,7 +34,7 @@ class Model(unittest.TestCase):
         times = {"up": [], "dn": []}
         for line in result.stdout.splitlines():
             fields = line.split()
-            if len(fields) == 2 and fields[0] in times:
+            if len(fields) == 3 and fields[0] in times:
                 times[fields[0]].append(float(fields[1]))
         return times
 

@@ -34,18 +34,30 @@ class Fit(unittest.TestCase):
 
 class Parsing(unittest.TestCase):
     def test_strobes_read(self):
-        output = "up 1.0e-06\nup 1.05e-06\ndn 2e-6\nup_strobes = 2\n"
+        output = "up 1.0e-06 0.55\nup 1.05e-06 0.56\ndn 2e-6 0.85\nup_strobes = 2\n"
         self.assertEqual(model_bench.strobe_times(output), [1.0e-06, 1.05e-06])
+        self.assertEqual(model_bench.strobe_rows(output), [(1.0e-06, 0.55), (1.05e-06, 0.56)])
         self.assertEqual(model_bench.strobe_times(output, "dn"), [2e-6])
         with self.assertRaises(model_bench.ModelError):
-            model_bench.strobe_times("up 1.0e-6x\n")
+            model_bench.strobe_times("up 1.0e-6x 0.5\n")
+        with self.assertRaises(model_bench.ModelError):
+            model_bench.strobe_times("up 1.0e-6\n")
 
     def test_sweep_rate_known_answer_and_short_run(self):
         times = [2e-6 + k * 50e-9 for k in range(model_bench.SWEEP_STROBES + 1)]
-        output = "".join(f"up {t:.9e}\n" for t in [1e-6] + times)
-        self.assertAlmostEqual(model_bench.sweep_rate(output), 20e6, delta=1.0)
+        output = "".join(f"up {t:.9e} 0.55\n" for t in [1e-6] + times)
+        self.assertAlmostEqual(model_bench.sweep_rate(output, 2e-12, 50e-15), 20e6, delta=1.0)
         with self.assertRaises(model_bench.ModelError):
-            model_bench.sweep_rate("".join(f"up {t:.9e}\n" for t in times[:100]))
+            model_bench.sweep_rate("".join(f"up {t:.9e} 0.55\n" for t in times[:100]), 2e-12, 50e-15)
+
+    def test_sweep_rate_residue_sign(self):
+        # vout 25 mV higher at the last strobe is one 50 fC packet on 2 pF counted ahead of the input
+        times = [2e-6 + k * 50e-9 for k in range(model_bench.SWEEP_STROBES + 1)]
+        span = times[-1] - times[0]
+        for end, packets in ((0.575, len(times) - 2), (0.525, len(times))):
+            levels = [0.55] * (len(times) - 1) + [end]
+            output = "".join(f"up {t:.9e} {v}\n" for t, v in zip(times, levels))
+            self.assertAlmostEqual(model_bench.sweep_rate(output, 2e-12, 50e-15), packets / span, delta=20.0)
 
     def test_rows_read_and_garbled_rows_fail(self):
         table = model_bench.model_table("row 0 x x 0.8\nrow 2e-7 1 0 0.7\nnoise\n", 1e-6)

@@ -116,4 +116,4 @@ vcm, vthh and vthl are the pin levels, vout_min and vout_max are 0.05 V and 0.1 
 
 The bench also runs its own transistor channel (benches/model_chan.sp with chan_qc.sp): the whole channel wakes at -1 uA and runs 40 down strobes. The input is negative because vout leaves the reset about 50 mV below vthh and 250 mV above vthl, so the first strobe comes 0.4 us sooner than at +1 uA, and en rises at 53 ns, as in the model, once the supplies are up. The run ends at 3.1 us, just after the 41st strobe at the slow corner. agreement_pct is the model's residue-corrected rate error over the last 40 down strobes at -1 uA less that of the transistor channel, both against I/Qc with the Qc of chan_qc, so it is the difference of the two count rates in percent. The up strobes at +1 uA are held by count_rate_1uA on the transistor channel of chan. The nonlinearity sweep runs the model at eight currents from 10 nA to 1 uA, log spaced, counting 2,500 strobes after 2 us at each, so one count is 0.04% of the reading. nonlinearity_pct is the largest deviation from a least-squares gain and offset in % of reading, and fit_qc_ff and fit_offset_khz are the fitted gain (as a charge) and offset.
 
-The sweep counts strobes without a residue correction, so each point carries up to one packet of the integrator's residue over its 2,500 strobes, about 0.04% of the reading, as the counting rule allows. The gain-and-offset fit carries that into the other points. At slow, the CI runs of commits 3386222 and 0bb8e65 gave a nonlinearity of 0.052% and 0.002%, because the 1 uA point moved by 0.006%; their parameter files differ only in the sixth digit of the packet gains. The figure is therefore good to about 0.05%, against the 0.5% limit.
+Each sweep point is corrected by the integrator residue, as chan is: the model prints vout with every strobe, and the count between the first and last strobe after 2 us less Cint times the change of vout over the code-1 Qc is the number of packets that the input charge over that time stands for. Without the correction each point carried up to one packet of residue over its 2,500 strobes, about 0.04% of the reading, and the fit spread it over the other points: at slow the CI runs of commits 3386222 and 0bb8e65 gave 0.052% and 0.002%, because the 1 uA point moved by 0.006%. With it, the block runs of the typical corner of commit 72fea92 give 0.0017% against 0.017% before.
