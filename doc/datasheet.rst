@@ -125,7 +125,7 @@ Figures
      - 0.097 us
      - 0.086 us
      - kf_bias, CI of 3386222
-   * - Model against transistors at 1 uA (model)
+   * - Model against transistors at -1 uA, 40 strobes (model)
      - 0.039%
      - 0.237%
      - 0.064%
@@ -158,7 +158,7 @@ The loop gain of the pm bench at each corner, with the integrator loop in the du
 
 The rate error is f Qc / I - 1 over the last 40 up strobes (or all down strobes after the first), with I measured in the coil branch and the input charge corrected by Cint times the change of vout over the same interval. Qc and Cint come from chan_qc, a kf_core of the same netlist beside each whole-channel deck, whose summing node is held at vcm by a metered source with vout held at the same level and its OTA powered. Qc is the mean of one up and one down packet. The count error is the signed strobe count times Qc against the signed coil charge from the first to the last strobe, corrected the same way, over the gross coil charge. The power-down figure is the sum of the magnitudes of the currents into vdd and every reference pin with en low, no input and the clock running, averaged over 200 ns of a run that starts from the power-down operating point, which is the state a long power-down settles to. Wake-up is the time from en rising to the first strobe whose interval to the next lies within one clock period of Qc/I.
 
-The model's agreement is its residue-corrected rate error at 1 uA less that of the model bench's own transistor channel. The summing-node leakage sets the fitted offset of the model (-10.1 kHz at fast, 4.6% of the reading at 10 nA), which the gain-and-offset fit takes out of the nonlinearity. doc/notes/model-design.md gives the model's equations and where each parameter comes from.
+The model's agreement is its residue-corrected rate error over 40 down strobes at -1 uA less that of the model bench's own transistor channel, which wakes at -1 uA because its first strobe then comes 0.4 us sooner. The sweep points are corrected by the integrator residue in the same way. The summing-node leakage sets the fitted offset of the model (-10.1 kHz at fast, 4.6% of the reading at 10 nA), which the gain-and-offset fit takes out of the nonlinearity. doc/notes/model-design.md gives the model's equations and where each parameter comes from.
 
 scripts/plot_rate.py draws the model's count rate against the input from 10 nA to 1 uA at each corner of a model bench run, with the deviation from the fitted gain and offset in % of reading, as doc/plots/rate_sweep.png (``make plots``). That plot has not been drawn from a run yet.
 

@@ -122,7 +122,31 @@ The clean-clone CI run of commit 3386222 adds the model, logic, flow and noise b
      -
      -
 
-The model bench's own transistor channel costs as much as chan_up, and it is what pushes the run over 30 minutes. The next steps for the CI time are a model transistor run that starts counting sooner than a full wake-up, and fewer block decks at the corners where they repeat another bench's netlist.
+The model bench's own transistor channel costs as much as chan_up, and it is what pushes the run over 30 minutes.
+
+signoff starts the runs of ``signoff run`` in the order of the rows that need them, eight at a time, and the rows of the locked limits file come first. In the run of commit 3386222 the three chan runs, rate40 and the 33 asym runs therefore started first, the model bench only after the asym runs, and overrange and enable, whose rows are the project's own and come last, only once a place was free near the end. enable then ran its 765 s of CPU at the end of the run with little else beside it. A model of this queue, with each run's decks sharing the cores equally and the CPU times above, gives 2,055 s, against about 1,920 s for the configuration in that run (its 2,022 s less the 104 s that the core configuration takes on its own). From commit e993d43 three changes shorten it:
+
+- rate40 runs the overrange and enable decks beside its own (``scripts/chan_bench.py rate40``), so the three start with the first runs, and the mode rows read their figures from rate40.
+- The model bench's own transistor channel is benches/model_chan.sp: the whole channel wakes at -1 uA, whose first strobe comes 0.4 us after the reset ends and not 0.9 us as at +1 uA, with en at 53 ns, and it stops at 3.1 us, after the 41st down strobe at slow. It costs about 830 s of CPU against about 900 s for chan_up. doc/notes/model-design.md gives the comparison.
+- ``.ci/run`` runs the two configurations side by side and prints their logs in turn, since the core configuration (104 s of wall time on its own, commit 72fea92) keeps few cores busy.
+
+The same model of the queue gives about 1,770 s for both configurations with these changes, the model bench's three runs ending last. The CPU times of the changed benches, each run with ``signoff sim`` beside other simulations:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+     - Commit
+   * - model_chan at typical (with chan_qc, one corner on its own)
+     - 826 s
+     - e993d43, before the stop moved from 3.15 us to 3.1 us
+   * - model at slow: model_chan, model_int, cmp, model_qc, model_leak, ota
+     - 866 s, 186 s, 128 s, 40 s, 12 s, 7 s
+     - e993d43
+   * - rate40 at typical: rate40, overrange, enable
+     - 729 s, 677 s, 893 s
+     - e993d43, with the model bench at slow beside it
 
 Convergence
 -----------

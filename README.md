@@ -103,14 +103,15 @@ The project needs ngspice 45, Yosys with read_slang, Magic, Netgen, Icarus Veril
 | `make model` | builds the model runner (a constant input current) to build/model/kf_run.vvp; `signoff sim signoff/kaoflux.toml model` runs the model bench |
 | `make logic` | runs the logic bench around the model and the reset test of kf_ctrl |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges |
-| `make modes-corners` | runs the mode decks (overrange, enable) at the slow and fast corners |
+| `make modes-corners` | runs rate40 with the mode decks (overrange, enable) at the slow and fast corners |
+| `make plots RUN=...` | draws the datasheet's plots from the spec folder of a signoff run (needs matplotlib) |
 | `make converge` | runs chan at typical at the default tolerance and at reltol 1e-4 |
 | `make flow` | takes kf_ctrl through the stock OpenROAD flow at the slow and fast corners and prints its violations and worst slacks |
 | `signoff run signoff/kaoflux.toml` | runs every bench at every corner and judges the rows |
 | `signoff run signoff/core.toml` | DRC, LVS and the phase margin of the drawn core alone |
 | `signoff sim signoff/kaoflux.toml BENCH --corner typical` | runs one bench at one corner |
 
-CI (`.ci/run`) builds everything from source, runs `signoff run` on each configuration in signoff/, prints the pending list and calls `make check`.
+CI (`.ci/run`) builds everything from source, runs `signoff run` on each configuration in signoff/ side by side and prints their logs in turn, prints the pending list and calls `make check`.
 
 ## Documents
 

@@ -34,4 +34,14 @@ The architecture asks for the figure late in a settled transient. The deck bench
 
 The row powerdown_vdda_off holds vdda under 50 mV over the power-down run, to show that the current is read with the header off. The CI run of commit c417c3f gave 6.1 mV at typical, 3.5 mV at fast and 92.9 mV at slow. At slow the off header still leaks more than the vdda domain does, so the settled vdda sits at 93 mV. That is well below any threshold, but above the row.
 
-A 1 um sg13_lv_nmos clamp from vdda to vss, driven by the header's gate, held vdda at 2.5 mV at fast with the same 142 nA. At slow the operating point of chan_pd then failed ('timestep too small' at the initial time point, on a copy of the run's netlist). The clamp is not in, and the row stands in signoff/pending at 92.9 mV.
+Attempt 1: a 1 um sg13_lv_nmos clamp from vdda to vss, driven by the header's gate, held vdda at 2.5 mV at fast with the same 142 nA. At slow the operating point of chan_pd then failed ('timestep too small' at the initial time point, on a copy of the run's netlist), so the clamp was left out.
+
+Attempt 2: a 0.15 um by 1 um clamp on the same gate. With the default solver the slow operating point failed in the same way, with the trouble reported at the vcm ammeter node. With ``.option klu``, which the long decks already use, it solved. Without the clamp, klu alone gave the same figures as the default solver at slow (92.93 mV and 3.5945 nA), so the solver does not move the reading. The runs of chan_pd beside the model bench's netlist of commit 0371b6d, with the clamp and klu:
+
+| corner | vdda, mV | power-down current, nA |
+|---|---|---|
+| typical | 2.67 | 15.7 |
+| slow | 2.21 | 4.19 |
+| fast | 2.78 | 143.1 |
+
+The clamp is kept in kf_bias and chan_pd runs with klu. At slow the clamp holds vdda at ground, so the off header now sees the whole supply and leaks 0.6 nA more. The clamp is off once pwr_on rises, as the header's gate falls.
