@@ -23,8 +23,8 @@ rq2 qsel2 0 50
 
 .control
 save v(up) v(dn) v(en) v(rdy) v(dvdd) v(xchan.vout) i(vam_in)
-* a step limit of 0.5 ns keeps the fast corner off a collapsing step at the packet edges
-tran 1n 2.5u 0 0.5n
+* a step limit of 0.4 ns; at 0.5 ns the slow corner met a collapsing step during the wake-up (at 41 ns or 383 ns)
+tran 1n 2.5u 0 0.4n
 
 meas tran dvdd_avg avg v(dvdd) from=0 to=100n
 let vlogic = dvdd_avg/2

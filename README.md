@@ -51,6 +51,7 @@ Every figure below is from the clean-clone CI run of commit 3386222 (`CI=true` w
 | logic_reset | kf_ctrl outputs still unknown after 8 clocks with en low (logic) | 0 max | 0 | | | kf_ctrl RTL in Icarus, CI of 3386222 |
 | flow_violations | routing and antenna violations of kf_ctrl after the stock OpenROAD flow (flow) | 0 max | 0 | | | CI of 3386222 |
 | flow_setup_slack, flow_hold_slack | worst slack at 100 MHz with a 5% derate over the slow and fast Liberty, ns (flow) | 0 min | 3.235, 0.125 | | | CI of 3386222 |
+| noise (estimate, no row) | input current noise at 1 MHz, pA/rtHz; rms from 10 Hz to 10 MHz, nA; kT/C noise of a code-1 packet, e rms (noise) | none | 0.39, 6.7, 142 | 0.38, 6.7, 137 | 0.41, 6.9, 147 | an estimate from .noise on the extracted core held in precharge, since ngspice has no periodic noise analysis; `signoff sim signoff/kaoflux.toml noise` at commit 83167f8 (doc/runs.rst) |
 | core_area (reported) | bounding box of the drawn core, um2 | | 31,395 | | | `make layout`, CI of 3386222 |
 
 The planted faults tests/faults/no_bias_startup.patch (bias_startup), tests/faults/up_dn_swapped.patch (logic_bench) and, in the core configuration, tests/faults/cinj_unit_wrong_bit.patch (LVS) were each caught in the same run. No planted fault moves a model figure yet (pending). The noise estimate from .noise is in doc/datasheet.rst.
