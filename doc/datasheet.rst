@@ -10,6 +10,61 @@ With en low, the analog supply vdda is off behind the header in kf_bias, kf_ctrl
 
 A positive input current makes vout fall. When vout is below vthl at a falling clock edge, kf_ctrl starts an up packet at the next rising edge: for one clock period the top plates of the selected Cinj units join the summing node while their bottom plates step from vrefp to vrefn, which removes Qc = Cinj (vrefp - vrefn) from the summing node. The top plates stay on the summing node for 2 ns to 4.5 ns of the next period, so the OTA settles the largest packet at the slow corner, and then return to vcm for the precharge. A down packet is the same with the bottom plates precharged on vrefn. The strobe is registered on the edge that starts the dump. Packets of one sign can follow every second clock (50 MHz), and a change of sign costs one more clock.
 
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Level
+     - Use
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+     - analog supply, always on; vdda behind the header in kf_bias feeds the OTA, comparators and bias core
+   * - dvdd, dvss
+     - supply
+     - 1.08 V to 1.32 V
+     - kf_ctrl and kf_io, within 0.1 V of vdd
+   * - iin
+     - analog in
+     - vcm
+     - summing node
+   * - vcm
+     - reference
+     - 0.80 V
+     - OTA reference, top-plate precharge level, coil return
+   * - vrefp, vrefn
+     - reference
+     - 1.00 V, 0.20 V
+     - bottom-plate levels
+   * - vthh, vthl
+     - reference
+     - 0.85 V, 0.55 V
+     - integrator output window
+   * - clk
+     - digital in
+     - 100 MHz
+     - comparators and kf_ctrl
+   * - en
+     - digital in
+     - 
+     - high converts, low powers the analog part down and resets the logic
+   * - qsel[2:0]
+     - digital in
+     - 1 to 7
+     - Qc = 50 fC times qsel, read at wake-up
+   * - up, dn
+     - digital out
+     - one clock
+     - retimed strobes, one per packet
+   * - rdy
+     - digital out
+     - 
+     - wake-up done
+
 Conditions
 ----------
 

@@ -148,6 +148,69 @@ The same model of the queue gives about 1,770 s for both configurations with the
      - 729 s, 677 s, 893 s
      - e993d43, with the model bench at slow beside it
 
+Mode decks at slow and fast
+---------------------------
+
+``make modes-corners`` runs the rate40 bench, with the overrange and enable decks, at the slow and fast corners outside CI. The run of commit 5bb9e52 (``signoff sim signoff/kaoflux.toml rate40 --corner slow,fast``, extracted core) gave the figures below. Its CPU times were 1,082 s, 1,054 s and 1,287 s (rate40, overrange, enable) at slow and 1,103 s, 996 s and 1,312 s at fast, with the eight decks of both corners on the eight cores. The first run, at commit 0371b6d, stopped overrange and enable at slow in the wake-up (doc/notes/mode-decks-timestep.md) and gave the fast figures of the same decks at a 0.5 ns step limit, all met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Slow
+     - Fast
+   * - count_rate_2uA, %
+     - -1 to 1
+     - -0.028
+     - -0.401
+   * - mode_no_input, strobes
+     - 0
+     - 0
+     - 0
+   * - mode_overrange_rate, MHz
+     - 49.5 to 50.5
+     - 49.998
+     - 50.000
+   * - mode_overrange_count, %
+     - -1 to 1
+     - **1.646**
+     - 0.069
+   * - mode_qsel_zero, code
+     - 0.8 to 1.2
+     - 1.100
+     - 0.904
+   * - mode_qsel_held, code
+     - 0.8 to 1.2
+     - 1.100
+     - 0.904
+   * - mode_qsel_at_wake, code
+     - 1.6 to 2.4
+     - 2.200
+     - 1.805
+   * - mode_en_fall_strobe, ns
+     - 8 min
+     - 10.12
+     - 10.06
+   * - mode_en_low_strobes
+     - 0
+     - 0
+     - 0
+   * - mode_short_high
+     - 0
+     - 0
+     - 0
+   * - mode_wake_again, us
+     - 2 max
+     - 1.193
+     - 1.122
+   * - mode_short_low
+     - 0
+     - 0
+     - 0
+
+The codes are the residue-corrected packet charge over 50 fC, so they follow the corner's cap_cmim (Qc is 54.9 fC at slow and 45.2 fC at fast). The overrange count misses at slow. While the input is above full scale, packets follow every second clock, 20 ns apart, and at slow such packets land about 5% short: the model bench reads a packet gain of 0.945 at 20 ns spacing against 100 ns at slow (model_int, CI of commit 3386222). The packets of the 3 uA episode then land short of Qc while each is counted in full, so the count runs ahead of the input, here by about 0.7 packet, 1.6% of the gross input charge. This cause is read from the model bench's packet gain and has not been shown on the overrange waveform itself. At fast the same packets settle, and the count error is 0.069%. The row is held at typical in CI, and the slow miss stands in ``signoff/pending`` as modes-overrange-count-slow. It is the OTA's settling of back-to-back packets at slow, the same margin as packet_charge_code7_up, and no fix has been tried yet.
+
 Convergence
 -----------
 

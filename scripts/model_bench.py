@@ -15,9 +15,8 @@ BLOCKS = ("model_qc", "model_int", "model_leak", "cmp", "ota", "model_chan", "ch
 SOURCES = ("model/kf_run.sv", "model/kf_channel.sv", "rtl/kf_ctrl.sv")
 SWEEP_NA = (10, 19.3, 37.3, 72, 139, 268, 518, 1000)
 SWEEP_STROBES = 2500
-# benches/model_chan.sp runs at -1 uA to 3.1 us. The model's first strobe comes up to 0.1 us later, as its
-# reset level is the vout that model_int reads after the reset, so it runs on to 3.6 us; both rates are
-# taken over the last 40 intervals, long after wake-up
+# benches/model_chan.sp runs at -1 uA to 3.1 us. At slow the model's first strobe came 0.09 us after the
+# transistor channel's, so the model runs on to 3.6 us; both rates are taken over the last 40 intervals
 AGREEMENT_CURRENT = -1e-6
 AGREEMENT_STOP = 3.6e-6
 SPACINGS_NS = (20, 30, 50)
