@@ -8,8 +8,7 @@ Kaoflux whole channel in power-down: en low, no input, clock running
 * it by leakage over microseconds, which a run from a supply ramp would count as power-down current
 .param vstart=1
 * nodes of the unpowered vdda domain have no dc path but leakage, which a 1e12 ohm shunt on every node backs
-* klu, because the default solver stopped on a too-small step at the slow operating point once vdda was clamped
-.option method=gear rshunt=1e12 klu
+.option method=gear rshunt=1e12
 
 .include channel_bench.inc
 

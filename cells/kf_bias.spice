@@ -5,7 +5,6 @@ xmhdrp hdr_gate pwr_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p 
 xmhdrn1 hdr_gate pwr_on hdr_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; two in series, off across vdd in power-down, still turns the header on in 2 ns
 xmhdrn2 hdr_mid pwr_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmhdr vdda hdr_gate vdd vdd sg13_lv_pmos w=440u l=0.2u ng=4 ad=83.6p as=116.6p pd=441.5u ps=662.1u ; 25 ohm at the slow corner, wide fingers at l 0.2 leak least
-xmclamp vdda hdr_gate vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; holds vdda at ground in power-down, where at slow the off header leaks more than the domain
 
 * vdda decoupling
 xmdec1 vss vdda vss vss sg13_lv_nmos w=20u l=10u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; about 10 pf in all

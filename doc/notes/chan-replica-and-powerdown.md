@@ -44,4 +44,10 @@ Attempt 2: a 0.15 um by 1 um clamp on the same gate. With the default solver the
 | slow | 2.21 | 4.19 |
 | fast | 2.78 | 143.1 |
 
-The clamp is kept in kf_bias and chan_pd runs with klu. At slow the clamp holds vdda at ground, so the off header now sees the whole supply and leaks 0.6 nA more. The clamp is off once pwr_on rises, as the header's gate falls.
+The clamp met the row in chan_pd, but the clean-clone CI run of commit 826c6d7, which held it, failed three other benches:
+
+- pm at typical found no operating point (every stepping method and then the transient operating point failed). klu carried it at typical and slow but failed at fast, and a nodeset of vdda at vdd failed at typical.
+- model_chan at slow stopped on a too-small time step at 173 ns, in the wake-up.
+- asymmetry_mismatch read 1.284% in fast sample 6. The clamp is one more device in kf_bias, and the likely reason (not checked) is that the devices after it draw other mismatch values from the same fixed seeds, so the samples are no longer those of attempt 8 in doc/notes/asym-mismatch.md.
+
+The clamp is therefore not in, and the row stands in signoff/pending at 92.9 mV. A further attempt has to be checked on the operating points of pm and the whole-channel decks at every corner, and on the mismatch run, before it is kept.
