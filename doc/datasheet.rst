@@ -109,117 +109,180 @@ Figures
      - 0.477%
      - 0.641%
      - 0.339%
-     - extracted core, CI of 3386222
+     - extracted core, CI of ab6346a
    * - Rate error at +1 uA, 40 up strobes (chan)
      - -0.074%
      - -0.218%
      - -0.120%
-     - extracted core, CI of 3386222
+     - extracted core, CI of ab6346a
    * - Rate error at -1 uA, down strobes (chan)
      - 0.085%
      - 0.262%
      - 0.205%
-     - extracted core, CI of 3386222
+     - extracted core, CI of ab6346a
    * - Rate error at 2 uA, 40 MHz (rate40)
-     - -0.166%
-     - 
-     - 
-     - extracted core, CI of 3386222
+     - -0.167%
+     - -0.028%
+     - -0.401%
+     - extracted core; typical CI of ab6346a, slow and fast make modes-corners at 5bb9e52
    * - Wake-up, en to the first valid count (chan)
      - 1.159 us
      - 1.200 us
      - 1.129 us
-     - extracted core, CI of 3386222
+     - extracted core, CI of ab6346a
    * - Active supply current at 20 MHz (chan)
      - 0.767 mA
      - 
      - 
-     - extracted core, CI of 3386222
+     - extracted core, CI of ab6346a
    * - Power-down current, vdd and reference pins (chan)
      - 15.4 nA
      - 3.6 nA
      - 142.1 nA
-     - extracted core, CI of 3386222
+     - extracted core, CI of ab6346a
    * - Packet charge, code 1 up and down (chan_qc)
      - 50.04 fC, 50.01 fC
      - 54.88 fC, 54.90 fC
      - 45.17 fC, 45.17 fC
-     - extracted core, CI of 3386222
+     - extracted core, CI of ab6346a
    * - Asymmetry at code 1 (asym)
      - 0.177%
      - 0.068%
      - 0.339%
-     - extracted core, CI of 3386222
+     - extracted core, CI of ab6346a
    * - Asymmetry, 10 mismatch samples a corner (asym)
      - -0.87% to 0.67% over the 30 samples
      - 
      - 
-     - extracted core, CI of 3386222
+     - extracted core, CI of ab6346a
    * - Worst packet charge, codes 1 to 7 (qc)
      - -0.84%
      - -1.07%
      - -0.79%
-     - extracted core, CI of 3386222
+     - extracted core, CI of ab6346a
    * - Phase margin, integrator loop (pm)
      - 64.4 deg
      - 68.6 deg
      - 62.4 deg
-     - extracted core, CI of 3386222
+     - extracted core, CI of ab6346a
    * - Phase margin, reset loop (pm)
      - 63.0 deg
      - 67.2 deg
      - 60.0 deg
-     - extracted core, CI of 3386222
+     - extracted core, CI of ab6346a
    * - Least OTA gain over 0.5 V to 0.9 V (ota)
      - 80.2 dB
      - 79.6 dB
      - 68.9 dB
-     - kf_ota and Cint, CI of 3386222
+     - kf_ota and Cint, CI of ab6346a
    * - Bias start from zero current (startup)
      - 0.089 us
      - 0.097 us
      - 0.086 us
-     - kf_bias, CI of 3386222
+     - kf_bias, CI of ab6346a
    * - Model against transistors at -1 uA, 40 strobes (model)
-     - 0.039%
-     - 0.237%
-     - 0.064%
-     - model and extracted core, CI of 3386222
-   * - Model nonlinearity, 10 nA to 1 uA (model)
-     - 0.017%
-     - 0.052%
-     - 0.068%
-     - model, CI of 3386222
+     - -0.004%
+     - 0.184%
+     - -0.171%
+     - model and extracted core, CI of ab6346a
+   * - Model nonlinearity, 10 nA to 1 uA, residue corrected (model)
+     - 0.002%
+     - 0.015%
+     - 0.090%
+     - model, CI of ab6346a
    * - Summing-node leakage, mean over the window (model_leak)
      - 68 pA
      - 33 pA
      - 463 pA
-     - extracted core, CI of 3386222
+     - extracted core, CI of ab6346a
    * - Core area (make layout)
      - 31,395 um2
      - 
      - 
-     - drawn core, CI of 3386222
+     - drawn core, CI of ab6346a
 
-The packet charge of a code-7 up packet at slow misses its 1% limit and stands in ``signoff/pending``, with the best figure of its attempts in doc/notes/injector-extracted-timing.md. The mode decks (overrange and enable) met every row at typical on the extracted core in the same run and have not been run at slow and fast (``make modes-corners``).
+The packet charge of a code-7 up packet at slow misses its 1% limit and stands in ``signoff/pending``, with the best figure of its attempts in doc/notes/injector-extracted-timing.md. The mode decks are described under Overrange and mode changes below.
 
 .. image:: plots/qc_codes.png
 
-The packet charge error of the qc bench at codes 1, 2, 4 and 7, up and down, against 50 fC a unit scaled by the corner's cap_cmim, with the 1% limits. scripts/plot_qc.py drew it from ``signoff sim signoff/kaoflux.toml qc`` at the typical, slow and fast corners, commit 9b0fb22.
+The packet charge error of the qc bench at codes 1, 2, 4 and 7, up and down, against 50 fC a unit scaled by the corner's cap_cmim, with the 1% limits. scripts/plot_qc.py drew it (``make plots``) from the qc bench of the CI run of commit ab6346a.
 
 .. image:: plots/loop_gain.png
 
-The loop gain of the pm bench at each corner, with the integrator loop in the dump (solid) and precharge (dashed) configurations and the reset loop (dotted). The phase is drawn plus 180 deg, so it reads as margin, and the dots mark the unity-gain frequency and phase margin that the deck prints. scripts/plot_loop.py drew it from ``signoff sim signoff/kaoflux.toml pm`` at the typical, slow and fast corners, commit 9b0fb22.
+The loop gain of the pm bench at each corner, with the integrator loop in the dump (solid) and precharge (dashed) configurations and the reset loop (dotted). The phase is drawn plus 180 deg, so it reads as margin, and the dots mark the unity-gain frequency and phase margin that the deck prints. scripts/plot_loop.py drew it (``make plots``) from the pm bench of the CI run of commit ab6346a.
 
 The rate error is f Qc / I - 1 over the last 40 up strobes (or all down strobes after the first), with I measured in the coil branch and the input charge corrected by Cint times the change of vout over the same interval. Qc and Cint come from chan_qc, a kf_core of the same netlist beside each whole-channel deck, whose summing node is held at vcm by a metered source with vout held at the same level and its OTA powered. Qc is the mean of one up and one down packet. The count error is the signed strobe count times Qc against the signed coil charge from the first to the last strobe, corrected the same way, over the gross coil charge. The power-down figure is the sum of the magnitudes of the currents into vdd and every reference pin with en low, no input and the clock running, averaged over 200 ns of a run that starts from the power-down operating point, which is the state a long power-down settles to. Wake-up is the time from en rising to the first strobe whose interval to the next lies within one clock period of Qc/I.
 
 The model's agreement is its residue-corrected rate error over 40 down strobes at -1 uA less that of the model bench's own transistor channel, which wakes at -1 uA because its first strobe then comes 0.4 us sooner. The sweep points are corrected by the integrator residue in the same way. The summing-node leakage sets the fitted offset of the model (-10.1 kHz at fast, 4.6% of the reading at 10 nA), which the gain-and-offset fit takes out of the nonlinearity. doc/notes/model-design.md gives the model's equations and where each parameter comes from.
 
-scripts/plot_rate.py draws the model's count rate against the input from 10 nA to 1 uA at each corner of a model bench run, with the deviation from the fitted gain and offset in % of reading, as doc/plots/rate_sweep.png (``make plots``). That plot has not been drawn from a run yet.
+.. image:: plots/rate_sweep.png
+
+The model's count rate against the input from 10 nA to 1 uA at each corner, and the deviation of each point from the fitted gain and offset in % of reading. scripts/plot_rate.py drew it (``make plots``) from the model bench of the CI run of commit ab6346a. The fitted offset takes out the summing-node leakage, and the points below 100 nA at fast sit up to 0.09% under the fit.
 
 .. image:: plots/chan_typical.png
 
-The plot shows vout of chan_down at the typical corner on the extracted core, with the window thresholds and the strobes: power-down, the reset after en rises, 8 up strobes at +1 uA and 13 down strobes after the input reverses to -1 uA. scripts/plot_chan.py drew it from a run of the chan decks of commit 72fea92 that is equivalent to ``signoff sim signoff/kaoflux.toml chan --corner typical``.
+The plot shows vout of chan_down at the typical corner on the extracted core, with the window thresholds and the strobes: power-down, the reset after en rises, 8 up strobes at +1 uA and 13 down strobes after the input reverses to -1 uA. scripts/plot_chan.py drew it from chan at the typical corner of the CI run of commit ab6346a.
+
+Overrange and mode changes
+--------------------------
+
+Above full scale the channel fires a packet on every second clock, 50 MHz, and vout runs outside the window while the excess charge is held on Cint. Once the input falls back in range, the held charge is counted out at up to 50 MHz, so no packet is lost in the residue-corrected count. en is sampled by a synchroniser that needs two equal samples, so a pulse of en shorter than a clock, high or low, changes nothing. When en falls during a dump the dump and its strobe end normally, no strobe follows while en is low, and the next wake-up is a full one. qsel is read at wake-up only, and qsel = 0 counts as code 1.
+
+The figures are from the overrange and enable decks, run beside rate40 on the whole channel with the extracted core: typical in the CI run of commit ab6346a, slow and fast in ``make modes-corners`` at commit 5bb9e52, outside CI. The code figures are the residue-corrected packet charge over 50 fC, so they follow the corner's cap_cmim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Typical
+     - Slow
+     - Fast
+   * - Strobes with no input through the wake-up
+     - 0
+     - 0
+     - 0
+   * - Strobe rate at 3 uA, code 1
+     - 50.0 MHz
+     - 50.0 MHz
+     - 50.0 MHz
+   * - Count error from the 3 uA episode to the end of the 1 uA run after it
+     - 0.169%
+     - **1.646%**
+     - 0.069%
+   * - Code with qsel = 0
+     - 1.001
+     - 1.100
+     - 0.904
+   * - Code after qsel moves from 1 to 2 while counting
+     - 1.001
+     - 1.100
+     - 0.904
+   * - Code after the next wake-up with qsel = 2
+     - 1.999
+     - 2.200
+     - 1.805
+   * - Strobe of the dump during which en falls
+     - 10.08 ns
+     - 10.12 ns
+     - 10.06 ns
+   * - Strobes while en is low
+     - 0
+     - 0
+     - 0
+   * - pwr_on after a 5 ns en pulse in power-down
+     - 0
+     - 0
+     - 0
+   * - Second wake-up, en to the first valid count at code 2
+     - 1.152 us
+     - 1.193 us
+     - 1.122 us
+   * - rdy drops after a 5 ns low en pulse while counting
+     - 0
+     - 0
+     - 0
+
+The count after overrange misses its 1% row at slow. Packets that follow every second clock land about 5% short at slow (the model bench's packet gain at 20 ns spacing is 0.945), so while the input is above full scale the count runs ahead of the input. The row is held at typical in CI, and the slow figure stands in ``signoff/pending``.
 
 Noise
 -----
@@ -262,9 +325,9 @@ The drawn core (layout/kf_core.py, picture from scripts/plot_layout.py): decoupl
 Conversion control
 ------------------
 
-kf_ctrl passes every check of the logic bench around the real-number model and leaves no output unknown after eight clocks with en low (CI of 3386222). It runs at 100 MHz through the kit's stock OpenROAD flow with no routing or antenna violation, 3.235 ns of setup slack and 0.125 ns of hold slack over the slow and fast Liberty with a 5% derate (same run). doc/notes/model-design.md lists the checks.
+kf_ctrl passes every check of the logic bench around the real-number model and leaves no output unknown after eight clocks with en low (CI of ab6346a). It runs at 100 MHz through the kit's stock OpenROAD flow with no routing or antenna violation, 3.235 ns of setup slack and 0.125 ns of hold slack over the slow and fast Liberty with a 5% derate (same run). doc/notes/model-design.md lists the checks.
 
 Not yet shown
 -------------
 
-The planted cell fault that moves a model figure, the mode decks at slow and fast, and the plot of count rate against input are not built or not run yet. ``signoff/pending`` lists each missing part and every figure that misses its limit.
+The planted cell fault that moves a model figure is not built, because a fault on a model row reruns the model bench after every other check of the sign-off run, which the CI time does not hold. ``signoff/pending`` lists each missing part and every figure that misses its limit.

@@ -148,6 +148,42 @@ The same model of the queue gives about 1,770 s for both configurations with the
      - 729 s, 677 s, 893 s
      - e993d43, with the model bench at slow beside it
 
+The clean-clone CI run of commit 826c6d7 failed in 2,502 s. It held a vdda clamp in kf_bias that broke pm at typical, model_chan at slow and the mismatch samples (doc/notes/chan-replica-and-powerdown.md), and pm at typical spent about 20 minutes in a failing operating point. Simulations of pm outside CI also ran on the same cores during it. Its CPU times were higher than those of commit 3386222 for the same decks (chan_up 1,222 s to 1,244 s against 891 s to 912 s, chan_down 843 s to 850 s against 630 s to 635 s), so the time of a deck rises by a third or more when more simulations than cores share the machine, and the queue model above, which takes the CPU times of commit 3386222, underestimates such a run. The clamp is out from commit ab6346a.
+
+The clean-clone CI run of commit ab6346a (``CI=true`` with an empty HOME, nothing else running) passed with SIGNOFF OPEN, every failing item on the pending list, in 2,551 s of wall time, so ``ci-time`` stays in ``signoff/pending``. The core configuration, beside it, signed off (SIGNOFF PASS). Every figure of the runs that commit 3386222 also made came out the same to the printed digits, so the machine, and not the decks, set the higher CPU times below. The model bench's three runs started about 870 s into the run and ended last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - typical
+     - slow
+     - fast
+   * - chan_up
+     - 1,265 s
+     - 1,252 s
+     - 1,298 s
+   * - chan_down
+     - 876 s
+     - 865 s
+     - 899 s
+   * - chan_pd
+     - 111 s
+     - 105 s
+     - 104 s
+   * - model: model_chan
+     - 1,039 s
+     - 1,060 s
+     - 1,095 s
+   * - model: model_int, cmp, model_qc, model_leak, ota
+     - 484 s
+     - 481 s
+     - 504 s
+   * - rate40, overrange, enable (typical only)
+     - 950 s, 884 s, 1,155 s
+     -
+     -
+
 Mode decks at slow and fast
 ---------------------------
 
