@@ -64,9 +64,7 @@ def main(argv=None):
             axis.axvline(run.en * 1e6, color="black", linewidth=0.6)
         top.text(run.en * 1e6, 0.05, " en", fontsize=8)
 
-    figure.tight_layout()
-    os.makedirs(os.path.dirname(args.output) or ".", exist_ok=True)
-    figure.savefig(args.output, dpi=100)
+    plotdata.save(figure, args.output)
     return 0
 
 

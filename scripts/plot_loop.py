@@ -88,9 +88,7 @@ def main(argv=None):
     phase.grid(True, which="major", linewidth=0.3)
     phase.set_xlim(corners["typical"]["columns"]["frequency"][0], corners["typical"]["columns"]["frequency"][-1])
 
-    figure.tight_layout()
-    os.makedirs(os.path.dirname(args.output) or ".", exist_ok=True)
-    figure.savefig(args.output, dpi=100)
+    plotdata.save(figure, args.output)
     return 0
 
 

@@ -58,9 +58,7 @@ def main(argv=None):
     axis.grid(True, axis="y", linewidth=0.3)
     axis.legend(loc="center left", bbox_to_anchor=(1.0, 0.5), fontsize=7, frameon=False)
 
-    figure.tight_layout()
-    os.makedirs(os.path.dirname(args.output) or ".", exist_ok=True)
-    figure.savefig(args.output, dpi=100)
+    plotdata.save(figure, args.output)
     return 0
 
 

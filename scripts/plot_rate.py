@@ -92,9 +92,7 @@ def main(argv=None):
     deviation.grid(True, which="major", linewidth=0.3)
     deviation.legend(loc="best", fontsize=7, frameon=False)
 
-    figure.tight_layout()
-    os.makedirs(os.path.dirname(args.output) or ".", exist_ok=True)
-    figure.savefig(args.output, dpi=100)
+    plotdata.save(figure, args.output)
     return 0
 
 

@@ -117,3 +117,9 @@ def check_span(path, scale, stop):
     """The waveform must reach the stop of its analysis, or the run was cut short."""
     if scale[-1] < stop * (1 - 1e-6):
         raise PlotError(f"{path} ends at {scale[-1]:.6g}, short of the analysis stop {stop:.6g}")
+
+
+def save(figure, path):
+    figure.tight_layout()
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    figure.savefig(path, dpi=100)
