@@ -211,25 +211,21 @@ def figures(run, bench):
             return
         out.update(zip(names, values))
 
-    def up_rate():
-        rate, current, intervals = run.rate_error(run.up, +1, RATE_INTERVALS, RATE_INTERVALS)
-        return rate, current * 1e9, intervals, len(run.up)
+    def forty(strobes, sign):
+        rate, current, intervals = run.rate_error(strobes, sign, RATE_INTERVALS, RATE_INTERVALS)
+        return rate, current * 1e9, intervals, len(strobes)
 
     def down_rate():
         rate, current, intervals = run.rate_error(run.dn, -1, DOWN_INTERVALS)
         return rate, current * 1e9, intervals, len(run.dn)
 
-    def forty_down():
-        rate, current, intervals = run.rate_error(run.dn, -1, RATE_INTERVALS, RATE_INTERVALS)
-        return rate, current * 1e9, intervals, len(run.dn)
-
     if bench in ("rate40", "chan_up"):
-        take(("rate_error_pct", "iin_up_na", "up_intervals", "up_strobes"), up_rate)
+        take(("rate_error_pct", "iin_up_na", "up_intervals", "up_strobes"), lambda: forty(run.up, +1))
     if bench == "chan_up":
         take(("wake_us",), lambda: (run.wake_time() * 1e6,))
         take(("idd_ma",), lambda: (run.supply_current() * 1e3,))
     if bench == "model_chan":
-        take(("rate_error_pct", "iin_na", "intervals", "strobes"), forty_down)
+        take(("rate_error_pct", "iin_na", "intervals", "strobes"), lambda: forty(run.dn, -1))
     if bench == "chan_down":
         take(("rate_error_dn_pct", "iin_dn_na", "dn_intervals", "dn_strobes"), down_rate)
         take(("count_error_pct",), lambda: (run.count_error(),))

@@ -107,10 +107,6 @@ def strobe_rows(output, kind="up"):
     return rows
 
 
-def strobe_times(output, kind="up"):
-    return [time for time, _ in strobe_rows(output, kind)]
-
-
 def model_table(output, current):
     """The model's rows as the columns that chanmeas reads."""
     table = {name: [] for name in ("time", "up", "dn", "vout", "iin", "en", "idd")}

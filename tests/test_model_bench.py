@@ -35,13 +35,12 @@ class Fit(unittest.TestCase):
 class Parsing(unittest.TestCase):
     def test_strobes_read(self):
         output = "up 1.0e-06 0.55\nup 1.05e-06 0.56\ndn 2e-6 0.85\nup_strobes = 2\n"
-        self.assertEqual(model_bench.strobe_times(output), [1.0e-06, 1.05e-06])
         self.assertEqual(model_bench.strobe_rows(output), [(1.0e-06, 0.55), (1.05e-06, 0.56)])
-        self.assertEqual(model_bench.strobe_times(output, "dn"), [2e-6])
+        self.assertEqual(model_bench.strobe_rows(output, "dn"), [(2e-6, 0.85)])
         with self.assertRaises(model_bench.ModelError):
-            model_bench.strobe_times("up 1.0e-6x 0.5\n")
+            model_bench.strobe_rows("up 1.0e-6x 0.5\n")
         with self.assertRaises(model_bench.ModelError):
-            model_bench.strobe_times("up 1.0e-6\n")
+            model_bench.strobe_rows("up 1.0e-6\n")
 
     def test_sweep_rate_known_answer_and_short_run(self):
         times = [2e-6 + k * 50e-9 for k in range(model_bench.SWEEP_STROBES + 1)]
