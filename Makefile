@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD := build
 RTL_OUT := $(BUILD)/rtl
 
-.PHONY: all synth sim plots check test converge crossings modes-corners flow model logic clean
+.PHONY: all synth sim plots check test converge gains-tight crossings modes-corners flow model logic clean
 
 all: synth layout model
 
@@ -69,6 +69,15 @@ logic:
 # chan at typical with gear and reltol 1e-4 against the default tolerances
 converge: synth
 	sh scripts/converge.sh
+
+# packet gains of model_int at reltol 1e-4 at every corner, outside CI
+gains-tight: layout
+	mkdir -p $(BUILD)/gains
+	signoff sim benches/tight.toml model_int --out $(BUILD)/gains/signoff > $(BUILD)/gains/model_int.txt 2>&1
+	for corner in typical slow fast; do \
+		echo "$$corner:"; \
+		$(PYTHON) scripts/model_bench.py --gains-of $(BUILD)/gains/signoff/spec/model_int/$$corner/run.log || exit 1; \
+	done
 
 # shortest bench of each block at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := ota pm qc asym startup cmp

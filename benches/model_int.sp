@@ -1,4 +1,4 @@
-Kaoflux integrator gain against packet spacing for the model: code-1 bursts on kf_core
+Kaoflux packet gain against spacing for the model: code-1 packets on kf_core
 
 .include ../cells/kf_core.spice
 
@@ -41,14 +41,19 @@ rclk clk_s clk 50
 vrst rst_s 0 pwl(0 {dvdd} 200n {dvdd} 200.1n 0)
 rrst rst_s rst_r 50
 xbrst int_rst rst_r dvdd 0 sg13g2_buf_2
-* one isolated packet of each sign, then bursts of four of each sign at 20, 30, 50 and 100 ns spacing
-vsign sign_s 0 pwl(0 {dvdd} 292n {dvdd} 292.1n 0 392n 0 392.1n {dvdd} 492n {dvdd} 492.1n 0 662n 0 662.1n {dvdd} 832n {dvdd} 832.1n 0 1032n 0 1032.1n {dvdd} 1232n {dvdd} 1232.1n 0 1492n 0 1492.1n {dvdd} 1752n {dvdd} 1752.1n 0 2162n 0 2162.1n {dvdd})
+
+* Each sign gets a packet with no predecessor in 1 us, its sign set 300 ns or more before it, since a
+* change of sign moves the bottom plates as a precharge does. Packets 500, 200 and 100 ns after the one
+* before follow, each read alone. Groups of each sign at 50, 30 and 20 ns come next: a packet, a lead
+* packet 100 ns after it, and four more at the spacing, read from before the lead to 90 ns after the
+* last. Signs alternate between groups so that vout stays inside the window.
+vsign sign_s 0 pwl(0 0 1200n 0 1200.1n {dvdd} 2992n {dvdd} 2992.1n 0 3392n 0 3392.1n {dvdd} 3792n {dvdd} 3792.1n 0 4112n 0 4112.1n {dvdd} 4432n {dvdd} 4432.1n 0 4712n 0 4712.1n {dvdd})
 rsign sign_s sign_r 50
 xbsign sign sign_r dvdd 0 sg13g2_buf_2
-vdump dump_s 0 pwl(0 0 300n 0 300.1n {dvdd} 310n {dvdd} 310.1n 0 400n 0 400.1n {dvdd} 410n {dvdd} 410.1n 0 500n 0 500.1n {dvdd} 510n {dvdd} 510.1n 0 520n 0 520.1n {dvdd} 530n {dvdd} 530.1n 0 540n 0 540.1n {dvdd} 550n {dvdd} 550.1n 0 560n 0 560.1n {dvdd} 570n {dvdd} 570.1n 0 670n 0 670.1n {dvdd} 680n {dvdd} 680.1n 0 690n 0 690.1n {dvdd} 700n {dvdd} 700.1n 0 710n 0 710.1n {dvdd} 720n {dvdd} 720.1n 0 730n 0 730.1n {dvdd} 740n {dvdd} 740.1n 0 840n 0 840.1n {dvdd} 850n {dvdd} 850.1n 0 870n 0 870.1n {dvdd} 880n {dvdd} 880.1n 0 900n 0 900.1n {dvdd} 910n {dvdd} 910.1n 0 930n 0 930.1n {dvdd} 940n {dvdd} 940.1n 0 1040n 0 1040.1n {dvdd} 1050n {dvdd} 1050.1n 0 1070n 0 1070.1n {dvdd} 1080n {dvdd} 1080.1n 0 1100n 0 1100.1n {dvdd} 1110n {dvdd} 1110.1n 0 1130n 0 1130.1n {dvdd} 1140n {dvdd} 1140.1n 0 1240n 0 1240.1n {dvdd} 1250n {dvdd} 1250.1n 0 1290n 0 1290.1n {dvdd} 1300n {dvdd} 1300.1n 0 1340n 0 1340.1n {dvdd} 1350n {dvdd} 1350.1n 0 1390n 0 1390.1n {dvdd} 1400n {dvdd} 1400.1n 0 1500n 0 1500.1n {dvdd} 1510n {dvdd} 1510.1n 0 1550n 0 1550.1n {dvdd} 1560n {dvdd} 1560.1n 0 1600n 0 1600.1n {dvdd} 1610n {dvdd} 1610.1n 0 1650n 0 1650.1n {dvdd} 1660n {dvdd} 1660.1n 0 1760n 0 1760.1n {dvdd} 1770n {dvdd} 1770.1n 0 1860n 0 1860.1n {dvdd} 1870n {dvdd} 1870.1n 0 1960n 0 1960.1n {dvdd} 1970n {dvdd} 1970.1n 0 2060n 0 2060.1n {dvdd} 2070n {dvdd} 2070.1n 0 2170n 0 2170.1n {dvdd} 2180n {dvdd} 2180.1n 0 2270n 0 2270.1n {dvdd} 2280n {dvdd} 2280.1n 0 2370n 0 2370.1n {dvdd} 2380n {dvdd} 2380.1n 0 2470n 0 2470.1n {dvdd} 2480n {dvdd} 2480.1n 0)
+vdump dump_s 0 pwl(0 0 300n 0 300.1n {dvdd} 310n {dvdd} 310.1n 0 800n 0 800.1n {dvdd} 810n {dvdd} 810.1n 0 1000n 0 1000.1n {dvdd} 1010n {dvdd} 1010.1n 0 1100n 0 1100.1n {dvdd} 1110n {dvdd} 1110.1n 0 2100n 0 2100.1n {dvdd} 2110n {dvdd} 2110.1n 0 2600n 0 2600.1n {dvdd} 2610n {dvdd} 2610.1n 0 2800n 0 2800.1n {dvdd} 2810n {dvdd} 2810.1n 0 2900n 0 2900.1n {dvdd} 2910n {dvdd} 2910.1n 0 3000n 0 3000.1n {dvdd} 3010n {dvdd} 3010.1n 0 3100n 0 3100.1n {dvdd} 3110n {dvdd} 3110.1n 0 3150n 0 3150.1n {dvdd} 3160n {dvdd} 3160.1n 0 3200n 0 3200.1n {dvdd} 3210n {dvdd} 3210.1n 0 3250n 0 3250.1n {dvdd} 3260n {dvdd} 3260.1n 0 3300n 0 3300.1n {dvdd} 3310n {dvdd} 3310.1n 0 3400n 0 3400.1n {dvdd} 3410n {dvdd} 3410.1n 0 3500n 0 3500.1n {dvdd} 3510n {dvdd} 3510.1n 0 3550n 0 3550.1n {dvdd} 3560n {dvdd} 3560.1n 0 3600n 0 3600.1n {dvdd} 3610n {dvdd} 3610.1n 0 3650n 0 3650.1n {dvdd} 3660n {dvdd} 3660.1n 0 3700n 0 3700.1n {dvdd} 3710n {dvdd} 3710.1n 0 3800n 0 3800.1n {dvdd} 3810n {dvdd} 3810.1n 0 3900n 0 3900.1n {dvdd} 3910n {dvdd} 3910.1n 0 3930n 0 3930.1n {dvdd} 3940n {dvdd} 3940.1n 0 3960n 0 3960.1n {dvdd} 3970n {dvdd} 3970.1n 0 3990n 0 3990.1n {dvdd} 4000n {dvdd} 4000.1n 0 4020n 0 4020.1n {dvdd} 4030n {dvdd} 4030.1n 0 4120n 0 4120.1n {dvdd} 4130n {dvdd} 4130.1n 0 4220n 0 4220.1n {dvdd} 4230n {dvdd} 4230.1n 0 4250n 0 4250.1n {dvdd} 4260n {dvdd} 4260.1n 0 4280n 0 4280.1n {dvdd} 4290n {dvdd} 4290.1n 0 4310n 0 4310.1n {dvdd} 4320n {dvdd} 4320.1n 0 4340n 0 4340.1n {dvdd} 4350n {dvdd} 4350.1n 0 4440n 0 4440.1n {dvdd} 4450n {dvdd} 4450.1n 0 4540n 0 4540.1n {dvdd} 4550n {dvdd} 4550.1n 0 4560n 0 4560.1n {dvdd} 4570n {dvdd} 4570.1n 0 4580n 0 4580.1n {dvdd} 4590n {dvdd} 4590.1n 0 4600n 0 4600.1n {dvdd} 4610n {dvdd} 4610.1n 0 4620n 0 4620.1n {dvdd} 4630n {dvdd} 4630.1n 0 4720n 0 4720.1n {dvdd} 4730n {dvdd} 4730.1n 0 4820n 0 4820.1n {dvdd} 4830n {dvdd} 4830.1n 0 4840n 0 4840.1n {dvdd} 4850n {dvdd} 4850.1n 0 4860n 0 4860.1n {dvdd} 4870n {dvdd} 4870.1n 0 4880n 0 4880.1n {dvdd} 4890n {dvdd} 4890.1n 0 4900n 0 4900.1n {dvdd} 4910n {dvdd} 4910.1n 0)
 rdump dump_s dump_r 50
 xbdump dump dump_r dvdd 0 sg13g2_buf_2
-.option method=gear
+.option method=gear klu
 vhigh high_s 0 {dvdd}
 rhigh high_s high_r 50
 xbhigh high high_r dvdd 0 sg13g2_buf_2
@@ -67,51 +72,71 @@ ccmp_lo cmp_lo 0 10f
 
 .control
 save v(vout)
-tran 0.05n 2580n 0 0.2n
+tran 0.05n 5000n 0 0.5n
 
-* vout steps, each read before its sign is set and 90 ns after its last dump
-meas tran v_iso_dn0 find v(vout) at=290n
-meas tran v_iso_dn1 find v(vout) at=390n
-meas tran v_iso_up1 find v(vout) at=490n
-let step_dn = v_iso_dn1-v_iso_dn0
-let step_up = v_iso_up1-v_iso_dn1
-let step_dn_mv = step_dn*1e3
-let step_up_mv = step_up*1e3
-let vreset_mv = (v_iso_dn0-0.8)*1e3
+* reset level, 90 ns after the reset ends
+meas tran v_reset find v(vout) at=290n
+let vreset_mv = (v_reset-0.8)*1e3
 echo "vreset_mv = $&vreset_mv"
-echo "step_dn_mv = $&step_dn_mv"
-echo "step_up_mv = $&step_up_mv"
-meas tran b0_0_20 find v(vout) at=491n
-meas tran b1_0_20 find v(vout) at=660n
-let gain_dn_20ns = (b1_0_20-b0_0_20)/(4*step_dn)
-echo "gain_dn_20ns = $&gain_dn_20ns"
-meas tran b0_1_20 find v(vout) at=661n
-meas tran b1_1_20 find v(vout) at=830n
-let gain_up_20ns = (b1_1_20-b0_1_20)/(4*step_up)
-echo "gain_up_20ns = $&gain_up_20ns"
-meas tran b0_0_30 find v(vout) at=831n
-meas tran b1_0_30 find v(vout) at=1030n
-let gain_dn_30ns = (b1_0_30-b0_0_30)/(4*step_dn)
-echo "gain_dn_30ns = $&gain_dn_30ns"
-meas tran b0_1_30 find v(vout) at=1031n
-meas tran b1_1_30 find v(vout) at=1230n
-let gain_up_30ns = (b1_1_30-b0_1_30)/(4*step_up)
-echo "gain_up_30ns = $&gain_up_30ns"
-meas tran b0_0_50 find v(vout) at=1231n
-meas tran b1_0_50 find v(vout) at=1490n
-let gain_dn_50ns = (b1_0_50-b0_0_50)/(4*step_dn)
-echo "gain_dn_50ns = $&gain_dn_50ns"
-meas tran b0_1_50 find v(vout) at=1491n
-meas tran b1_1_50 find v(vout) at=1750n
-let gain_up_50ns = (b1_1_50-b0_1_50)/(4*step_up)
-echo "gain_up_50ns = $&gain_up_50ns"
-meas tran b0_0_100 find v(vout) at=1751n
-meas tran b1_0_100 find v(vout) at=2160n
-let gain_dn_100ns = (b1_0_100-b0_0_100)/(4*step_dn)
-echo "gain_dn_100ns = $&gain_dn_100ns"
-meas tran b0_1_100 find v(vout) at=2161n
-meas tran b1_1_100 find v(vout) at=2570n
-let gain_up_100ns = (b1_1_100-b0_1_100)/(4*step_up)
-echo "gain_up_100ns = $&gain_up_100ns"
+
+* dn packets read one by one
+meas tran step_dn_iso_0 find v(vout) at=290n
+meas tran step_dn_iso_1 find v(vout) at=390n
+let step_dn_iso_mv = (step_dn_iso_1-step_dn_iso_0)*1e3
+echo "step_dn_iso_mv = $&step_dn_iso_mv"
+meas tran step_dn_500ns_0 find v(vout) at=790n
+meas tran step_dn_500ns_1 find v(vout) at=890n
+let step_dn_500ns_mv = (step_dn_500ns_1-step_dn_500ns_0)*1e3
+echo "step_dn_500ns_mv = $&step_dn_500ns_mv"
+meas tran step_dn_200ns_0 find v(vout) at=990n
+meas tran step_dn_200ns_1 find v(vout) at=1090n
+let step_dn_200ns_mv = (step_dn_200ns_1-step_dn_200ns_0)*1e3
+echo "step_dn_200ns_mv = $&step_dn_200ns_mv"
+meas tran step_dn_100ns_0 find v(vout) at=1090n
+meas tran step_dn_100ns_1 find v(vout) at=1190n
+let step_dn_100ns_mv = (step_dn_100ns_1-step_dn_100ns_0)*1e3
+echo "step_dn_100ns_mv = $&step_dn_100ns_mv"
+* up packets read one by one
+meas tran step_up_iso_0 find v(vout) at=2090n
+meas tran step_up_iso_1 find v(vout) at=2190n
+let step_up_iso_mv = (step_up_iso_1-step_up_iso_0)*1e3
+echo "step_up_iso_mv = $&step_up_iso_mv"
+meas tran step_up_500ns_0 find v(vout) at=2590n
+meas tran step_up_500ns_1 find v(vout) at=2690n
+let step_up_500ns_mv = (step_up_500ns_1-step_up_500ns_0)*1e3
+echo "step_up_500ns_mv = $&step_up_500ns_mv"
+meas tran step_up_200ns_0 find v(vout) at=2790n
+meas tran step_up_200ns_1 find v(vout) at=2890n
+let step_up_200ns_mv = (step_up_200ns_1-step_up_200ns_0)*1e3
+echo "step_up_200ns_mv = $&step_up_200ns_mv"
+meas tran step_up_100ns_0 find v(vout) at=2890n
+meas tran step_up_100ns_1 find v(vout) at=2990n
+let step_up_100ns_mv = (step_up_100ns_1-step_up_100ns_0)*1e3
+echo "step_up_100ns_mv = $&step_up_100ns_mv"
+* lead packet 100 ns after one of its sign, then four at the spacing
+meas tran burst_dn_50ns_0 find v(vout) at=3090n
+meas tran burst_dn_50ns_1 find v(vout) at=3390n
+let burst_dn_50ns_mv = (burst_dn_50ns_1-burst_dn_50ns_0)*1e3
+echo "burst_dn_50ns_mv = $&burst_dn_50ns_mv"
+meas tran burst_up_50ns_0 find v(vout) at=3490n
+meas tran burst_up_50ns_1 find v(vout) at=3790n
+let burst_up_50ns_mv = (burst_up_50ns_1-burst_up_50ns_0)*1e3
+echo "burst_up_50ns_mv = $&burst_up_50ns_mv"
+meas tran burst_dn_30ns_0 find v(vout) at=3890n
+meas tran burst_dn_30ns_1 find v(vout) at=4110n
+let burst_dn_30ns_mv = (burst_dn_30ns_1-burst_dn_30ns_0)*1e3
+echo "burst_dn_30ns_mv = $&burst_dn_30ns_mv"
+meas tran burst_up_30ns_0 find v(vout) at=4210n
+meas tran burst_up_30ns_1 find v(vout) at=4430n
+let burst_up_30ns_mv = (burst_up_30ns_1-burst_up_30ns_0)*1e3
+echo "burst_up_30ns_mv = $&burst_up_30ns_mv"
+meas tran burst_dn_20ns_0 find v(vout) at=4530n
+meas tran burst_dn_20ns_1 find v(vout) at=4710n
+let burst_dn_20ns_mv = (burst_dn_20ns_1-burst_dn_20ns_0)*1e3
+echo "burst_dn_20ns_mv = $&burst_dn_20ns_mv"
+meas tran burst_up_20ns_0 find v(vout) at=4810n
+meas tran burst_up_20ns_1 find v(vout) at=4990n
+let burst_up_20ns_mv = (burst_up_20ns_1-burst_up_20ns_0)*1e3
+echo "burst_up_20ns_mv = $&burst_up_20ns_mv"
 .endc
 .end

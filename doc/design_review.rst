@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each fault in this table was found in the plan before design work, shown with a concrete failing case, and fixed in the plan or the design. Cases R1 to R10 come from the first reading of the plan and S1 and S2 from a second one. Cases C1 to C4 come from the review of the first working channel, run on its schematic at the corners and crossings, and C5 to C7 were found while closing them. The last column names the deck, printed figure or recorded run that covers each case. A part that is not built yet keeps its case in ``signoff/pending``.
+Each fault in this table was found in the plan before design work, shown with a concrete failing case, and fixed in the plan or the design. Cases R1 to R10 come from the first reading of the plan and S1 and S2 from a second one. Cases C1 to C4 come from the review of the first working channel, run on its schematic at the corners and crossings, and C5 to C7 were found while closing them. Cases D6 and D7 come from the review of the drawn core and the model; the other cases of that review (D1 to D5, D8) are circuit and layout work and stand in ``signoff/pending`` until they are built. The last column names the deck, printed figure or recorded run that covers each case. A part that is not built yet keeps its case in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,13 @@ Each fault in this table was found in the plan before design work, shown with a 
      - Blocks the rate and power-down rows at fast
      - The replica is its own deck (benches/chan_qc.sp) with its OTA powered and every source ramped from 0, run beside each whole-channel deck. The power-down figure comes from benches/chan_pd.sp, which starts from the settled power-down operating point (doc/notes/chan-replica-and-powerdown.md).
      - Rows count_rate_1uA, count_rate_down, function_corners and powerdown_current at every corner they name; ``chan.qc_up_ff`` and ``chan.qc_dn_ff`` printed
+   * - D6
+     - The nonlinearity row depended only on the packet-gain table, and the model's tests passed with the table removed. The table was a four-packet burst ratio applied to every packet, so it understated a per-packet deficit by a quarter. It was taken on the up sweep only, while the agreement ran the down path, and it stopped at 100 ns.
+     - The model row could pass for the wrong reason
+     - benches/model_int.sp reads each packet against one with no predecessor in 1 us, at 500, 200 and 100 ns one packet at a time and at 50, 30 and 20 ns as four packets behind a lead packet of known gain, for both signs (scripts/model_bench.py, ``packet_gains``). The sweep runs both signs with their own Qc, and the worse of the two is the figure. The low comparator's offset enters with its sign, and the reset level is named as such (``reset_offset``).
+     - Tests ``test_spacing_gain`` and ``test_each_sign_has_its_own_charge`` of the model, ``PacketGains`` of the bench; row nonlinearity on both signs with ``model.packet_gain_50ns`` printed; the planted fault below
+   * - D7
+     - The model bench ran its own whole channel (about 1,000 CPU seconds a corner), so a planted fault on a model row would have added about 18 minutes to CI, and no fault moved a model figure.
+     - Blocked the model fault and the CI time
+     - chan runs the model's block decks beside its whole-channel decks and runs the model on chan_up's input and window, so model_agreement_pct comes from chan. The model bench holds only block decks and the sweep.
+     - Row model_agreement (``chan.model_agreement_pct``); row nonlinearity with the planted fault tests/faults/injector_vcm_switch_long.patch

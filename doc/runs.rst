@@ -4,7 +4,7 @@ Recorded runs
 Run time of the whole-channel benches
 -------------------------------------
 
-chan is a command bench (scripts/chan_bench.py) that runs its decks side by side, each on one ngspice thread. chan_up wakes the channel at +1 uA and runs 40 up strobes (3.6 us), and gives wake_us, rate_error_pct and idd_ma. chan_down wakes at +1 uA, reverses to -1 uA after a few up strobes and runs ten down strobes (2.8 us), and gives rate_error_dn_pct and count_error_pct. chan_pd runs the channel for 300 ns from its power-down operating point and gives idd_pd_na. chan_qc meters Qc and Cint on a kf_core of the same netlist, and they scale the counts of the other decks. rate_sign_diff_pct is the down-strobe rate error of chan_down less the up-strobe rate error of chan_up. rate40, overrange and enable run the same way with chan_qc beside them. Before the first split, chan was one 5.05 us deck of 25 CPU minutes (commit 2288ae2).
+chan is a command bench (scripts/chan_bench.py) that runs its decks a few at a time, each on one ngspice thread. chan_run wakes the channel at +1 uA, runs 40 up strobes, reverses the input to -1 uA at 3.6 us and runs ten down strobes (4.8 us in all), and gives wake_us, rate_error_pct, idd_ma, rate_error_dn_pct, count_error_pct and rate_sign_diff_pct. chan_pd runs the channel for 300 ns from its power-down operating point and gives idd_pd_na. chan_qc meters Qc and Cint on a kf_core of the same netlist, and they scale the counts of the other decks. chan also runs the model's block decks (model_int, model_cmp, model_qc, model_leak, ota) and runs the model on chan_run's input up to the reversal for model_agreement_pct. rate40 runs overrange, which ends on 40 strobes at 2 uA for the count_rate_2uA figure, and enable, with chan_qc beside them. Up to commit 06fdc13 the up strobes and the down strobes were two decks, chan_up (3.6 us) and chan_down (2.8 us, reversing at 1.6 us), and the 2 uA rate had a deck of its own (rate40, 2.4 us); the tables below name the decks of their run.
 
 The whole channel holds 866 transistors in kf_ctrl (the synchronised enable added two flip-flops and their logic) and the extracted core with about 1,700 wiring capacitors. Its decks once carried a whole kf_core as the Qc replica and a 0.2 ns step limit, which kept the fast corner off a collapsing time step (chan_up at fast stopped at 1.272 us without any limit). Each bench prints or records its CPU time as below.
 

@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
 module kf_channel #(
-    parameter string PARAMETERS = ""
+    parameter string PARAMETERS = "",
+    parameter int    POINTS = 6
 ) (
     input  logic       clk,
     input  logic       en,
@@ -40,7 +41,7 @@ module kf_channel #(
     // parameters of the analog part
     real cint;
     real gain_a;
-    real vos;
+    real reset_offset;
     real i_leak;
     real vcm;
     real vthh;
@@ -53,8 +54,8 @@ module kf_channel #(
     real cmp_delay;
     real qc_up [1:7];
     real qc_dn [1:7];
-    real packet_spacing [1:4];
-    real packet_gain [1:4];
+    real packet_spacing [1:POINTS + 1];
+    real packet_gain [1:POINTS + 1];
 
     string file_names [$];
     real   file_values [$];
@@ -104,7 +105,7 @@ module kf_channel #(
 
         cint          = required("cint");
         gain_a        = required("gain_a");
-        vos           = required("vos");
+        reset_offset  = required("reset_offset");
         i_leak        = required("i_leak");
         vcm           = required("vcm");
         vthh          = required("vthh");
@@ -119,12 +120,12 @@ module kf_channel #(
             qc_up[code] = required($sformatf("qc_up_%0d", code));
             qc_dn[code] = required($sformatf("qc_dn_%0d", code));
         end
-        for (int point = 1; point <= 3; point++) begin
+        for (int point = 1; point <= POINTS; point++) begin
             packet_spacing[point] = required($sformatf("packet_spacing_%0d", point));
             packet_gain[point]    = required($sformatf("packet_gain_%0d", point));
         end
-        packet_spacing[4] = required("packet_settled");
-        packet_gain[4]    = 1.0;
+        packet_spacing[POINTS + 1] = required("packet_settled");
+        packet_gain[POINTS + 1]    = 1.0;
 
         foreach (file_names[k])
             if (!file_used[k])
@@ -133,9 +134,13 @@ module kf_channel #(
             $fatal(1, "kf_channel: %s needs cint, gain_a and reset_tau above zero", path);
         if (cmp_delay < 0.0 || vout_min >= vout_max)
             $fatal(1, "kf_channel: %s needs cmp_delay of zero or more and vout_min below vout_max", path);
-        for (int point = 1; point < 4; point++)
+        for (int point = 1; point <= POINTS; point++) begin
             if (packet_spacing[point] >= packet_spacing[point + 1])
-                $fatal(1, "kf_channel: %s needs packet_spacing_1 to _3 and packet_settled in rising order", path);
+                $fatal(1, "kf_channel: %s needs packet_spacing_1 to _%0d and packet_settled in rising order",
+                       path, POINTS);
+            if (packet_gain[point] <= 0.0)
+                $fatal(1, "kf_channel: %s needs packet_gain_%0d above zero", path, point);
+        end
     endtask
 
     // integrator state
@@ -169,7 +174,7 @@ module kf_channel #(
         if (dt <= 0.0 || !powered)
             return;
         if (resetting) begin
-            settled = vcm + vos * gain_a / (1.0 + gain_a);
+            settled = vcm + reset_offset;
             vout = settled + (vout - settled) * $exp(-dt / reset_tau);
         end else begin
             vout = vout - (iin_applied - i_leak - i_packet) * dt / (cint * (1.0 + 1.0 / gain_a));
@@ -181,11 +186,11 @@ module kf_channel #(
     endfunction
 
     function automatic real spacing_gain(real spacing);
-        if (spacing >= packet_spacing[4])
+        if (spacing >= packet_spacing[POINTS + 1])
             return 1.0;
         if (spacing <= packet_spacing[1])
             return packet_gain[1];
-        for (int point = 1; point < 4; point++)
+        for (int point = 1; point <= POINTS; point++)
             if (spacing < packet_spacing[point + 1])
                 return packet_gain[point] + (packet_gain[point + 1] - packet_gain[point])
                     * (spacing - packet_spacing[point]) / (packet_spacing[point + 1] - packet_spacing[point]);

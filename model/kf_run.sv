@@ -17,6 +17,8 @@ module kf_run;
     int  up_strobes = 0;
     int  dn_strobes = 0;
     real table_step = 0.0;
+    real en_at = 53e-9;
+    real clock_start = 5e-9;
 
     kf_channel channel (
         .clk  (clk),
@@ -29,7 +31,16 @@ module kf_run;
         .vout (vout)
     );
 
-    always #5 clk = ~clk;
+    // first rising edge at clock_start, then 100 MHz
+    initial begin
+        void'($value$plusargs("clock_start=%f", clock_start));
+        #(clock_start * 1e9);
+        forever begin
+            clk = 1'b1;
+            #5 clk = 1'b0;
+            #5;
+        end
+    end
 
     always @(posedge up) begin
         up_strobes++;
@@ -54,12 +65,13 @@ module kf_run;
         void'($value$plusargs("current=%f", current));
         void'($value$plusargs("stop=%f", stop));
         void'($value$plusargs("qsel=%d", code));
+        void'($value$plusargs("en_at=%f", en_at));
         qsel = 3'(code);
         iin  = current;
 
         // en rises between clock edges, as in the whole-channel decks
-        #53 en = 1'b1;
-        #(stop * 1e9 - 53);
+        #(en_at * 1e9) en = 1'b1;
+        #(stop * 1e9 - en_at * 1e9);
         $display("up_strobes = %0d", up_strobes);
         $display("dn_strobes = %0d", dn_strobes);
         $finish;

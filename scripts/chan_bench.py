@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Whole-channel benches: each runs its decks side by side with chan_qc, then gives its strobe figures.
+"""Whole-channel benches: each runs its decks a few at a time with chan_qc, then gives its strobe figures.
 
-chan runs chan_up, chan_down and chan_pd. rate40 runs the 2 uA deck and the two mode decks, overrange
-and enable, which are held at the same corner. chan_qc meters the packet charge and Cint of a kf_core
-of the same netlist, and its qc and cint are the scale of every strobe count of the run.
+chan runs chan_run (wake-up at +1 uA, 40 up strobes, then ten down strobes at -1 uA) and chan_pd, and
+the model's block decks, from which it runs the model on chan_run's input up to the reversal. rate40 runs
+the mode decks, overrange, which ends on 40 strobes at 2 uA, and enable. chan_qc meters the packet charge
+and Cint of a kf_core of the same netlist, and its qc and cint are the scale of every strobe count of the run.
 """
 
 import argparse
@@ -16,11 +17,17 @@ import chanmeas
 import modesmeas
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# longest first, since the decks share a few workers
 BENCHES = {
-    "chan": ("chan_up", "chan_down", "chan_pd"),
-    "rate40": ("rate40", "overrange", "enable"),
+    "chan": ("chan_run", "model_int", "model_cmp", "chan_pd", "model_qc", "model_leak", "ota"),
+    "rate40": ("overrange", "enable"),
 }
 SCALE = "chan_qc"
+# chan_run's input up to its reversal, enable and first clock edge, for the model run of the agreement figure
+AGREEMENT_CURRENT = 1e-6
+AGREEMENT_STOP = 3.6e-6
+AGREEMENT_EN = 103.05e-9
+AGREEMENT_CLOCK = 2.05e-9
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 FAILURE = re.compile(r"(^Error|error:|Timestep too small|timestep too small|simulation\(s\) aborted|doAnalyses)")
 
@@ -86,8 +93,20 @@ def deck(part, header, netlist, stdcells):
     return "\n".join([title, f".include {header}", f".include {netlist}", f".include {stdcells}", body])
 
 
+def workers():
+    """Decks a bench runs at once. signoff keeps eight runs going and starts the three chan runs and
+    rate40 first, so each takes a quarter of the cores it may use (nproc); KAOFLUX_WORKERS overrides it."""
+    given = os.environ.get("KAOFLUX_WORKERS")
+    if given is not None:
+        if not given.isdigit() or int(given) < 1:
+            raise BenchError(f"KAOFLUX_WORKERS must be a whole number from 1, not {given!r}")
+        return int(given)
+    return max(1, len(os.sched_getaffinity(0)) // 4)
+
+
 def simulate(directory, kit, parts):
-    """Runs the parts at once, one ngspice thread each, and returns their logs."""
+    """Runs the parts, at most workers() at a time in the order given, one ngspice thread each, and
+    returns their logs."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -97,7 +116,6 @@ def simulate(directory, kit, parts):
         if not os.path.isfile(path):
             raise BenchError(f"missing {path}")
     init = spiceinit(kit)
-    runs = {}
     for part in parts:
         folder = os.path.join(directory, part)
         os.makedirs(folder, exist_ok=True)
@@ -105,12 +123,22 @@ def simulate(directory, kit, parts):
             handle.write(init)
         with open(os.path.join(folder, part + ".cir"), "w") as handle:
             handle.write(deck(part, header, netlist, stdcells))
-        log = open(os.path.join(folder, part + ".log"), "w")
-        runs[part] = (subprocess.Popen(["ngspice", "-b", part + ".cir"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT), log)
+
+    limit = workers()
+    waiting, running = list(parts), {}
     logs, failures = {}, []
-    for part, (process, log) in runs.items():
-        _, status, usage = os.wait4(process.pid, 0)
+    while waiting or running:
+        while waiting and len(running) < limit:
+            part = waiting.pop(0)
+            folder = os.path.join(directory, part)
+            log = open(os.path.join(folder, part + ".log"), "w")
+            process = subprocess.Popen(["ngspice", "-b", part + ".cir"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            running[process.pid] = (part, process, log)
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        part, process, log = running.pop(pid)
         process.returncode = code = os.waitstatus_to_exitcode(status)
         log.close()
         logs[part + "_cpu"] = usage.ru_utime + usage.ru_stime
@@ -122,6 +150,18 @@ def simulate(directory, kit, parts):
             failures.append(f"{part} failed (exit {code}): {bad[:3]}")
     if failures:
         raise BenchError("; ".join(failures))
+    return logs
+
+
+def read_logs(directory, parts):
+    """The logs of an earlier run's parts."""
+    logs = {}
+    for part in parts:
+        path = os.path.join(directory, part, part + ".log")
+        if not os.path.isfile(path):
+            raise BenchError(f"missing {path}")
+        with open(path) as handle:
+            logs[part] = handle.read()
     return logs
 
 
@@ -170,7 +210,8 @@ def run_of(directory, part, scaled):
 def measure(directory, bench):
     scaled = scale(directory)
     if bench == "rate40":
-        results = chanmeas.figures(run_of(directory, "rate40", scaled)[1], "rate40")
+        # the 2 uA rate is the last 40 up strobes of the overrange deck
+        results = chanmeas.figures(run_of(directory, "overrange", scaled)[1], "rate40")
         for part in ("overrange", "enable"):
             table, run = run_of(directory, part, scaled)
             try:
@@ -183,12 +224,35 @@ def measure(directory, bench):
                 raise BenchError(f"{part} gives {sorted(repeated)} again")
             results.update(figures)
         return results
-    results, parts = {}, {}
-    for part in ("chan_up", "chan_down"):
-        parts[part] = chanmeas.figures(run_of(directory, part, scaled)[1], part)
-        results.update(parts[part])
-    results["rate_sign_diff_pct"] = combine(parts["chan_up"], parts["chan_down"])
+    results = chanmeas.figures(run_of(directory, "chan_run", scaled)[1], "chan_run")
+    results["rate_sign_diff_pct"] = combine(results, results)
+    results.update(agreement(directory, scaled, results.get("rate_error_pct")))
     return results
+
+
+def agreement(directory, scaled, transistor):
+    """The model on parameters from this run's block decks, on chan_run's input and window, against chan_run."""
+    import model_bench
+
+    try:
+        if not isinstance(transistor, float):
+            raise BenchError(f"chan_run gave no rate error: {transistor}")
+        vdd = os.environ.get("SIGNOFF_VDD")
+        if vdd is None:
+            raise BenchError("SIGNOFF_VDD must be set")
+        logs = read_logs(directory, model_bench.BLOCKS)
+        values = model_bench.parameters(model_bench.block_figures(logs), float(vdd))
+        params = os.path.join(os.path.abspath(directory), "kf_channel.params")
+        model_bench.write_parameters(params, values)
+        image = model_bench.compile_model(directory)
+        model = model_bench.model_rate_error(image, params, scaled["qc"], scaled["cint"], AGREEMENT_CURRENT,
+                                             AGREEMENT_STOP, AGREEMENT_EN, AGREEMENT_CLOCK)
+    except (BenchError, model_bench.ModelError, chanmeas.MeasureError, ValueError) as error:
+        failed = chanmeas.MeasureError(str(error))
+        return {"model_rate_error_pct": failed, "model_agreement_pct": failed}
+    gains = {f"model_packet_gain_{values[f'packet_spacing_{k}'] * 1e9:.0f}ns": values[f"packet_gain_{k}"]
+             for k in range(1, len(model_bench.SINGLE_NS + model_bench.BURST_NS) + 1)}
+    return dict(gains, model_rate_error_pct=model, model_agreement_pct=model - transistor)
 
 
 def main(argv=None):

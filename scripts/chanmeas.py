@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Strobe-count figures of the whole-channel decks (chan_up, chan_down, rate40, model_chan)."""
+"""Strobe-count figures of the whole-channel decks (chan_run, rate40)."""
 
 import argparse
 import math
@@ -9,7 +9,10 @@ import sys
 CLOCK_PERIOD = 10e-9
 SAMPLE_LEAD = 2e-9
 RATE_INTERVALS = 40
+# up strobes this close to the input's change of sign are left out of the up rate
+REVERSAL_MARGIN = 20e-9
 DOWN_INTERVALS = 9
+BENCHES = ("chan_run", "rate40")
 
 
 class MeasureError(Exception):
@@ -138,6 +141,12 @@ class Run:
         if "en" in table:
             edges = rising_edges(self.time, table["en"], threshold)
             self.en = edges[0] if edges else None
+        # the up strobes at a steady positive input: those before the input first turns negative
+        self.reversal = None
+        if self.up:
+            later = [t for t, i in zip(self.time, self.current) if t > self.up[0] and i < 0]
+            self.reversal = later[0] if later else None
+        self.steady_up = [t for t in self.up if self.reversal is None or t < self.reversal - REVERSAL_MARGIN]
 
     def balance(self, start, stop):
         """Input charge, and the same corrected by the integrator residue."""
@@ -162,10 +171,10 @@ class Run:
         """Mean analog supply current over the up strobes of the rate figure."""
         if self.supply is None:
             raise MeasureError("waveform column idd missing")
-        intervals = min(RATE_INTERVALS, len(self.up) - 1)
+        intervals = min(RATE_INTERVALS, len(self.steady_up) - 1)
         if intervals < 1:
             raise MeasureError("fewer than two up strobes")
-        start, stop = self.up[-intervals - 1], self.up[-1]
+        start, stop = self.steady_up[-intervals - 1], self.steady_up[-1]
         return integral(self.time, self.supply, start, stop) / (stop - start)
 
     def wake_time(self, after=None, qc=None):
@@ -219,14 +228,12 @@ def figures(run, bench):
         rate, current, intervals = run.rate_error(run.dn, -1, DOWN_INTERVALS)
         return rate, current * 1e9, intervals, len(run.dn)
 
-    if bench in ("rate40", "chan_up"):
-        take(("rate_error_pct", "iin_up_na", "up_intervals", "up_strobes"), lambda: forty(run.up, +1))
-    if bench == "chan_up":
+    if bench not in BENCHES:
+        raise MeasureError(f"no figures are defined for {bench}")
+    take(("rate_error_pct", "iin_up_na", "up_intervals", "up_strobes"), lambda: forty(run.steady_up, +1))
+    if bench == "chan_run":
         take(("wake_us",), lambda: (run.wake_time() * 1e6,))
         take(("idd_ma",), lambda: (run.supply_current() * 1e3,))
-    if bench == "model_chan":
-        take(("rate_error_pct", "iin_na", "intervals", "strobes"), lambda: forty(run.dn, -1))
-    if bench == "chan_down":
         take(("rate_error_dn_pct", "iin_dn_na", "dn_intervals", "dn_strobes"), down_rate)
         take(("count_error_pct",), lambda: (run.count_error(),))
     return out
@@ -234,7 +241,7 @@ def figures(run, bench):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("chan_up", "chan_down", "rate40", "model_chan"))
+    parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:

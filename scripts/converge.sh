@@ -9,7 +9,7 @@ rm -rf "$tight"
 mkdir -p "$tight"
 # the packet charge and Cint of the default run scale both tight runs
 cp -r "$run/chan_qc" "$tight/"
-for part in chan_up chan_down; do
+for part in chan_run; do
   cp -r "$run/$part" "$tight/"
   grep -q '^\.option method=gear rshunt=1e12 klu$' "$tight/$part/$part.cir" || { echo "converge: no gear option line in $part" >&2; exit 1; }
   sed -i 's/^\.option method=gear rshunt=1e12 klu$/.option method=gear rshunt=1e12 klu reltol=1e-4/' "$tight/$part/$part.cir"

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block runs at the corner, the real-number model on their figures, and its own transistor channel."""
+"""Model bench: block runs at the corner, and the real-number model on their figures from 10 nA to 1 uA."""
 
 import argparse
 import math
@@ -11,17 +11,14 @@ import chan_bench
 import chanmeas
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BLOCKS = ("model_qc", "model_int", "model_leak", "cmp", "ota", "model_chan", "chan_qc")
+BLOCKS = ("model_int", "model_cmp", "model_qc", "model_leak", "chan_qc", "ota")
 SOURCES = ("model/kf_run.sv", "model/kf_channel.sv", "rtl/kf_ctrl.sv")
 SWEEP_NA = (10, 19.3, 37.3, 72, 139, 268, 518, 1000)
 SWEEP_STROBES = 2500
-# benches/model_chan.sp runs at -1 uA to 3.1 us. At slow the model's first strobe came 0.09 us after the
-# transistor channel's, so the model runs on to 3.6 us; both rates are taken over the last 40 intervals
-AGREEMENT_CURRENT = -1e-6
-AGREEMENT_STOP = 3.6e-6
-SPACINGS_NS = (20, 30, 50)
-SETTLED_NS = 100
-EN_RISE = 53e-9  # as model/kf_run.sv raises en
+SINGLE_NS = (500, 200, 100)
+BURST_NS = (50, 30, 20)
+BURST_PACKETS = 4
+SETTLED_NS = 1000
 
 
 class ModelError(Exception):
@@ -41,28 +38,53 @@ def parameters(figures, corner_vdd):
     p["cint"] = need(figures, "chan_qc", "cint_pf") * 1e-12
     gain_db = need(figures, "ota", "gain_mid_db")
     p["gain_a"] = 10 ** (gain_db / 20)
-    p["vos"] = need(figures, "model_int", "vreset_mv") * 1e-3
+    p["reset_offset"] = need(figures, "model_int", "vreset_mv") * 1e-3
     leaks = [need(figures, "model_leak", f"leak_{level}_pa") for level in ("lo", "mid", "hi")]
     # the deck reads current into the summing node; the model takes it out
     p["i_leak"] = -sum(leaks) / len(leaks) * 1e-12
     p["vcm"], p["vthh"], p["vthl"] = 0.8, 0.85, 0.55
     p["vout_min"], p["vout_max"] = 0.05, corner_vdd - 0.1
     p["reset_tau"] = 50e-9
-    offset = need(figures, "cmp", "cmp_offset_mv") * 1e-3
-    p["cmp_hi_offset"], p["cmp_lo_offset"] = offset, offset
-    p["cmp_delay"] = need(figures, "cmp", "cmp_delay_ps") * 1e-12
+    # model_cmp.sp reads the offset on inp; the low comparator has vout on inn, so it trips at vthl less it
+    offset = need(figures, "model_cmp", "cmp_offset_mv") * 1e-3
+    p["cmp_hi_offset"], p["cmp_lo_offset"] = offset, -offset
+    p["cmp_delay"] = need(figures, "model_cmp", "cmp_delay_ps") * 1e-12
     for code in range(1, 8):
         p[f"qc_up_{code}"] = need(figures, "model_qc", f"qc_up_{code}_ff") * 1e-15
         p[f"qc_dn_{code}"] = need(figures, "model_qc", f"qc_dn_{code}_ff") * 1e-15
-    for index, spacing in enumerate(SPACINGS_NS, start=1):
-        gains = []
-        for sign in ("up", "dn"):
-            settled = need(figures, "model_int", f"gain_{sign}_{SETTLED_NS}ns")
-            gains.append(need(figures, "model_int", f"gain_{sign}_{spacing}ns") / settled)
+    gains = packet_gains(figures.get("model_int", {}))
+    for index, spacing in enumerate(sorted(gains), start=1):
         p[f"packet_spacing_{index}"] = spacing * 1e-9
-        p[f"packet_gain_{index}"] = sum(gains) / len(gains)
+        p[f"packet_gain_{index}"] = gains[spacing]
     p["packet_settled"] = SETTLED_NS * 1e-9
     return p
+
+
+def packet_gains(steps):
+    """Charge of one packet against an isolated one, by its spacing from the one before, both signs averaged.
+
+    model_int reads packets 500, 200 and 100 ns apart one by one. At 50, 30 and 20 ns it reads a group:
+    a lead packet 100 ns after one of its sign, then BURST_PACKETS more at the spacing.
+    """
+    figures = {"model_int": steps}
+    gains = {spacing: [] for spacing in SINGLE_NS + BURST_NS}
+    for sign in ("up", "dn"):
+        isolated = need(figures, "model_int", f"step_{sign}_iso_mv")
+        if abs(isolated) < 1.0:
+            raise ModelError(f"model_int: isolated {sign} packet of {isolated:.3g} mV")
+        single = {}
+        for spacing in SINGLE_NS:
+            single[spacing] = need(figures, "model_int", f"step_{sign}_{spacing}ns_mv") / isolated
+            gains[spacing].append(single[spacing])
+        for spacing in BURST_NS:
+            group = need(figures, "model_int", f"burst_{sign}_{spacing}ns_mv") / isolated
+            gains[spacing].append((group - single[100]) / BURST_PACKETS)
+    averaged = {}
+    for spacing, values in gains.items():
+        averaged[spacing] = sum(values) / len(values)
+        if not 0.0 < averaged[spacing] < 2.0:
+            raise ModelError(f"model_int: packet gain {averaged[spacing]:.4g} at {spacing} ns")
+    return averaged
 
 
 def write_parameters(path, values):
@@ -81,11 +103,15 @@ def compile_model(directory):
     return image
 
 
-def run_model(image, params, current, stop, table_step=None):
+def run_model(image, params, current, stop, table_step=None, en_at=None, clock_start=None):
     command = ["vvp", "-n", image, f"+kf_params={params}", f"+current={current:.9e}",
                "+qsel=1", f"+stop={stop:.9e}"]
     if table_step:
         command.append(f"+table={table_step:.3e}")
+    if en_at is not None:
+        command.append(f"+en_at={en_at:.6e}")
+    if clock_start is not None:
+        command.append(f"+clock_start={clock_start:.6e}")
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout or "fatal" in result.stderr.lower():
         raise ModelError(f"model run failed: {(result.stdout + result.stderr).strip()[-400:]}")
@@ -107,7 +133,7 @@ def strobe_rows(output, kind="up"):
     return rows
 
 
-def model_table(output, current):
+def model_table(output, current, en_at):
     """The model's rows as the columns that chanmeas reads."""
     table = {name: [] for name in ("time", "up", "dn", "vout", "iin", "en", "idd")}
     for line in output.splitlines():
@@ -130,25 +156,41 @@ def model_table(output, current):
         table["dn"].append(1.2 * dn)
         table["vout"].append(vout)
         table["iin"].append(current)
-        table["en"].append(1.2 if time > EN_RISE else 0.0)
+        table["en"].append(1.2 if time > en_at else 0.0)
         table["idd"].append(0.0)
     if len(table["time"]) < 2:
         raise ModelError("the model wrote no waveform rows")
     return table
 
 
-def sweep_rate(output, cint, qc):
+def sweep_rate(output, cint, qc, kind="up"):
     """Strobes per second after wake-up, corrected by the integrator residue between the first and last strobe.
 
     Both ends are read at a strobe, so the packet that starts there is in the same state at each end.
     """
-    rows = [row for row in strobe_rows(output) if row[0] > 2e-6]
+    rows = [row for row in strobe_rows(output, kind) if row[0] > 2e-6]
     if len(rows) < SWEEP_STROBES:
-        raise ModelError(f"{len(rows)} strobes, fewer than {SWEEP_STROBES}")
+        raise ModelError(f"{len(rows)} {kind} strobes, fewer than {SWEEP_STROBES}")
     (first, v_first), (last, v_last) = rows[0], rows[-1]
-    # up packets raise vout, so a rise over the window is charge counted ahead of the input
-    packets = len(rows) - 1 - cint * (v_last - v_first) / qc
+    # up packets raise vout and down packets lower it, so a move in their direction over the window is
+    # charge counted ahead of the input
+    direction = 1.0 if kind == "up" else -1.0
+    packets = len(rows) - 1 - direction * cint * (v_last - v_first) / qc
     return packets / (last - first)
+
+
+def sweep(image, params, values, kind):
+    """Residue-corrected count rate of one sign at each sweep current, and its straight-line fit."""
+    sign = 1.0 if kind == "up" else -1.0
+    qc = values[f"qc_{kind}_1"]
+    currents, rates = [], []
+    for nanoamps in SWEEP_NA:
+        current = nanoamps * 1e-9
+        stop = 2e-6 + 1.3 * SWEEP_STROBES * qc / current
+        output = run_model(image, params, sign * current, stop)
+        rates.append(sweep_rate(output, values["cint"], qc, kind))
+        currents.append(current)
+    return currents, rates, fit(currents, rates)
 
 
 def fit(currents, rates):
@@ -171,30 +213,37 @@ def fit(currents, rates):
     return gain, offset, worst
 
 
-def transistor_rate_error(directory, scaled):
-    run = chan_bench.run_of(directory, "model_chan", scaled)[1]
-    figures = chanmeas.figures(run, "model_chan")
-    value = figures.get("rate_error_pct")
-    if not isinstance(value, float):
-        raise ModelError(f"transistor rate not measured: {value}")
-    return value
-
-
-def model_rate_error(image, params, qc, cint):
-    output = run_model(image, params, AGREEMENT_CURRENT, AGREEMENT_STOP, table_step=0.5e-9)
-    table = model_table(output, AGREEMENT_CURRENT)
+def model_rate_error(image, params, qc, cint, current, stop, en_at, clock_start):
+    """The model's residue-corrected rate error over the last 40 up strobes, as chanmeas reads chan_run."""
+    output = run_model(image, params, current, stop, table_step=0.5e-9, en_at=en_at, clock_start=clock_start)
+    table = model_table(output, current, en_at)
     run = chanmeas.Run(table, {"qc": qc, "cint": cint, "vlogic": 0.6})
-    value = chanmeas.figures(run, "model_chan").get("rate_error_pct")
+    value = chanmeas.figures(run, "chan_run").get("rate_error_pct")
     if not isinstance(value, float):
         raise ModelError(f"model rate not measured: {value}")
     return value
+
+
+def block_figures(logs):
+    return {part: chan_bench.printed(logs[part]) for part in BLOCKS}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--measure-only", action="store_true", help="read the block runs of an earlier run")
+    parser.add_argument("--gains-of", metavar="LOG", help="print the packet gains of one model_int log and stop")
     args = parser.parse_args(argv)
+    if args.gains_of:
+        try:
+            with open(args.gains_of) as handle:
+                gains = packet_gains(chan_bench.printed(handle.read()))
+        except (ModelError, chan_bench.BenchError, OSError) as error:
+            print(f"model_bench: {error}", file=sys.stderr)
+            return 1
+        for spacing, gain in sorted(gains.items()):
+            print(f"packet_gain_{spacing}ns = {gain:.6g}")
+        return 0
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
     try:
         if "SIGNOFF_VDD" not in os.environ:
@@ -204,41 +253,36 @@ def main(argv=None):
         if not args.measure_only:
             logs = chan_bench.simulate(args.dir, kit, BLOCKS)
         else:
-            logs = {}
-            for part in BLOCKS:
-                with open(os.path.join(args.dir, part, part + ".log")) as handle:
-                    logs[part] = handle.read()
-        figures = {part: chan_bench.printed(logs[part]) for part in BLOCKS}
-        values = parameters(figures, vdd)
+            logs = chan_bench.read_logs(args.dir, BLOCKS)
+        values = parameters(block_figures(logs), vdd)
         params = os.path.join(os.path.abspath(args.dir), "kf_channel.params")
         write_parameters(params, values)
-
-        scaled = chan_bench.scale(args.dir)
-        transistor = transistor_rate_error(args.dir, scaled)
-        model = model_rate_error(image, params, scaled["qc"], values["cint"])
-
-        currents, rates = [], []
-        for nanoamps in SWEEP_NA:
-            current = nanoamps * 1e-9
-            stop = 2e-6 + 1.3 * SWEEP_STROBES * values["qc_up_1"] / current
-            rates.append(sweep_rate(run_model(image, params, current, stop), values["cint"], values["qc_up_1"]))
-            currents.append(current)
-        gain, offset, worst = fit(currents, rates)
+        fits = {kind: sweep(image, params, values, kind) for kind in ("up", "dn")}
     except (ModelError, chan_bench.BenchError, chanmeas.MeasureError, OSError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
     for name, value in values.items():
         print(f"param_{name} = {value:.6g}")
-    print(f"transistor_rate_error_pct = {transistor:.6g}")
-    print(f"model_rate_error_pct = {model:.6g}")
-    print(f"agreement_pct = {model - transistor:.6g}")
-    for current, rate in zip(currents, rates):
-        print(f"sweep_{current * 1e9:g}na_mhz = {rate * 1e-6:.6g}")
-    print(f"fit_qc_ff = {1e15 / gain:.6g}")
-    print(f"fit_offset_khz = {offset * 1e-3:.6g}")
-    print(f"nonlinearity_pct = {abs(worst):.6g}")
+    for index in range(1, len(SINGLE_NS + BURST_NS) + 1):
+        spacing = values[f"packet_spacing_{index}"] * 1e9
+        print(f"packet_gain_{spacing:.0f}ns = {values[f'packet_gain_{index}']:.6g}")
+    for kind, (currents, rates, (gain, offset, deviation)) in fits.items():
+        for current, rate in zip(currents, rates):
+            print(f"sweep_{kind}_{current * 1e9:g}na_mhz = {rate * 1e-6:.6g}")
+        print(f"fit_{kind}_qc_ff = {1e15 / gain:.6g}")
+        print(f"fit_{kind}_offset_khz = {offset * 1e-3:.6g}")
+        print(f"nonlinearity_{kind}_pct = {abs(deviation):.6g}")
+    print(f"nonlinearity_pct = {worse(fit[2] for _, _, fit in fits.values()):.6g}")
     return 0
+
+
+def worse(deviations):
+    """The larger magnitude of the signs' deviations."""
+    values = [abs(value) for value in deviations]
+    if not values:
+        raise ModelError("no sweep to judge")
+    return max(values)
 
 
 if __name__ == "__main__":

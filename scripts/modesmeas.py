@@ -9,6 +9,7 @@ from chanmeas import CLOCK_PERIOD, SAMPLE_LEAD, MeasureError, Run, column, read_
 
 UNIT_CHARGE = 50e-15
 NO_INPUT_END = 1.3e-6
+RATE_STEP = 2.5e-6
 SATURATION = (1.55e-6, 1.9e-6)
 CODE_CHANGE = 1.3e-6
 SECOND_WAKE = 1.9e-6
@@ -52,7 +53,7 @@ def overrange(run, table):
     if len(saturated) < 2:
         raise MeasureError("no strobes while the input is above full scale")
     out["over_rate_mhz"] = (len(saturated) - 1) / (saturated[-1] - saturated[0]) / 1e6
-    counted = strobes(run, NO_INPUT_END, run.time[-1])
+    counted = strobes(run, NO_INPUT_END, RATE_STEP)
     out["over_count_error_pct"] = count_error(run, counted)
     out["over_packets"] = len(counted)
     out["qsel_zero_code"] = code(run, counted[-6:])

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws chan_down of a chan run, vout and the strobes (doc/plots/chan_typical.png)."""
+"""Draws chan_run of a chan run, vout and the strobes (doc/plots/chan_typical.png)."""
 
 import argparse
 import os
@@ -21,21 +21,21 @@ THRESHOLDS = ((0.85, "vthh"), (0.55, "vthl"))
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="chan run folder, holding chan_down/ and chan_qc/")
+    parser.add_argument("run", help="chan run folder, holding chan_run/ and chan_qc/")
     parser.add_argument("-o", "--output", default="doc/plots/chan_typical.png")
-    parser.add_argument("--title", help="default: chan_down and the corner that names the run folder")
+    parser.add_argument("--title", help="default: chan_run and the corner that names the run folder")
     args = parser.parse_args(argv)
 
     try:
         if not os.path.isdir(args.run):
             raise plotdata.PlotError(f"missing run folder {args.run}")
         scaled = chan_bench.scale(args.run)
-        _, run = chan_bench.run_of(args.run, "chan_down", scaled)
-        deck = os.path.join(args.run, "chan_down", "chan_down.cir")
-        plotdata.check_span(os.path.join(args.run, "chan_down", "chan_down.dat"), run.time,
+        _, run = chan_bench.run_of(args.run, "chan_run", scaled)
+        deck = os.path.join(args.run, "chan_run", "chan_run.cir")
+        plotdata.check_span(os.path.join(args.run, "chan_run", "chan_run.dat"), run.time,
                             max(plotdata.analysis_stops(deck, "tran")))
         if not run.up or not run.dn:
-            raise plotdata.PlotError(f"chan_down in {args.run} has {len(run.up)} up and {len(run.dn)} down strobes")
+            raise plotdata.PlotError(f"chan_run in {args.run} has {len(run.up)} up and {len(run.dn)} down strobes")
     except (chanmeas.MeasureError, plotdata.PlotError) as error:
         print(f"plot_chan: {error}", file=sys.stderr)
         return 1
@@ -43,7 +43,7 @@ def main(argv=None):
     title = args.title
     if title is None:
         corner = os.path.basename(os.path.normpath(args.run))
-        title = f"chan_down, {corner} corner" if corner in plotdata.CORNERS else "chan_down"
+        title = f"chan_run, {corner} corner" if corner in plotdata.CORNERS else "chan_run"
     time_us = [t * 1e6 for t in run.time]
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4), height_ratios=[3, 1])

@@ -15,7 +15,8 @@ sys.path.insert(0, os.path.dirname(__file__))
 import model_bench  # noqa: E402
 import plotdata  # noqa: E402
 
-SWEEP = re.compile(r"^sweep_(.+)na_mhz$")
+SWEEP = re.compile(r"^sweep_(up|dn)_(.+)na_mhz$")
+MARKERS = {"up": "o-", "dn": "s--"}
 COLORS = {"typical": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
 # the printed rates and fit carry six digits, which moves a deviation by a few thousandths of a percent
 ROUNDING_PCT = 0.01
@@ -24,13 +25,17 @@ ROUNDING_PCT = 0.01
 def read_corner(folder):
     log = os.path.join(folder, "command.log")
     figures = plotdata.printed(log)
+    return {kind: read_sign(figures, log, kind) for kind in ("up", "dn")}
+
+
+def read_sign(figures, log, kind):
     points = {}
     for name in figures:
         match = SWEEP.match(name)
-        if not match:
+        if not match or match.group(1) != kind:
             continue
         try:
-            nanoamps = float(match.group(1))
+            nanoamps = float(match.group(2))
         except ValueError:
             raise plotdata.PlotError(f"{log}: unreadable sweep current in {name}") from None
         points[nanoamps] = plotdata.number(figures, name, log)
@@ -39,11 +44,11 @@ def read_corner(folder):
         found = ", ".join(f"{value:g}" for value in sorted(points))
         raise plotdata.PlotError(f"{log}: sweep at {found} nA, expected {', '.join(f'{v:g}' for v in expected)} nA")
 
-    qc = plotdata.number(figures, "fit_qc_ff", log) * 1e-15
-    offset = plotdata.number(figures, "fit_offset_khz", log) * 1e3
-    nonlinearity = plotdata.number(figures, "nonlinearity_pct", log)
+    qc = plotdata.number(figures, f"fit_{kind}_qc_ff", log) * 1e-15
+    offset = plotdata.number(figures, f"fit_{kind}_offset_khz", log) * 1e3
+    nonlinearity = plotdata.number(figures, f"nonlinearity_{kind}_pct", log)
     if qc <= 0:
-        raise plotdata.PlotError(f"{log}: fit_qc_ff is not positive")
+        raise plotdata.PlotError(f"{log}: fit_{kind}_qc_ff is not positive")
     if any(rate <= 0 for rate in points.values()):
         raise plotdata.PlotError(f"{log}: a sweep rate is not positive")
 
@@ -52,8 +57,8 @@ def read_corner(folder):
     deviations = [100.0 * (rate - (current / qc + offset)) / rate for current, rate in zip(currents, rates)]
     worst = max(abs(value) for value in deviations)
     if abs(worst - nonlinearity) > ROUNDING_PCT:
-        raise plotdata.PlotError(f"{log}: the sweep deviates by up to {worst:.4f}% from the printed fit, "
-                                 f"but nonlinearity_pct = {nonlinearity}")
+        raise plotdata.PlotError(f"{log}: the {kind} sweep deviates by up to {worst:.4f}% from the printed fit, "
+                                 f"but nonlinearity_{kind}_pct = {nonlinearity}")
     return {"currents": currents, "rates": rates, "deviations": deviations, "qc": qc, "offset": offset,
             "nonlinearity": nonlinearity}
 
@@ -71,18 +76,21 @@ def main(argv=None):
         return 1
 
     figure, (rate, deviation) = plt.subplots(1, 2, figsize=(7, 3.6))
-    for name, corner in corners.items():
+    for name, signs in corners.items():
         color = COLORS[name]
-        nanoamps = [current * 1e9 for current in corner["currents"]]
-        fitted = [(current / corner["qc"] + corner["offset"]) * 1e-6 for current in corner["currents"]]
-        rate.loglog(nanoamps, [value * 1e-6 for value in corner["rates"]], "o", color=color, markersize=4,
-                    label=f"{name}, fitted Qc {corner['qc'] * 1e15:.2f} fC")
+        up = signs["up"]
+        nanoamps = [current * 1e9 for current in up["currents"]]
+        fitted = [(current / up["qc"] + up["offset"]) * 1e-6 for current in up["currents"]]
+        rate.loglog(nanoamps, [value * 1e-6 for value in up["rates"]], "o", color=color, markersize=4,
+                    label=f"{name}, up, fitted Qc {up['qc'] * 1e15:.2f} fC")
         rate.loglog(nanoamps, fitted, color=color, linewidth=0.7)
-        deviation.semilogx(nanoamps, corner["deviations"], "o-", color=color, markersize=4, linewidth=0.7,
-                           label=f"{name}, nonlinearity {corner['nonlinearity']:.3f}%")
+        for kind, sign in signs.items():
+            deviation.semilogx([current * 1e9 for current in sign["currents"]], sign["deviations"], MARKERS[kind],
+                               color=color, markersize=3, linewidth=0.7,
+                               label=f"{name} {kind}, {sign['nonlinearity']:.3f}%")
 
     rate.set_xlabel("input current (nA)")
-    rate.set_ylabel("count rate (MHz)")
+    rate.set_ylabel("up count rate (MHz)")
     rate.grid(True, which="major", linewidth=0.3)
     rate.legend(loc="upper left", fontsize=7, frameon=False)
 

@@ -93,6 +93,7 @@ module kf_logic_tb;
     int  same_sign_misses = 0;
     int  packet_edges [$];
     bit  packet_signs [$];
+    logic [2:0] packet_codes [$];
 
     always @(posedge clk) begin
         bit dump_before;
@@ -124,6 +125,7 @@ module kf_logic_tb;
             packets++;
             packet_edges.push_back(edges);
             packet_signs.push_back(channel.sign);
+            packet_codes.push_back(channel.csel);
             if (watching && requesting) begin
                 delay = edges - request_edge;
                 if (channel.sign !== sign_at_request) begin
@@ -200,6 +202,17 @@ module kf_logic_tb;
         expected = current * (last - first) * 1e-9 / charge;
         check(name, expected > strobes - 1.0 && expected < strobes + 1.0,
               $sformatf("%.2f packets of input charge over %0d strobes", expected, strobes));
+    endtask
+
+    // code of every packet from the given one on
+    task automatic check_packet_codes(string name, int code, int first);
+        int misses = 0;
+
+        for (int k = first; k < packet_codes.size(); k++)
+            if (packet_codes[k] !== 3'(code))
+                misses++;
+        check(name, packet_codes.size() > first && misses == 0,
+              $sformatf("%0d of %0d packets with csel other than %0d", misses, packet_codes.size() - first, code));
     endtask
 
     initial begin
@@ -310,6 +323,36 @@ module kf_logic_tb;
         since = $realtime;
         wait_time(3e-6);
         check_rate("qsel_zero_rate", 1'b1, 1e-6, Qc, 40, since);
+
+        // code 2
+        @(negedge clk);
+        en = 1'b0;
+        watching = 1'b0;
+        clocks(10);
+        qsel = 3'd2;
+        iin = 2e-6;
+        wake_up("qsel_two_wake", 2);
+        count = packets;
+        watching = 1'b1;
+        since = $realtime;
+        wait_time(3e-6);
+        check_packet_codes("qsel_two_packet_code", 2, count);
+        check_rate("qsel_two_rate", 1'b1, 2e-6, 2 * Qc, 40, since);
+
+        // code 7
+        @(negedge clk);
+        en = 1'b0;
+        watching = 1'b0;
+        clocks(10);
+        qsel = 3'd7;
+        iin = 7e-6;
+        wake_up("qsel_seven_wake", 7);
+        count = packets;
+        watching = 1'b1;
+        since = $realtime;
+        wait_time(3e-6);
+        check_packet_codes("qsel_seven_packet_code", 7, count);
+        check_rate("qsel_seven_rate", 1'b1, 7e-6, 7 * Qc, 40, since);
 
         // packet monitor over the whole run
         check("strobe_per_packet", strobe_misses == 0 && packets > 0,

@@ -67,11 +67,9 @@ def measure(rows, bench="chan", scalars=None):
         run = chanmeas.Run(table, values)
     if bench != "chan":
         return chanmeas.figures(run, bench)
-    up = chanmeas.figures(run, "chan_up")
-    down = chanmeas.figures(run, "chan_down")
-    both = dict(up, **down)
-    both["rate_sign_diff_pct"] = chan_bench.combine(up, down)
-    return both
+    figures = chanmeas.figures(run, "chan_run")
+    figures["rate_sign_diff_pct"] = chan_bench.combine(figures, figures)
+    return figures
 
 
 SEGMENTS = [(0.0, 1e-6), (2.9e-6, -1e-6)]
@@ -137,37 +135,21 @@ class ChannelFigures(unittest.TestCase):
         figures = measure(ideal_channel([(0.0, 1e-6)], stop=2.3e-6))
         self.assertIsInstance(figures["rate_error_pct"], chanmeas.MeasureError)
 
+    def test_up_rate_stops_before_the_reversal(self):
+        # strobes kept from a steady 1 uA while the input turns negative at 3.6 us must not enter the up rate
+        rows = []
+        for t, up, dn, vout, current, en, idd in ideal_channel([(0.0, 1e-6)], stop=4.0e-6):
+            rows.append((t, up, dn, vout, current if t < 3.6e-6 else -1e-6, en, idd))
+        figures = measure(rows)
+        self.assertAlmostEqual(figures["rate_error_pct"], 0.0, delta=0.05)
+        self.assertAlmostEqual(figures["iin_up_na"], 1000.0, delta=0.5)
+
     def test_rate40_prints_rate_only(self):
         rows = ideal_channel([(0.0, 2e-6)], stop=2.6e-6)
         figures = measure([row for row in rows], bench="rate40")
         self.assertAlmostEqual(figures["rate_error_pct"], 0.0, delta=0.05)
         self.assertAlmostEqual(figures["iin_up_na"], 2000.0, delta=1.0)
         self.assertNotIn("count_error_pct", figures)
-
-
-class ModelChannelFigures(unittest.TestCase):
-    def test_exact_and_large_packets(self):
-        exact = measure(ideal_channel([(0.0, -1e-6)], stop=2.4e-6), bench="model_chan")
-        self.assertAlmostEqual(exact["rate_error_pct"], 0.0, delta=0.05)
-        self.assertEqual(exact["intervals"], 40)
-        self.assertAlmostEqual(exact["iin_na"], -1000.0, delta=0.5)
-        large = measure(ideal_channel([(0.0, -1e-6)], packet=1.02 * QC, stop=2.4e-6), bench="model_chan")
-        self.assertAlmostEqual(large["rate_error_pct"], 100 * (1 / 1.02 - 1), delta=0.05)
-        self.assertNotIn("wake_us", exact)
-
-    def test_up_strobes_are_not_read(self):
-        figures = measure(ideal_channel([(0.0, 1e-6)], stop=2.9e-6), bench="model_chan")
-        self.assertIsInstance(figures["rate_error_pct"], chanmeas.MeasureError)
-
-    def test_swapped_strobes_fail(self):
-        rows = ideal_channel([(0.0, -1e-6)], stop=2.4e-6)
-        swapped = [(t, dn, up, v, i, en, idd) for t, up, dn, v, i, en, idd in rows]
-        figures = measure(swapped, bench="model_chan")
-        self.assertIsInstance(figures["rate_error_pct"], chanmeas.MeasureError)
-
-    def test_too_few_strobes_fail(self):
-        figures = measure(ideal_channel([(0.0, -1e-6)], stop=2.1e-6), bench="model_chan")
-        self.assertIsInstance(figures["rate_error_pct"], chanmeas.MeasureError)
 
 
 class Integration(unittest.TestCase):
@@ -191,32 +173,32 @@ class Integration(unittest.TestCase):
 class BadInput(unittest.TestCase):
     def test_missing_files_fail(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.assertEqual(chanmeas.main(["chan_down", "--dir", folder]), 1)
+            self.assertEqual(chanmeas.main(["chan_run", "--dir", folder]), 1)
 
     def damaged_run_fails(self, name, text, mode="a"):
         with tempfile.TemporaryDirectory() as folder:
-            write_run(folder, ideal_channel(SEGMENTS, stop=1e-6), bench="chan_down")
+            write_run(folder, ideal_channel(SEGMENTS, stop=1e-6), bench="chan_run")
             with open(os.path.join(folder, name), mode) as handle:
                 handle.write(text)
-            self.assertEqual(chanmeas.main(["chan_down", "--dir", folder]), 1)
+            self.assertEqual(chanmeas.main(["chan_run", "--dir", folder]), 1)
 
     def test_garbled_line_fails(self):
-        self.damaged_run_fails("chan_down.dat", "1e-6 0 0 nonsense 0 0 0\n")
+        self.damaged_run_fails("chan_run.dat", "1e-6 0 0 nonsense 0 0 0\n")
 
     def test_short_line_fails(self):
-        self.damaged_run_fails("chan_down.dat", "1e-6 0 0\n")
+        self.damaged_run_fails("chan_run.dat", "1e-6 0 0\n")
 
     def test_missing_scalar_fails(self):
-        self.damaged_run_fails("chan_down.scalars", "qc 5e-14\nvlogic 0.6\n", mode="w")
+        self.damaged_run_fails("chan_run.scalars", "qc 5e-14\nvlogic 0.6\n", mode="w")
 
     def test_garbled_scalar_fails(self):
-        self.damaged_run_fails("chan_down.scalars", "cint two\n")
+        self.damaged_run_fails("chan_run.scalars", "cint two\n")
 
     def test_missing_column_fails(self):
         rows = [row[:4] + row[5:] for row in ideal_channel(SEGMENTS, stop=1e-6)]
         with tempfile.TemporaryDirectory() as folder:
-            write_run(folder, rows, bench="chan_down", header="time up dn vout en idd")
-            self.assertEqual(chanmeas.main(["chan_down", "--dir", folder]), 1)
+            write_run(folder, rows, bench="chan_run", header="time up dn vout en idd")
+            self.assertEqual(chanmeas.main(["chan_run", "--dir", folder]), 1)
 
     def test_no_strobes_leave_figures_out(self):
         figures = measure(ideal_channel([(0.0, 0.0)], stop=1e-6))
@@ -225,10 +207,10 @@ class BadInput(unittest.TestCase):
 
     def test_unmeasured_figure_is_not_printed(self):
         with tempfile.TemporaryDirectory() as folder:
-            write_run(folder, ideal_channel([(0.0, 0.0)], stop=1e-6), bench="chan_up")
+            write_run(folder, ideal_channel([(0.0, 0.0)], stop=1e-6), bench="chan_run")
             printed = io.StringIO()
             with contextlib.redirect_stdout(printed):
-                self.assertEqual(chanmeas.main(["chan_up", "--dir", folder]), 0)
+                self.assertEqual(chanmeas.main(["chan_run", "--dir", folder]), 0)
         self.assertNotIn("rate_error_pct =", printed.getvalue())
         self.assertIn("rate_error_pct not measured", printed.getvalue())
 
@@ -245,7 +227,7 @@ class TwoDecks(unittest.TestCase):
         self.assertIsInstance(chan_bench.combine({"rate_error_pct": 0.1}, {}), chanmeas.MeasureError)
 
     @staticmethod
-    def write_parts(folder, rows, parts=("chan_up", "chan_down"), qc=QC, cint=CINT, own=None):
+    def write_parts(folder, rows, parts=("chan_run",), qc=QC, cint=CINT, own=None):
         """Parts with only vlogic of their own, and chan_qc with the run's qc and cint."""
         for part in parts:
             os.makedirs(os.path.join(folder, part))
@@ -278,14 +260,63 @@ class TwoDecks(unittest.TestCase):
         self.assertAlmostEqual(figures["rate_error_pct"], 10.0, delta=0.1)
         self.assertAlmostEqual(figures["rate_error_dn_pct"], 10.0, delta=0.1)
         with tempfile.TemporaryDirectory() as folder:
-            self.write_parts(folder, rows, parts=("rate40", "overrange", "enable"), qc=0.9 * QC)
+            self.write_parts(folder, rows, parts=("overrange", "enable"), qc=0.9 * QC)
             figures = chan_bench.measure(folder, "rate40")
         self.assertAlmostEqual(figures["rate_error_pct"], -10.0, delta=0.1)
+
+    @staticmethod
+    def write_blocks(folder, qc_up_ff=50.0, skip=None):
+        """Block-deck logs of an ideal integrator, as the decks print them."""
+        blocks = {
+            "model_int": {"vreset_mv": 0.0},
+            "model_cmp": {"cmp_offset_mv": 0.0, "cmp_delay_ps": 100.0},
+            "model_qc": {f"qc_{sign}_{code}_ff": 50.0 * code for sign in ("up", "dn") for code in range(1, 8)},
+            "model_leak": {"leak_lo_pa": 0.0, "leak_mid_pa": 0.0, "leak_hi_pa": 0.0},
+            "chan_qc": {"cint_pf": CINT * 1e12},
+            "ota": {"gain_mid_db": 200.0},
+        }
+        blocks["model_qc"]["qc_up_1_ff"] = qc_up_ff
+        for sign, polarity in (("up", 1.0), ("dn", -1.0)):
+            for name in ("iso", "500ns", "200ns", "100ns"):
+                blocks["model_int"][f"step_{sign}_{name}_mv"] = polarity * 25.0
+            for spacing in (50, 30, 20):
+                blocks["model_int"][f"burst_{sign}_{spacing}ns_mv"] = polarity * 125.0
+        for part, figures in blocks.items():
+            if part == skip:
+                continue
+            os.makedirs(os.path.join(folder, part), exist_ok=True)
+            with open(os.path.join(folder, part, f"{part}.log"), "w") as handle:
+                handle.write("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+    def test_model_agreement_against_chan_run(self):
+        # model packets 1% above the replica's qc count 1% slow; the ideal transistor rows are exact
+        rows = ideal_channel(SEGMENTS, stop=4.4e-6)
+        saved = os.environ.get("SIGNOFF_VDD")
+        os.environ["SIGNOFF_VDD"] = "1.2"
+        try:
+            for qc_up_ff, expected in ((50.0, 0.0), (50.5, -0.99)):
+                with tempfile.TemporaryDirectory() as folder:
+                    self.write_parts(folder, rows)
+                    self.write_blocks(folder, qc_up_ff)
+                    figures = chan_bench.measure(folder, "chan")
+                self.assertAlmostEqual(figures["model_agreement_pct"], expected, delta=0.1)
+                self.assertAlmostEqual(figures["model_packet_gain_20ns"], 1.0, places=9)
+            with tempfile.TemporaryDirectory() as folder:
+                self.write_parts(folder, rows)
+                self.write_blocks(folder, skip="model_cmp")
+                figures = chan_bench.measure(folder, "chan")
+            self.assertIsInstance(figures["model_agreement_pct"], chanmeas.MeasureError)
+            self.assertAlmostEqual(figures["rate_error_pct"], 0.0, delta=0.05)
+        finally:
+            if saved is None:
+                del os.environ["SIGNOFF_VDD"]
+            else:
+                os.environ["SIGNOFF_VDD"] = saved
 
     def test_rate40_needs_its_mode_decks(self):
         rows = ideal_channel([(0.0, 2e-6)], stop=2.6e-6)
         with tempfile.TemporaryDirectory() as folder:
-            self.write_parts(folder, rows, parts=("rate40", "overrange"))
+            self.write_parts(folder, rows, parts=("overrange",))
             with self.assertRaises(chanmeas.MeasureError):
                 chan_bench.measure(folder, "rate40")
 
@@ -293,7 +324,7 @@ class TwoDecks(unittest.TestCase):
         # a steady 2 uA has no episode above full scale and no second wake-up
         rows = ideal_channel([(0.0, 2e-6)], stop=2.6e-6)
         with tempfile.TemporaryDirectory() as folder:
-            self.write_parts(folder, rows, parts=("rate40", "overrange", "enable"))
+            self.write_parts(folder, rows, parts=("overrange", "enable"))
             figures = chan_bench.measure(folder, "rate40")
         self.assertAlmostEqual(figures["rate_error_pct"], 0.0, delta=0.05)
         self.assertIsInstance(figures["enable"], chanmeas.MeasureError)
@@ -306,7 +337,7 @@ class TwoDecks(unittest.TestCase):
     def test_missing_part_fails(self):
         rows = ideal_channel(SEGMENTS, stop=4.4e-6)
         with tempfile.TemporaryDirectory() as folder:
-            self.write_parts(folder, rows, parts=("chan_up",))
+            self.write_parts(folder, rows, parts=())
             with self.assertRaises(chanmeas.MeasureError):
                 chan_bench.measure(folder, "chan")
             self.assertEqual(chan_bench.main(["chan", "--dir", folder, "--measure-only"]), 1)

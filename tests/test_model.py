@@ -60,6 +60,23 @@ class Model(unittest.TestCase):
         times = self.strobes("ideal.params", 2e-6, 3.5e-6, qsel=4)
         self.assert_rate(times["up"], 2e-6, 4 * QC, 20)
 
+    def rate(self, times, strobes=40):
+        self.assertGreaterEqual(len(times), strobes + 1, f"{len(times)} strobes")
+        return strobes / (times[-1] - times[-strobes - 1])
+
+    def test_spacing_gain(self):
+        # packets 40 to 50 ns apart carry 0.9 of 50 fC, so 1 uA needs 1/0.9 as many
+        times = self.strobes("short_spacing.params", 1e-6, 4e-6)
+        self.assertAlmostEqual(self.rate(times["up"]) / 22.22e6, 1.0, delta=0.005)
+        ideal = self.strobes("ideal.params", 1e-6, 4e-6)
+        self.assertAlmostEqual(self.rate(ideal["up"]) / 20.0e6, 1.0, delta=0.005)
+
+    def test_each_sign_has_its_own_charge(self):
+        times = self.strobes("unequal_signs.params", 1e-6, 4e-6)
+        self.assertAlmostEqual(self.rate(times["up"]) / 20.0e6, 1.0, delta=0.005)
+        times = self.strobes("unequal_signs.params", -1e-6, 4e-6)
+        self.assertAlmostEqual(self.rate(times["dn"]) / 18.18e6, 1.0, delta=0.005)
+
     def test_leakage(self):
         times = self.strobes("leaky.params", 1e-6, 4e-6)
         self.assert_rate(times["up"], 1e-6 - 1e-7, QC, 40)

@@ -49,6 +49,17 @@ class Parsing(unittest.TestCase):
         with self.assertRaises(model_bench.ModelError):
             model_bench.sweep_rate("".join(f"up {t:.9e} 0.55\n" for t in times[:100]), 2e-12, 50e-15)
 
+    def test_sweep_rate_down_strobes(self):
+        # vout 25 mV lower at the last down strobe is one packet counted ahead of the input
+        times = [2e-6 + k * 50e-9 for k in range(model_bench.SWEEP_STROBES + 1)]
+        span = times[-1] - times[0]
+        for end, packets in ((0.825, len(times) - 2), (0.875, len(times))):
+            levels = [0.85] * (len(times) - 1) + [end]
+            output = "".join(f"dn {t:.9e} {v}\n" for t, v in zip(times, levels))
+            self.assertAlmostEqual(model_bench.sweep_rate(output, 2e-12, 50e-15, "dn"), packets / span, delta=20.0)
+        with self.assertRaises(model_bench.ModelError):
+            model_bench.sweep_rate(output, 2e-12, 50e-15, "up")
+
     def test_sweep_rate_residue_sign(self):
         # vout 25 mV higher at the last strobe is one 50 fC packet on 2 pF counted ahead of the input
         times = [2e-6 + k * 50e-9 for k in range(model_bench.SWEEP_STROBES + 1)]
@@ -59,30 +70,76 @@ class Parsing(unittest.TestCase):
             self.assertAlmostEqual(model_bench.sweep_rate(output, 2e-12, 50e-15), packets / span, delta=20.0)
 
     def test_rows_read_and_garbled_rows_fail(self):
-        table = model_bench.model_table("row 0 x x 0.8\nrow 2e-7 1 0 0.7\nnoise\n", 1e-6)
+        table = model_bench.model_table("row 0 x x 0.8\nrow 2e-7 1 0 0.7\nnoise\n", 1e-6, 1e-7)
         self.assertEqual(table["up"], [0.0, 1.2])
+        self.assertEqual(table["en"], [0.0, 1.2])
         self.assertEqual(table["vout"], [0.8, 0.7])
         with self.assertRaises(model_bench.ModelError):
-            model_bench.model_table("row 2e-7 x 0 0.7\nrow 3e-7 0 0 0.7\n", 1e-6)
+            model_bench.model_table("row 2e-7 x 0 0.7\nrow 3e-7 0 0 0.7\n", 1e-6, 1e-7)
         with self.assertRaises(model_bench.ModelError):
-            model_bench.model_table("row 2e-7 0 0\n", 1e-6)
+            model_bench.model_table("row 2e-7 0 0\n", 1e-6, 1e-7)
         with self.assertRaises(model_bench.ModelError):
-            model_bench.model_table("", 1e-6)
+            model_bench.model_table("", 1e-6, 1e-7)
+
+
+def steps(gains, lead=1.0, isolated=25.0):
+    """model_int figures for packets whose charge is gains[spacing] of an isolated one, for both signs."""
+    figures = {}
+    for sign, polarity in (("up", 1.0), ("dn", -1.0)):
+        figures[f"step_{sign}_iso_mv"] = polarity * isolated
+        for spacing in (500, 200):
+            figures[f"step_{sign}_{spacing}ns_mv"] = polarity * isolated * gains.get((sign, spacing), 1.0)
+        figures[f"step_{sign}_100ns_mv"] = polarity * isolated * lead
+        for spacing in (50, 30, 20):
+            per_packet = gains.get((sign, spacing), 1.0)
+            figures[f"burst_{sign}_{spacing}ns_mv"] = polarity * isolated * (lead + 4 * per_packet)
+    return figures
+
+
+class PacketGains(unittest.TestCase):
+    def test_per_packet_gain_of_a_group(self):
+        # four packets 20 ns apart at 0.9 behind a lead packet at 0.99: the group is 4.59 packets
+        gains = model_bench.packet_gains(steps({("up", 20): 0.9, ("dn", 20): 0.9}, lead=0.99))
+        self.assertAlmostEqual(gains[20], 0.9, places=9)
+        self.assertAlmostEqual(gains[100], 0.99, places=9)
+        self.assertAlmostEqual(gains[50], 1.0, places=9)
+
+    def test_signs_averaged_and_single_packets_read(self):
+        gains = model_bench.packet_gains(steps({("up", 500): 0.98, ("dn", 500): 0.96, ("up", 30): 0.94}))
+        self.assertAlmostEqual(gains[500], 0.97, places=9)
+        self.assertAlmostEqual(gains[30], 0.97, places=9)
+        self.assertAlmostEqual(gains[200], 1.0, places=9)
+
+    def test_missing_or_empty_step_fails(self):
+        figures = steps({})
+        del figures["burst_dn_30ns_mv"]
+        with self.assertRaises(model_bench.ModelError):
+            model_bench.packet_gains(figures)
+        figures = steps({})
+        figures["step_up_iso_mv"] = 0.01
+        with self.assertRaises(model_bench.ModelError):
+            model_bench.packet_gains(figures)
+
+
+class Worse(unittest.TestCase):
+    def test_either_order(self):
+        self.assertEqual(model_bench.worse([0.1, -0.3]), 0.3)
+        self.assertEqual(model_bench.worse([-0.3, 0.1]), 0.3)
+        with self.assertRaises(model_bench.ModelError):
+            model_bench.worse([])
 
 
 class Parameters(unittest.TestCase):
     @staticmethod
     def figures():
         qc = {f"qc_{s}_{c}_ff": 50.0 * c for s in ("up", "dn") for c in range(1, 8)}
-        gains = {f"gain_{s}_{n}ns": 1.0 for s in ("up", "dn") for n in (20, 30, 50, 100)}
-        gains["gain_up_20ns"] = 0.98
-        gains["gain_dn_20ns"] = 0.96
+        gains = steps({("up", 20): 0.98, ("dn", 20): 0.96})
         return {
             "chan_qc": {"cint_pf": 2.0},
             "ota": {"gain_mid_db": 80.0},
             "model_int": dict(gains, vreset_mv=0.5),
             "model_leak": {"leak_lo_pa": -300.0, "leak_mid_pa": -500.0, "leak_hi_pa": -700.0},
-            "cmp": {"cmp_offset_mv": 1.0, "cmp_delay_ps": 400.0},
+            "model_cmp": {"cmp_offset_mv": 1.0, "cmp_delay_ps": 400.0},
             "model_qc": qc,
         }
 
@@ -92,8 +149,15 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(values["gain_a"], 1e4)
         self.assertAlmostEqual(values["i_leak"], 500e-12)
         self.assertAlmostEqual(values["qc_dn_7"], 350e-15)
+        self.assertAlmostEqual(values["packet_spacing_1"], 20e-9)
         self.assertAlmostEqual(values["packet_gain_1"], 0.97)
+        self.assertAlmostEqual(values["packet_spacing_6"], 500e-9)
+        self.assertAlmostEqual(values["packet_settled"], 1e-6)
+        self.assertAlmostEqual(values["reset_offset"], 0.5e-3)
         self.assertAlmostEqual(values["cmp_delay"], 400e-12)
+        # the low comparator sees vout on inn
+        self.assertAlmostEqual(values["cmp_hi_offset"], 1e-3)
+        self.assertAlmostEqual(values["cmp_lo_offset"], -1e-3)
 
     def test_missing_figure_fails(self):
         figures = self.figures()
@@ -101,7 +165,7 @@ class Parameters(unittest.TestCase):
         with self.assertRaises(model_bench.ModelError):
             model_bench.parameters(figures, 1.2)
         figures = self.figures()
-        figures["cmp"]["cmp_delay_ps"] = float("nan")
+        figures["model_cmp"]["cmp_delay_ps"] = float("nan")
         with self.assertRaises(model_bench.ModelError):
             model_bench.parameters(figures, 1.2)
 

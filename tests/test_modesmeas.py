@@ -15,11 +15,11 @@ def write(folder, bench, names, rows):
     write_run(folder, rows, bench=bench, header=" ".join(names))
 
 
-def overrange_rows(packet=QC, swap=False):
-    segments = [(0.0, 0.0), (1.3e-6, 3e-6), (1.9e-6, 1e-6)]
+def overrange_rows(packet=QC, swap=False, swap_after=0.0):
+    segments = [(0.0, 0.0), (1.3e-6, 3e-6), (1.9e-6, 1e-6), (2.5e-6, 2e-6)]
     rows = []
-    for t, up, dn, vout, current, en, _ in ideal_channel(segments, packet=packet, stop=2.5e-6, enable=53e-9):
-        if swap:
+    for t, up, dn, vout, current, en, _ in ideal_channel(segments, packet=packet, stop=3.8e-6, enable=53e-9):
+        if swap and t >= swap_after:
             up, dn = dn, up
         rows.append((t, up, dn, en, 1.2 if t > 0.75e-6 else 0.0, vout, current))
     return rows
@@ -81,6 +81,12 @@ class Overrange(unittest.TestCase):
     def test_swapped_strobes(self):
         figures = measure("overrange", overrange_rows(swap=True), OVERRANGE_NAMES)
         self.assertLess(figures["over_count_error_pct"], -150.0)
+
+    def test_count_ends_at_the_2ua_step(self):
+        # strobes swapped only once the input is at 2 uA must leave the overrange count alone
+        figures = measure("overrange", overrange_rows(swap=True, swap_after=2.5e-6), OVERRANGE_NAMES)
+        self.assertAlmostEqual(figures["over_count_error_pct"], 0.0, delta=0.1)
+        self.assertAlmostEqual(figures["qsel_zero_code"], 1.0, delta=0.02)
 
     def test_no_saturation_fails(self):
         rows = [row for row in overrange_rows() if row[0] < 1.5e-6]

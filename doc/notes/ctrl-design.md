@@ -90,4 +90,4 @@ The counts below are of the filtered enable (``make synth``). The delays, curren
 
 The RTL and the mapped netlist (kit Verilog models) were simulated in Icarus with a behavioural integrator and comparator at codes 0, 1, 5 and 7. Wake-up, up and down packets at 20 MHz and 50 MHz, saturation at 50 MHz, sign changes and power-down gave the same output on every clock in both.
 
-build/rtl/kf_ctrl.spice was simulated as transistors for 1.3 us at the typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C) corners, with clk and en through 50 Ohm with 100 ps edges and a fixed comparator pattern switching between 0 V and 1.2 V at every corner (step limit 0.1 ns at typical and 1 ns at all three). The outputs matched the Icarus run of the mapped netlist on all 129 clocks at each corner, and no output left its rail by more than 40 mV between transitions. These benches are not yet part of the project, and no static timing analysis has been run on the netlist.
+build/rtl/kf_ctrl.spice was simulated as transistors for 1.3 us at the typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C) corners, with clk and en through 50 Ohm with 100 ps edges and a fixed comparator pattern switching between 0 V and 1.2 V at every corner (step limit 0.1 ns at typical and 1 ns at all three). The outputs matched the Icarus run of the mapped netlist on all 129 clocks at each corner, and no output left its rail by more than 40 mV between transitions. These transistor runs are not part of the project's benches. Timing is signed off by static timing analysis instead: the flow bench (flow/run.sh, `make flow`) takes kf_ctrl through the kit's stock OpenROAD flow and times it at the slow and fast Liberty corners at 100 MHz with a 5% derate, and the rows flow_setup_slack and flow_hold_slack hold its worst slacks at 0 or more (3.235 ns setup, 0.125 ns hold, doc/runs.rst). That analysis times the flow's own placed and routed netlist, not build/rtl/kf_ctrl.spice, which Yosys maps without placement for the whole-channel decks.

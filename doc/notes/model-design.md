@@ -1,6 +1,6 @@
 # kf_channel real-number model
 
-model/kf_channel.sv models the analog part of the channel in SystemVerilog with real numbers and instantiates the unchanged kf_ctrl RTL. It runs in Icarus (`iverilog -g2012`) and in Verilator (`verilator --binary`). Its parameters come from a text file, so that the model bench can later write them from the ngspice block runs at each corner.
+model/kf_channel.sv models the analog part of the channel in SystemVerilog with real numbers and instantiates the unchanged kf_ctrl RTL. It runs in Icarus (`iverilog -g2012`) and in Verilator (`verilator --binary`). Its parameters come from a text file, which the model bench and chan write from the ngspice block runs at their corner.
 
 ## Ports
 
@@ -22,12 +22,12 @@ The input current, the packet current and the mode are constant between events, 
 | part | state update |
 |---|---|
 | integrator | dvout/dt = -(iin - i_leak - i_packet) / (cint (1 + 1/gain_a)), held within vout_min and vout_max |
-| reset | while int_rst is high, vout relaxes to vcm + vos gain_a/(1 + gain_a) with the time constant reset_tau |
+| reset | while int_rst is high, vout relaxes to vcm + reset_offset with the time constant reset_tau |
 | power-down | while pwr_on is low, vout holds, no packet is applied and both comparator outputs are low |
 | comparators | at each falling clock edge, cmp_hi = vout > vthh + cmp_hi_offset and cmp_lo = vout < vthl + cmp_lo_offset, seen cmp_delay later and held until the next falling edge |
 | packets | a dump with sign 1 removes qc_up_N g(s) from the summing node and one with sign 0 adds qc_dn_N g(s), at a constant rate over the dump (one clock period), N being csel |
 
-s is the time since the start of the previous packet. g is packet_gain_1 up to packet_spacing_1, linear between the points (packet_spacing_k, packet_gain_k), reaches 1 at packet_settled and stays 1 above it. The first packet after wake-up has g = 1. i_leak leaves the summing node, so it subtracts from iin. During the reset the input current flows through the reset switch and does not move vout.
+s is the time since the start of the previous packet. g is packet_gain_1 up to packet_spacing_1, linear between the six points (packet_spacing_k, packet_gain_k), reaches 1 at packet_settled and stays 1 above it. The first packet after wake-up has g = 1. i_leak leaves the summing node, so it subtracts from iin. During the reset the input current flows through the reset switch and does not move vout.
 
 ## Parameter file
 
@@ -37,29 +37,38 @@ One parameter a line, its name and a plain number in SI units separated by blank
 |---|---|---|
 | cint | F | integrating capacitor |
 | gain_a | V/V | OTA gain |
-| vos | V | OTA input offset |
+| reset_offset | V | vout at the end of the wake-up reset, less vcm |
 | i_leak | A | leakage out of the summing node |
 | vcm | V | summing-node reference |
 | vthh, vthl | V | window thresholds |
 | vout_min, vout_max | V | output swing of the OTA |
 | reset_tau | s | settling time constant of vout in the wake-up reset |
-| cmp_hi_offset, cmp_lo_offset | V | comparator offsets, added to vthh and vthl |
+| cmp_hi_offset, cmp_lo_offset | V | shifts of the trip points, added to vthh and vthl |
 | cmp_delay | s | comparator decision delay after the falling edge |
 | qc_up_1 to qc_up_7 | C | up packet charge at each code |
 | qc_dn_1 to qc_dn_7 | C | down packet charge at each code |
-| packet_spacing_1 to packet_spacing_3 | s | packet spacings of the gain table, rising |
-| packet_gain_1 to packet_gain_3 | | packet gain at those spacings |
+| packet_spacing_1 to packet_spacing_6 | s | packet spacings of the gain table, rising |
+| packet_gain_1 to packet_gain_6 | | charge of a packet at that spacing from the one before, against an isolated packet |
 | packet_settled | s | spacing from which a packet has its full charge |
 
 tests/cases/ideal.params is the ideal channel at 50 fC a code.
 
 ## Running
 
-`make model` builds build/model/kf_run.vvp from model/kf_run.sv, which holds the model with a constant input current and raises en at 53 ns. It prints one line for each strobe, with its direction and time in seconds, and the strobe counts at the end.
+`make model` builds build/model/kf_run.vvp from model/kf_run.sv, which holds the model with a constant input current. It prints one line for each strobe, with its direction, time in seconds and vout, and the strobe counts at the end.
 
     vvp -n build/model/kf_run.vvp +kf_params=tests/cases/ideal.params +current=1e-6 +qsel=1 +stop=5e-6
 
-current is in A, stop in s and qsel is the code (defaults 1e-6, 5e-6 and 1). tests/test_model.py runs it for a rate of I/Qc within one count over 40 strobes at +1 uA and -1 uA, at code 4, with leakage, and for a missing file, a garbled line and a missing parameter, each of which must stop the run.
+| plusarg | unit | default | meaning |
+|---|---|---|---|
+| current | A | 1e-6 | input current |
+| stop | s | 5e-6 | end of the run |
+| qsel | | 1 | code |
+| en_at | s | 53e-9 | time at which en rises |
+| clock_start | s | 5e-9 | first rising clock edge, then every 10 ns |
+| table | s | off | step of the waveform rows (`row time up dn vout`) |
+
+tests/test_model.py runs it for a rate of I/Qc within one count over 40 strobes at +1 uA and -1 uA, at code 4 and with leakage. Two known answers test the packet table and the signs: with packets closer than 100 ns at 0.9 of 50 fC (tests/cases/short_spacing.params), 1 uA gives 22.22 MHz within 0.5%, and with a 55 fC down packet at code 1 (tests/cases/unequal_signs.params), +1 uA gives 20.0 MHz and -1 uA 18.18 MHz. A missing file, a garbled line and a missing parameter must each stop the run.
 
 ## Logic bench
 
@@ -82,6 +91,8 @@ tb/kf_logic_tb.sv runs the model with tb/kf_logic.params (the ideal channel with
 | en_low_no_strobe | no strobe or packet in 2 us with en low and 1 uA in |
 | qsel_wake_*, qsel_held, qsel_rate | wake-up at qsel 5, qsel moved to 2 after rdy, csel stays 5, rate at 250 fC |
 | qsel_zero_wake_*, qsel_zero_rate | wake-up at qsel 0 gives csel 1 and the rate at 50 fC |
+| qsel_two_wake_*, qsel_two_packet_code, qsel_two_rate | wake-up at qsel 2 gives csel 2, every packet after it carries csel 2, and 40 up strobes at +2 uA are within one count of I/100 fC |
+| qsel_seven_wake_*, qsel_seven_packet_code, qsel_seven_rate | the same at qsel 7, +7 uA and 350 fC |
 | strobe_per_packet, strobe_count | up and dn are high exactly with a dump of their sign, one strobe for each packet |
 | dump_one_clock, sign_steady_in_dump | no dump lasts two clocks, sign never moves at the end of a dump |
 | sign_change_one_clock | a packet of the other sign fires one edge after its request is first seen |
@@ -100,20 +111,34 @@ scripts/logic_bench.py builds and runs both in its work folder and prints `failu
 
 ## Parameters from the block runs
 
-The command bench `model` (scripts/model_bench.py) runs these decks at the corner, side by side, on the same netlists as the other benches (kf_core extracted), and writes the parameter file from what they print. Nothing is carried over from another run.
+The model bench (`model`, scripts/model_bench.py) and chan (scripts/chan_bench.py) each run these decks at their corner, on the same netlists as the other benches (kf_core extracted), and write the parameter file from what they print. Nothing is carried over from another run or another bench.
 
 | parameter | deck | how |
 |---|---|---|
 | qc_up_N, qc_dn_N | benches/model_qc.sp | one packet of each sign at each code on a kf_core whose summing node is held by a metered source |
 | cint | benches/chan_qc.sp | charge of Cint at a 0.8 V step |
-| packet_gain_1 to 3 | benches/model_int.sp | vout step of four code-1 packets at 20, 30 and 50 ns spacing over the step at 100 ns spacing, both signs averaged; packet_settled is 100 ns |
-| vos | benches/model_int.sp | vout at the end of the reset, less vcm |
+| packet_spacing_k, packet_gain_k | benches/model_int.sp | per-packet charge at 20, 30, 50, 100, 200 and 500 ns from the packet before, against an isolated packet, both signs averaged (below); packet_settled is 1 us |
+| reset_offset | benches/model_int.sp | vout 90 ns after the reset ends, less vcm |
 | i_leak | benches/model_leak.sp | current that holds the summing node at vcm with vout held at 0.55 V, 0.7 V and 0.85 V, the mean of the three |
 | gain_a | benches/ota.sp | open-loop gain at vout = 0.7 V (gain_mid_db), schematic kf_ota |
-| cmp_hi_offset, cmp_lo_offset, cmp_delay | benches/cmp.sp | offset of one comparator for both, and its decision delay at 10 mV overdrive |
+| cmp_hi_offset, cmp_lo_offset, cmp_delay | benches/model_cmp.sp | offset of one comparator from ramps of 0.2 mV a clock, and its decision delay at 10 mV overdrive |
 
 vcm, vthh and vthl are the pin levels, vout_min and vout_max are 0.05 V and 0.1 V below vdd, and reset_tau is 50 ns, near the 20 kOhm reset switch times Cint.
 
-The bench also runs its own transistor channel (benches/model_chan.sp with chan_qc.sp): the whole channel wakes at -1 uA and runs 40 down strobes. The input is negative because vout leaves the reset about 50 mV below vthh and 250 mV above vthl, so the first strobe comes 0.4 us sooner than at +1 uA, and en rises at 53 ns, as in the model, once the supplies are up. The run ends at 3.1 us, just after the 41st strobe at the slow corner. agreement_pct is the model's residue-corrected rate error over the last 40 down strobes at -1 uA less that of the transistor channel, both against I/Qc with the Qc of chan_qc, so it is the difference of the two count rates in percent. The up strobes at +1 uA are held by count_rate_1uA on the transistor channel of chan. The nonlinearity sweep runs the model at eight currents from 10 nA to 1 uA, log spaced, counting 2,500 strobes after 2 us at each, so one count is 0.04% of the reading. nonlinearity_pct is the largest deviation from a least-squares gain and offset in % of reading, and fit_qc_ff and fit_offset_khz are the fitted gain (as a charge) and offset.
+model_cmp.sp measures the offset on inp, where the high comparator has vout, so cmp_hi_offset is that offset. The low comparator has vout on inn and trips at vthl less the offset, so cmp_lo_offset is its negative. cmp.sp, with its slower ramps, 1 mV overdrive, kickback and supply current, stays the comparator's own bench.
 
-Each sweep point is corrected by the integrator residue, as chan is: the model prints vout with every strobe, and the count between the first and last strobe after 2 us less Cint times the change of vout over the code-1 Qc is the number of packets that the input charge over that time stands for. Without the correction each point carried up to one packet of residue over its 2,500 strobes, about 0.04% of the reading, and the fit spread it over the other points: at slow the CI runs of commits 3386222 and 0bb8e65 gave 0.052% and 0.002%, because the 1 uA point moved by 0.006%. With it, the block runs of the typical corner of commit 72fea92 give 0.0017% against 0.017% before.
+## Packet gain against spacing
+
+model_int.sp fires code-1 packets on kf_core with the window comparators on vout and reads vout with `find at=` 10 ns before a packet and 90 ns after it. Each sign first gets a packet with no predecessor in 1 us, the reference, and then packets 500, 200 and 100 ns after the one before, each read alone, so their gains are their steps over the reference step. At 50, 30 and 20 ns a packet cannot be read alone, so each sign gets a group: a packet, a lead packet 100 ns after it, and four more at the spacing, read from before the lead to 90 ns after the last. With g100 from the single packets, the per-packet gain at spacing s is
+
+    g(s) = (group step / reference step - g100) / 4
+
+Signs alternate between groups so that vout stays between 0.63 V and 0.80 V. The model applies g to every packet by its spacing from the one before, which is what the deck measures. The deck runs 5 us at a 0.5 ns step limit. At typical it gave the same gains to 7e-5 at a 0.2 ns limit, and `make gains-tight` runs it at reltol 1e-4 at every corner (doc/runs.rst).
+
+## Figures
+
+chan gives model_agreement_pct. It runs the model on its own block decks at +1 uA with en at 103 ns and the first rising clock edge at 2 ns, as chan_up raises them, to 3.6 us, and reads the model's waveform rows with the same measure as chan_up: the residue-corrected rate error over the last 40 up strobes against I/Qc, with the Qc and Cint of chan_qc. model_agreement_pct is the model's rate error less chan_up's, so it is the difference of the two count rates in percent. chan also prints model_rate_error_pct and the packet gains, as model_packet_gain_20ns to _500ns.
+
+The model bench gives nonlinearity_pct. It runs the model at eight currents from 10 nA to 1 uA, log spaced, in each sign, counting 2,500 strobes after 2 us at each, so one count is 0.04% of the reading. Each point is corrected by the integrator residue: the model prints vout with every strobe, and the count between the first and last strobe after 2 us, less the change of vout times Cint over that sign's code-1 Qc, is the number of packets that the input charge over that time stands for. For each sign the bench fits a least-squares gain and offset and takes the largest deviation from them in % of reading. nonlinearity_pct is the worse of the two signs, and fit_up_qc_ff, fit_dn_qc_ff, fit_up_offset_khz and fit_dn_offset_khz are the fitted gains (as a charge) and offsets. packet_gain_50ns, the gain at the 1 uA spacing, is printed with the rest of the table.
+
+A deficit that is the same for every packet moves only the fitted gain, and a constant leakage only the fitted offset. The row moves when the packet depends on its spacing between 50 ns (1 uA) and about 5 us (10 nA), and the 1 uA point, which has the most leverage in the fit, then pulls the fitted offset, which weighs most at 10 nA. tests/faults/injector_vcm_switch_long.patch plants such a slip.
