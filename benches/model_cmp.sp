@@ -43,7 +43,7 @@ vin in_src 0 pwl(0 0.540
 + 120n 0.540 120.1n 0.840
 + 147n 0.840 147.1n 0.860 167n 0.860 167.1n 0.840 187n 0.840 187.1n 0.860 207n 0.860 207.1n 0.840
 + 240n 0.840 240.1n 0.547
-+ 260n 0.547 560n 0.553 580n 0.553 880n 0.547)
++ 260n 0.547 410n 0.553 430n 0.553 580n 0.547)
 rin in_src inp 500
 cin inp 0 2p
 
@@ -56,7 +56,7 @@ xcmp_lo inn inn_lo clk_o ibias_cmpl out_lo vdda 0 kf_comparator
 
 .control
 save v(clk_o) v(out) v(in_src)
-tran 0.1n 890n
+tran 0.1n 590n
 let half_a = supply/2
 let half_d = digital/2
 
@@ -73,12 +73,12 @@ foreach t 55 75 95 115 155 175 195 215
   end
 end
 
-* offset from the trip points of the ramps, 0.2 mV a clock
+* offset from the trip points of the ramps, 0.4 mV a clock
 let trip_up = 1
 let trip_down = 1
 meas tran trip_up_time when v(out)=$&half_a rise=1 td=260n
 meas tran trip_up find v(in_src) at=$&trip_up_time
-meas tran trip_down_time when v(out)=$&half_a fall=1 td=580n
+meas tran trip_down_time when v(out)=$&half_a fall=1 td=430n
 meas tran trip_down find v(in_src) at=$&trip_down_time
 let offset = (trip_up + trip_down)/2 - 0.55
 

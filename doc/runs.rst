@@ -184,6 +184,103 @@ The clean-clone CI run of commit ab6346a (``CI=true`` with an empty HOME, nothin
      -
      -
 
+Model bench split
+-----------------
+
+From commit 31355aa the model bench holds no whole channel of its own. chan runs the model's block decks beside chan_run and runs the model on chan_run's input up to the reversal for model_agreement_pct, and the model bench runs the same block decks for the sweep. chan_up and chan_down became one deck, chan_run, whose 40 up strobes and wake-up are the same transient as chan_up's up to 3.6 us, and the 2 uA rate is read from 40 strobes at the end of the overrange deck. The command benches run their decks at most a quarter of nproc at a time, two on this machine (``KAOFLUX_WORKERS`` overrides it), longest first, so that signoff's eight runs and their decks keep near the number of cores.
+
+The CPU times below are from ``signoff sim signoff/kaoflux.toml chan|model|rate40`` at commit 31355aa, one or two corners at a time with up to ten ngspice processes on the eight cores (build/try of that session; chan at typical is the run with the model_int of commit 31355aa). The figures of chan_run up to the reversal are those of chan_up in the CI run of commit ab6346a to the printed digits (rate_error_pct -0.0744%, -0.2181% and -0.1199%, wake_us 1.1595, 1.1998 and 1.1294 us, idd_ma 0.7665 mA at typical).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - typical
+     - slow
+     - fast
+   * - chan: chan_run (4.8 us)
+     - 1,154 s
+     - 1,258 s
+     - 1,230 s
+   * - chan: model_int, model_cmp, model_qc, model_leak, ota, chan_qc, chan_pd
+     - 258 s, 36 s, 37 s, 10 s, 6 s, 7 s, 64 s
+     - 
+     - 
+   * - model: model_int, model_cmp, model_qc, model_leak, chan_qc, ota
+     - 251 s, 37 s, 39 s, 11 s, 8 s, 6 s
+     - 244 s, 39 s, 38 s, 11 s, 7 s, 6 s
+     - 273 s, 38 s, 40 s, 11 s, 7 s, 5 s
+   * - rate40: overrange (3.8 us), enable (3.8 us), chan_qc (typical only)
+     - 1,032 s, 803 s, 7 s
+     - 
+     - 
+
+The model bench also spends about 40 s in Icarus on the two sweeps. Against the decks of commit 06fdc13 (chan_up 891 s and chan_down 634 s, rate40 678 s and overrange 589 s in the CI run of commit 3386222), chan_run saves about 330 s a corner and the rate40 bench about 150 s, and the model bench loses its own whole channel (about 1,000 s a corner).
+
+The count error now runs from the first up strobe after the wake-up to the last down strobe of chan_run, 47 up and 13 down strobes at typical, where chan_down held 9 up and 13 down. It reads 0.164%, 0.149% and 0.081% at typical, slow and fast, against 0.477%, 0.641% and 0.339% from chan_down. The figure holds a charge of a fraction of a packet at its two ends: each end is read 2 ns before a strobe, when vout has passed its threshold by up to one clock of ramp (7.5 mV at 1 uA), and the first end is an up packet at vthl while the last is a down packet at vthh. Over the longer run that charge is a smaller part of the gross coil charge. The down rate over the same ten or more down strobes is 0.080%, 0.218% and 0.204% against 0.085%, 0.262% and 0.205%.
+
+Packet gain against spacing
+---------------------------
+
+model_int reads the charge of a code-1 packet against one with no predecessor in 1 us (doc/notes/model-design.md). The default-tolerance figures are from the model bench at commit 31355aa (``signoff sim signoff/kaoflux.toml model``), and the tight ones from ``make gains-tight`` at the same commit, which runs the deck at reltol 1e-4 (about 570 s of CPU a corner against 250 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spacing
+     - typical
+     - typical, reltol 1e-4
+     - slow
+     - slow, reltol 1e-4
+     - fast
+     - fast, reltol 1e-4
+   * - 20 ns
+     - 0.99994
+     - 1.00001
+     - 0.93614
+     - 0.93730
+     - 1.00011
+     - 1.00009
+   * - 30 ns
+     - 0.99993
+     - 1.00001
+     - 1.00007
+     - 1.00003
+     - 1.00010
+     - 1.00007
+   * - 50 ns
+     - 0.99993
+     - 1.00002
+     - 1.00005
+     - 0.99999
+     - 1.00010
+     - 1.00006
+   * - 100 ns
+     - 1.00001
+     - 1.00004
+     - 1.00003
+     - 1.00005
+     - 0.99971
+     - 0.99995
+   * - 200 ns
+     - 1.00000
+     - 1.00002
+     - 0.99997
+     - 0.99995
+     - 1.00015
+     - 1.00014
+   * - 500 ns
+     - 0.99999
+     - 1.00006
+     - 1.00004
+     - 1.00000
+     - 1.00015
+     - 1.00013
+
+The two tolerances agree to 1e-4 but for 100 ns at fast (2.4e-4) and 20 ns at slow (1.2e-3), so the gains are known to about 1e-4, and a deviation of the nonlinearity sweep of that size moves nonlinearity_pct by about 0.1%. At slow a packet 20 ns after the one before carries 6.4% less charge than an isolated one, while every spacing from 30 ns up is within 1e-4. The first cut of the deck set each isolated packet's sign 8 ns before it, and a sign change moves the bottom plates as a precharge does, so the reference was itself a packet shortly after a disturbance; the sign is now set 300 ns or more before each isolated packet.
+
+With the planted fault tests/faults/injector_vcm_switch_long.patch (the vcm switch of bit 0 2.4 um long), the model bench at slow in a copy of commit 31355aa with the patch and ``make layout`` gave packet gains of 0.280, 0.825 and 0.996 at 20, 30 and 50 ns and nonlinearity_pct 22.67% (up, 2.89% down), against the 0.5% limit, and finished without error in 318 s of wall time at two workers.
+
 Mode decks at slow and fast
 ---------------------------
 

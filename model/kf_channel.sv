@@ -166,23 +166,32 @@ module kf_channel #(
 
     // Between two events the input current, the packet current and the mode are constant, so each
     // step below is exact. Every block that changes one of them calls advance first.
-    function automatic void advance();
-        real dt;
+    function automatic real stepped(real dt);
         real settled;
-        dt = ($realtime - updated) * 1e-9;
-        updated = $realtime;
+        real value;
         if (dt <= 0.0 || !powered)
-            return;
+            return vout;
         if (resetting) begin
             settled = vcm + reset_offset;
-            vout = settled + (vout - settled) * $exp(-dt / reset_tau);
+            value = settled + (vout - settled) * $exp(-dt / reset_tau);
         end else begin
-            vout = vout - (iin_applied - i_leak - i_packet) * dt / (cint * (1.0 + 1.0 / gain_a));
+            value = vout - (iin_applied - i_leak - i_packet) * dt / (cint * (1.0 + 1.0 / gain_a));
         end
-        if (vout < vout_min)
-            vout = vout_min;
-        if (vout > vout_max)
-            vout = vout_max;
+        if (value < vout_min)
+            value = vout_min;
+        if (value > vout_max)
+            value = vout_max;
+        return value;
+    endfunction
+
+    function automatic void advance();
+        vout = stepped(($realtime - updated) * 1e-9);
+        updated = $realtime;
+    endfunction
+
+    // vout at this instant, for benches that read it between events
+    function automatic real vout_now();
+        return stepped(($realtime - updated) * 1e-9);
     endfunction
 
     function automatic real spacing_gain(real spacing);

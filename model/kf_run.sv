@@ -44,19 +44,19 @@ module kf_run;
 
     always @(posedge up) begin
         up_strobes++;
-        $display("up %.6e %.9e", $realtime * 1e-9, vout);
+        $display("up %.6e %.9e", $realtime * 1e-9, channel.vout_now());
     end
 
     always @(posedge dn) begin
         dn_strobes++;
-        $display("dn %.6e %.9e", $realtime * 1e-9, vout);
+        $display("dn %.6e %.9e", $realtime * 1e-9, channel.vout_now());
     end
 
     // waveform rows for the residue-corrected rate, when asked
     initial begin
         if ($value$plusargs("table=%f", table_step) && table_step > 0.0)
             forever begin
-                $display("row %.6e %0d %0d %.9e", $realtime * 1e-9, up, dn, vout);
+                $display("row %.6e %0d %0d %.9e", $realtime * 1e-9, up, dn, channel.vout_now());
                 #(table_step * 1e9);
             end
     end

@@ -94,7 +94,7 @@ def write_parameters(path, values):
 
 
 def compile_model(directory):
-    """The model and kf_ctrl's RTL as they stand, built into the run's own folder."""
+    """The model and kf_ctrl's RTL as they stand, built by Icarus into the run's own folder."""
     image = os.path.join(os.path.abspath(directory), "kf_run.vvp")
     result = subprocess.run(["iverilog", "-g2012", "-o", image] + [os.path.join(ROOT, f) for f in SOURCES],
                             capture_output=True, text=True)
@@ -103,9 +103,21 @@ def compile_model(directory):
     return image
 
 
+def compile_fast(directory):
+    """The same sources built by Verilator on one job, for the long sweep runs."""
+    build = os.path.join(os.path.abspath(directory), "kf_run_verilator")
+    result = subprocess.run(["verilator", "--binary", "-j", "1", "--sched-zero-delay", "--Mdir", build,
+                             "--top-module", "kf_run", "-o", "kf_run"] + [os.path.join(ROOT, f) for f in SOURCES],
+                            capture_output=True, text=True)
+    image = os.path.join(build, "kf_run")
+    if result.returncode != 0 or not os.path.isfile(image):
+        raise ModelError(f"verilator failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return image
+
+
 def run_model(image, params, current, stop, table_step=None, en_at=None, clock_start=None):
-    command = ["vvp", "-n", image, f"+kf_params={params}", f"+current={current:.9e}",
-               "+qsel=1", f"+stop={stop:.9e}"]
+    simulator = ["vvp", "-n", image] if image.endswith(".vvp") else [image]
+    command = simulator + [f"+kf_params={params}", f"+current={current:.9e}", "+qsel=1", f"+stop={stop:.9e}"]
     if table_step:
         command.append(f"+table={table_step:.3e}")
     if en_at is not None:
@@ -249,7 +261,7 @@ def main(argv=None):
         if "SIGNOFF_VDD" not in os.environ:
             raise ModelError("SIGNOFF_VDD must be set")
         vdd = float(os.environ["SIGNOFF_VDD"])
-        image = compile_model(args.dir)
+        image = compile_fast(args.dir)
         if not args.measure_only:
             logs = chan_bench.simulate(args.dir, kit, BLOCKS)
         else:

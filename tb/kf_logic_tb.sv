@@ -215,6 +215,26 @@ module kf_logic_tb;
               $sformatf("%0d of %0d packets with csel other than %0d", misses, packet_codes.size() - first, code));
     endtask
 
+    // a fresh wake-up at one code, at the input that gives 20 MHz, checked packet by packet
+    task automatic wake_at_code(string tag, int code);
+        int  first;
+        real since;
+
+        @(negedge clk);
+        en = 1'b0;
+        watching = 1'b0;
+        clocks(10);
+        qsel = 3'(code);
+        iin = code * 1e-6;
+        wake_up({tag, "_wake"}, code);
+        first = packets;
+        watching = 1'b1;
+        since = $realtime;
+        wait_time(3e-6);
+        check_packet_codes({tag, "_packet_code"}, code, first);
+        check_rate({tag, "_rate"}, 1'b1, code * 1e-6, code * Qc, 40, since);
+    endtask
+
     initial begin
         real since;
         int  fall_edge;
@@ -324,35 +344,9 @@ module kf_logic_tb;
         wait_time(3e-6);
         check_rate("qsel_zero_rate", 1'b1, 1e-6, Qc, 40, since);
 
-        // code 2
-        @(negedge clk);
-        en = 1'b0;
-        watching = 1'b0;
-        clocks(10);
-        qsel = 3'd2;
-        iin = 2e-6;
-        wake_up("qsel_two_wake", 2);
-        count = packets;
-        watching = 1'b1;
-        since = $realtime;
-        wait_time(3e-6);
-        check_packet_codes("qsel_two_packet_code", 2, count);
-        check_rate("qsel_two_rate", 1'b1, 2e-6, 2 * Qc, 40, since);
-
-        // code 7
-        @(negedge clk);
-        en = 1'b0;
-        watching = 1'b0;
-        clocks(10);
-        qsel = 3'd7;
-        iin = 7e-6;
-        wake_up("qsel_seven_wake", 7);
-        count = packets;
-        watching = 1'b1;
-        since = $realtime;
-        wait_time(3e-6);
-        check_packet_codes("qsel_seven_packet_code", 7, count);
-        check_rate("qsel_seven_rate", 1'b1, 7e-6, 7 * Qc, 40, since);
+        // codes 2 and 7, each with its own bit of csel
+        wake_at_code("qsel_two", 2);
+        wake_at_code("qsel_seven", 7);
 
         // packet monitor over the whole run
         check("strobe_per_packet", strobe_misses == 0 && packets > 0,

@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
@@ -183,3 +184,16 @@ class Environment(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Simulators(unittest.TestCase):
+    def test_verilator_and_icarus_agree(self):
+        # the sweep runs in Verilator and chan's agreement in Icarus; both must print the same strobes
+        params = os.path.join(os.path.dirname(__file__), "cases", "short_spacing.params")
+        with tempfile.TemporaryDirectory() as folder:
+            outputs = [model_bench.run_model(image, params, 1e-6, 4e-6)
+                       for image in (model_bench.compile_model(folder), model_bench.compile_fast(folder))]
+        rows = [model_bench.strobe_rows(output) for output in outputs]
+        self.assertEqual(rows[0], rows[1])
+        times = [t for t, _ in rows[0]]
+        self.assertAlmostEqual(40 / (times[-1] - times[-41]) / 22.22e6, 1.0, delta=0.005)

@@ -121,7 +121,7 @@ The model bench (`model`, scripts/model_bench.py) and chan (scripts/chan_bench.p
 | reset_offset | benches/model_int.sp | vout 90 ns after the reset ends, less vcm |
 | i_leak | benches/model_leak.sp | current that holds the summing node at vcm with vout held at 0.55 V, 0.7 V and 0.85 V, the mean of the three |
 | gain_a | benches/ota.sp | open-loop gain at vout = 0.7 V (gain_mid_db), schematic kf_ota |
-| cmp_hi_offset, cmp_lo_offset, cmp_delay | benches/model_cmp.sp | offset of one comparator from ramps of 0.2 mV a clock, and its decision delay at 10 mV overdrive |
+| cmp_hi_offset, cmp_lo_offset, cmp_delay | benches/model_cmp.sp | offset of one comparator from ramps of 0.4 mV a clock, and its decision delay at 10 mV overdrive |
 
 vcm, vthh and vthl are the pin levels, vout_min and vout_max are 0.05 V and 0.1 V below vdd, and reset_tau is 50 ns, near the 20 kOhm reset switch times Cint.
 
