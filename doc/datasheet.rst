@@ -213,7 +213,7 @@ The loop gain of the pm bench at each corner, with the integrator loop in the du
 
 The rate error is f Qc / I - 1 over the last 40 up strobes (or all down strobes after the first), with I measured in the coil branch and the input charge corrected by Cint times the change of vout over the same interval. Qc and Cint come from chan_qc, a kf_core of the same netlist beside each whole-channel deck, whose summing node is held at vcm by a metered source with vout held at the same level and its OTA powered. Qc is the mean of one up and one down packet. The count error is the signed strobe count times Qc against the signed coil charge from the first to the last strobe, corrected the same way, over the gross coil charge. The power-down figure is the sum of the magnitudes of the currents into vdd and every reference pin with en low, no input and the clock running, averaged over 200 ns of a run that starts from the power-down operating point, which is the state a long power-down settles to. Wake-up is the time from en rising to the first strobe whose interval to the next lies within one clock period of Qc/I.
 
-The model's agreement is its residue-corrected rate error over 40 down strobes at -1 uA less that of the model bench's own transistor channel, which wakes at -1 uA because its first strobe then comes 0.4 us sooner. The sweep points are corrected by the integrator residue in the same way. The summing-node leakage sets the fitted offset of the model (-10.1 kHz at fast, 4.6% of the reading at 10 nA), which the gain-and-offset fit takes out of the nonlinearity. doc/notes/model-design.md gives the model's equations and where each parameter comes from.
+The model's agreement is its residue-corrected rate error over the 40 up strobes of chan_run at +1 uA less that of the transistor channel, both against the Qc and Cint of chan_qc. chan runs the model's block decks beside chan_run and runs the model on the same input, enable time and clock phase up to the reversal. The sweep runs both signs, each with its own code-1 Qc, and its points are corrected by the integrator residue in the same way. The row takes the worse of the two signs. The model gives each packet a gain by its spacing from the one before, read by model_int against a packet with no predecessor in 1 us. The summing-node leakage sets the fitted offset of the model (about -10 kHz for up and +10 kHz for down at fast, 4.6% of the reading at 10 nA), which the gain-and-offset fit takes out of the nonlinearity. doc/notes/model-design.md gives the model's equations and where each parameter comes from.
 
 .. image:: plots/rate_sweep.png
 
@@ -282,7 +282,7 @@ The figures are from the overrange and enable decks, run beside rate40 on the wh
      - 0
      - 0
 
-The count after overrange misses its 1% row at slow. Packets that follow every second clock land about 5% short at slow (the model bench's packet gain at 20 ns spacing is 0.945), so while the input is above full scale the count runs ahead of the input. The row is held at typical in CI, and the slow figure stands in ``signoff/pending``.
+The count after overrange misses its 1% row at slow. Above full scale the packets follow every second clock, 20 ns apart, and at slow a packet that comes 20 ns after the one before carries 6.4% less charge than an isolated packet (packet_gain_20ns of the model bench), while every packet 30 ns or more after the one before is within 0.01%. Each short packet is still counted in full, so while the input is above full scale the count runs ahead of the input. The OTA has 20 ns to settle a 25 mV step, so its settling does not explain a loss of that size. The likely cause is the injector's precharge timing: at slow the top plates are held on the summing node 4.5 ns into the precharge period, which leaves about 1 ns of precharge between packets at 50 MHz (doc/notes/injector-extracted-timing.md). Which node fails to return to its precharge level has not been probed. The row is held at typical in CI, and the slow figure stands in ``signoff/pending``.
 
 Noise
 -----
@@ -330,4 +330,4 @@ kf_ctrl passes every check of the logic bench around the real-number model and l
 Not yet shown
 -------------
 
-The planted cell fault that moves a model figure is not built, because a fault on a model row reruns the model bench after every other check of the sign-off run, which the CI time does not hold. ``signoff/pending`` lists each missing part and every figure that misses its limit.
+``signoff/pending`` lists each missing part and every figure that misses its limit.

@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -7,11 +8,13 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import chan_bench  # noqa: E402
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 # stands in for ngspice: notes when it starts and ends, and fails on a deck named in FAKE_FAIL
 FAKE = """#!/bin/sh
 deck="$2"
 echo "start $(date +%s.%N) $deck" >> "$FAKE_LOG"
+echo "$deck $(nice)" >> "$FAKE_LOG.nice"
 sleep 0.3
 echo "end $(date +%s.%N) $deck" >> "$FAKE_LOG"
 case "$deck" in "$FAKE_FAIL") echo "Error: fake failure"; exit 1 ;; esac
@@ -76,6 +79,18 @@ class Pool(unittest.TestCase):
         os.environ["FAKE_FAIL"] = "ota.cir"
         with self.assertRaises(chan_bench.BenchError):
             chan_bench.simulate(os.path.join(self.folder.name, "run"), KIT, ("chan_qc", "ota"))
+
+    def test_lead_decks_leave_the_inherited_niceness(self):
+        # the bench runs at niceness 5; a lead deck goes back to 0 where the system allows it
+        os.environ["KAOFLUX_WORKERS"] = "2"
+        script = ("import os, sys; sys.path.insert(0, 'scripts'); import chan_bench; os.nice(5); "
+                  "chan_bench.LEADS = ('ota',); "
+                  f"chan_bench.simulate({os.path.join(self.folder.name, 'run')!r}, {KIT!r}, ('chan_qc', 'ota'))")
+        subprocess.run([sys.executable, "-c", script], cwd=ROOT, check=True, capture_output=True)
+        with open(os.environ["FAKE_LOG"] + ".nice") as handle:
+            niceness = dict(line.split() for line in handle)
+        self.assertEqual(niceness["chan_qc.cir"], "5")
+        self.assertEqual(niceness["ota.cir"], "0" if os.geteuid() == 0 else "5")
 
     def test_bad_worker_count_fails(self):
         for given in ("0", "two", "-1"):
