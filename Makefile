@@ -70,13 +70,15 @@ logic:
 converge: synth
 	sh scripts/converge.sh
 
-# packet gains of model_int at reltol 1e-4 at every corner, outside CI
+# packet gains of model_int and model_int_groups at reltol 1e-4 at every corner, outside CI
+GAINS := $(BUILD)/gains/signoff/spec
 gains-tight: layout
 	mkdir -p $(BUILD)/gains
-	signoff sim benches/tight.toml model_int --out $(BUILD)/gains/signoff > $(BUILD)/gains/model_int.txt 2>&1
+	signoff sim benches/tight.toml model_int model_int_groups --out $(BUILD)/gains/signoff > $(BUILD)/gains/model_int.txt 2>&1
 	for corner in typical slow fast; do \
 		echo "$$corner:"; \
-		$(PYTHON) scripts/model_bench.py --gains-of $(BUILD)/gains/signoff/spec/model_int/$$corner/run.log || exit 1; \
+		$(PYTHON) scripts/model_bench.py --gains-of $(GAINS)/model_int/$$corner/run.log \
+			$(GAINS)/model_int_groups/$$corner/run.log || exit 1; \
 	done
 
 # shortest bench of each block at the crossings of the specification's ranges, outside CI

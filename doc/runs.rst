@@ -219,6 +219,37 @@ The model bench also spends about 40 s in Icarus on the two sweeps. Against the 
 
 The count error now runs from the first up strobe after the wake-up to the last down strobe of chan_run, 47 up and 13 down strobes at typical, where chan_down held 9 up and 13 down. It reads 0.164%, 0.149% and 0.081% at typical, slow and fast, against 0.477%, 0.641% and 0.339% from chan_down. The figure holds a charge of a fraction of a packet at its two ends: each end is read 2 ns before a strobe, when vout has passed its threshold by up to one clock of ramp (7.5 mV at 1 uA), and the first end is an up packet at vthl while the last is a down packet at vthh. Over the longer run that charge is a smaller part of the gross coil charge. The down rate over the same ten or more down strobes is 0.080%, 0.218% and 0.204% against 0.085%, 0.262% and 0.205%.
 
+CI time with the split model bench
+----------------------------------
+
+The clean-clone CI run of commit 7b026da (``CI=true`` with an empty HOME, nothing else running) passed with SIGNOFF OPEN, every failing item on the pending list, and SIGNOFF PASS for the core configuration, in 2,387 s of wall time and 13,122 s (219 CPU minutes) of user and system time, both over the aims of 1,800 s and 180 CPU minutes. The spec check took 1,816 s and the three planted faults 555 s, since signoff ran the fault of the model bench two corners at a time, each about 300 s. Its CPU times, with up to twelve ngspice processes on the eight cores in the first half of the run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - typical
+     - slow
+     - fast
+   * - chan: chan_run
+     - 1,434 s
+     - 1,463 s
+     - 1,461 s
+   * - chan: model_int, model_cmp, model_qc, model_leak, ota, chan_qc, chan_pd
+     - 277 s, 26 s, 57 s, 15 s, 9 s, 10 s, 80 s
+     - 262 s, 28 s, 53 s, 17 s, 9 s, 11 s, 73 s
+     - 297 s, 28 s, 55 s, 14 s, 7 s, 9 s, 76 s
+   * - model: model_int, model_cmp, model_qc, model_leak, chan_qc, ota
+     - 335 s, 29 s, 56 s, 14 s, 9 s, 8 s
+     - 334 s, 32 s, 54 s, 14 s, 8 s, 8 s
+     - 372 s, 30 s, 58 s, 14 s, 11 s, 8 s
+   * - rate40: overrange, enable, chan_qc (typical only)
+     - 1,316 s, 1,040 s, 8 s
+     - 
+     - 
+
+Every deck took 20% to 35% more CPU than in the runs of commit 31355aa above, where at most ten processes shared the machine, so the load, and not the decks, sets the difference. chan_run held about 70% of a core over the first twenty minutes and set the length of the spec check. From commit cd938df, ``.ci/run`` runs signoff at niceness 19 and the benches return chan_run, overrange and enable to niceness 0, so that these five decks keep a core each while the other runs share the remaining three.
+
 Packet gain against spacing
 ---------------------------
 
@@ -279,7 +310,9 @@ model_int reads the charge of a code-1 packet against one with no predecessor in
 
 The two tolerances agree to 1e-4 but for 100 ns at fast (2.4e-4) and 20 ns at slow (1.2e-3), so the gains are known to about 1e-4, and a deviation of the nonlinearity sweep of that size moves nonlinearity_pct by about 0.1%. At slow a packet 20 ns after the one before carries 6.4% less charge than an isolated one, while every spacing from 30 ns up is within 1e-4. The first cut of the deck set each isolated packet's sign 8 ns before it, and a sign change moves the bottom plates as a precharge does, so the reference was itself a packet shortly after a disturbance; the sign is now set 300 ns or more before each isolated packet.
 
-With the planted fault tests/faults/injector_vcm_switch_long.patch (the vcm switch of bit 0 2.4 um long), the model bench at slow in a copy of commit 31355aa with the patch and ``make layout`` gave packet gains of 0.280, 0.825 and 0.996 at 20, 30 and 50 ns and nonlinearity_pct 22.67% (up, 2.89% down), against the 0.5% limit, and finished without error in 318 s of wall time at two workers.
+With the planted fault tests/faults/injector_vcm_switch_long.patch (the vcm switch of bit 0 2.4 um long), the model bench at slow in a copy of commit 31355aa with the patch and ``make layout`` gave packet gains of 0.280, 0.825 and 0.996 at 20, 30 and 50 ns and nonlinearity_pct 22.67% (up, 2.89% down), against the 0.5% limit, and finished without error in 318 s of wall time at two workers. In the CI run of commit 7b026da signoff caught it at every corner: 39.7%, 22.7% and 44.3% at typical, slow and fast.
+
+Before the sweep points were corrected by the integrator residue, each point carried up to one packet of residue over its 2,500 strobes, about 0.04% of the reading, and the fit spread it over the other points: at slow the CI runs of commits 3386222 and 0bb8e65 gave 0.052% and 0.002% for nonlinearity_pct, because the 1 uA point moved by 0.006%. With the correction, the block runs of the typical corner of commit 72fea92 gave 0.0017% against 0.017% before. The sweep then ran the up sign only, against a packet table normalised to 100 ns.
 
 Mode decks at slow and fast
 ---------------------------

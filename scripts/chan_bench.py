@@ -19,7 +19,7 @@ import modesmeas
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # longest first, since the decks share a few workers
 BENCHES = {
-    "chan": ("chan_run", "model_int", "model_cmp", "chan_pd", "model_qc", "model_leak", "ota"),
+    "chan": ("chan_run", "model_int", "model_int_groups", "chan_pd", "model_qc", "model_cmp", "model_leak", "ota"),
     "rate40": ("overrange", "enable"),
 }
 SCALE = "chan_qc"
@@ -96,8 +96,8 @@ def deck(part, header, netlist, stdcells):
 
 
 def workers():
-    """Decks a bench runs at once. signoff keeps eight runs going and starts the three chan runs and
-    rate40 first, so each takes a quarter of the cores it may use (nproc); KAOFLUX_WORKERS overrides it."""
+    """Decks a bench runs at once. signoff keeps about a run a core going and starts the three chan runs
+    and rate40 first, so each takes a quarter of the cores it may use (nproc); KAOFLUX_WORKERS overrides it."""
     given = os.environ.get("KAOFLUX_WORKERS")
     if given is not None:
         if not given.isdigit() or int(given) < 1:

@@ -11,7 +11,7 @@ import chan_bench
 import chanmeas
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BLOCKS = ("model_int", "model_cmp", "model_qc", "model_leak", "chan_qc", "ota")
+BLOCKS = ("model_int", "model_int_groups", "model_cmp", "model_qc", "model_leak", "chan_qc", "ota")
 SOURCES = ("model/kf_run.sv", "model/kf_channel.sv", "rtl/kf_ctrl.sv")
 SWEEP_NA = (10, 19.3, 37.3, 72, 139, 268, 518, 1000)
 SWEEP_STROBES = 2500
@@ -52,7 +52,7 @@ def parameters(figures, corner_vdd):
     for code in range(1, 8):
         p[f"qc_up_{code}"] = need(figures, "model_qc", f"qc_up_{code}_ff") * 1e-15
         p[f"qc_dn_{code}"] = need(figures, "model_qc", f"qc_dn_{code}_ff") * 1e-15
-    gains = packet_gains(figures.get("model_int", {}))
+    gains = packet_gains(dict(figures.get("model_int", {}), **figures.get("model_int_groups", {})))
     for index, spacing in enumerate(sorted(gains), start=1):
         p[f"packet_spacing_{index}"] = spacing * 1e-9
         p[f"packet_gain_{index}"] = gains[spacing]
@@ -63,8 +63,8 @@ def parameters(figures, corner_vdd):
 def packet_gains(steps):
     """Charge of one packet against an isolated one, by its spacing from the one before, both signs averaged.
 
-    model_int reads packets 500, 200 and 100 ns apart one by one. At 50, 30 and 20 ns it reads a group:
-    a lead packet 100 ns after one of its sign, then BURST_PACKETS more at the spacing.
+    model_int reads packets 500, 200 and 100 ns apart one by one. At 50, 30 and 20 ns model_int_groups
+    reads a group: a lead packet 100 ns after one of its sign, then BURST_PACKETS more at the spacing.
     """
     figures = {"model_int": steps}
     gains = {spacing: [] for spacing in SINGLE_NS + BURST_NS}
@@ -244,12 +244,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--measure-only", action="store_true", help="read the block runs of an earlier run")
-    parser.add_argument("--gains-of", metavar="LOG", help="print the packet gains of one model_int log and stop")
+    parser.add_argument("--gains-of", nargs=2, metavar=("MODEL_INT_LOG", "GROUPS_LOG"),
+                        help="print the packet gains of a model_int and a model_int_groups log and stop")
     args = parser.parse_args(argv)
     if args.gains_of:
         try:
-            with open(args.gains_of) as handle:
-                gains = packet_gains(chan_bench.printed(handle.read()))
+            steps = {}
+            for path in args.gains_of:
+                with open(path) as handle:
+                    steps.update(chan_bench.printed(handle.read()))
+            gains = packet_gains(steps)
         except (ModelError, chan_bench.BenchError, OSError) as error:
             print(f"model_bench: {error}", file=sys.stderr)
             return 1

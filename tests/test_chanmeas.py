@@ -269,6 +269,7 @@ class TwoDecks(unittest.TestCase):
         """Block-deck logs of an ideal integrator, as the decks print them."""
         blocks = {
             "model_int": {"vreset_mv": 0.0},
+            "model_int_groups": {},
             "model_cmp": {"cmp_offset_mv": 0.0, "cmp_delay_ps": 100.0},
             "model_qc": {f"qc_{sign}_{code}_ff": 50.0 * code for sign in ("up", "dn") for code in range(1, 8)},
             "model_leak": {"leak_lo_pa": 0.0, "leak_mid_pa": 0.0, "leak_hi_pa": 0.0},
@@ -280,7 +281,7 @@ class TwoDecks(unittest.TestCase):
             for name in ("iso", "500ns", "200ns", "100ns"):
                 blocks["model_int"][f"step_{sign}_{name}_mv"] = polarity * 25.0
             for spacing in (50, 30, 20):
-                blocks["model_int"][f"burst_{sign}_{spacing}ns_mv"] = polarity * 125.0
+                blocks["model_int_groups"][f"burst_{sign}_{spacing}ns_mv"] = polarity * 125.0
         for part, figures in blocks.items():
             if part == skip:
                 continue

@@ -50,25 +50,19 @@ class Parsing(unittest.TestCase):
         with self.assertRaises(model_bench.ModelError):
             model_bench.sweep_rate("".join(f"up {t:.9e} 0.55\n" for t in times[:100]), 2e-12, 50e-15)
 
-    def test_sweep_rate_down_strobes(self):
-        # vout 25 mV lower at the last down strobe is one packet counted ahead of the input
+    def test_sweep_rate_residue_sign(self):
+        # vout 25 mV further in the direction of the packets at the last strobe is one 50 fC packet on
+        # 2 pF counted ahead of the input; 25 mV against it is one packet behind
         times = [2e-6 + k * 50e-9 for k in range(model_bench.SWEEP_STROBES + 1)]
         span = times[-1] - times[0]
-        for end, packets in ((0.825, len(times) - 2), (0.875, len(times))):
-            levels = [0.85] * (len(times) - 1) + [end]
-            output = "".join(f"dn {t:.9e} {v}\n" for t, v in zip(times, levels))
-            self.assertAlmostEqual(model_bench.sweep_rate(output, 2e-12, 50e-15, "dn"), packets / span, delta=20.0)
+        for kind, level, step in (("up", 0.55, 0.025), ("dn", 0.85, -0.025)):
+            for end, packets in ((level + step, len(times) - 2), (level - step, len(times))):
+                levels = [level] * (len(times) - 1) + [end]
+                output = "".join(f"{kind} {t:.9e} {v}\n" for t, v in zip(times, levels))
+                rate = model_bench.sweep_rate(output, 2e-12, 50e-15, kind)
+                self.assertAlmostEqual(rate, packets / span, delta=20.0)
         with self.assertRaises(model_bench.ModelError):
             model_bench.sweep_rate(output, 2e-12, 50e-15, "up")
-
-    def test_sweep_rate_residue_sign(self):
-        # vout 25 mV higher at the last strobe is one 50 fC packet on 2 pF counted ahead of the input
-        times = [2e-6 + k * 50e-9 for k in range(model_bench.SWEEP_STROBES + 1)]
-        span = times[-1] - times[0]
-        for end, packets in ((0.575, len(times) - 2), (0.525, len(times))):
-            levels = [0.55] * (len(times) - 1) + [end]
-            output = "".join(f"up {t:.9e} {v}\n" for t, v in zip(times, levels))
-            self.assertAlmostEqual(model_bench.sweep_rate(output, 2e-12, 50e-15), packets / span, delta=20.0)
 
     def test_rows_read_and_garbled_rows_fail(self):
         table = model_bench.model_table("row 0 x x 0.8\nrow 2e-7 1 0 0.7\nnoise\n", 1e-6, 1e-7)
@@ -138,7 +132,9 @@ class Parameters(unittest.TestCase):
         return {
             "chan_qc": {"cint_pf": 2.0},
             "ota": {"gain_mid_db": 80.0},
-            "model_int": dict(gains, vreset_mv=0.5),
+            "model_int": dict({name: value for name, value in gains.items() if name.startswith("step_")},
+                              vreset_mv=0.5),
+            "model_int_groups": {name: value for name, value in gains.items() if name.startswith("burst_")},
             "model_leak": {"leak_lo_pa": -300.0, "leak_mid_pa": -500.0, "leak_hi_pa": -700.0},
             "model_cmp": {"cmp_offset_mv": 1.0, "cmp_delay_ps": 400.0},
             "model_qc": qc,

@@ -106,8 +106,12 @@ scripts/logic_bench.py builds and runs both in its work folder and prints `failu
 
 | row | figure | limit | value | run |
 |---|---|---|---|---|
-| logic_bench | logic.failures | 0 max | 0 | `signoff sim signoff/kaoflux.toml logic`, commit 2d9c791 |
+| logic_bench | logic.failures | 0 max | 0 | CI run of commit 7b026da |
 | logic_reset | logic.unknown_outputs | 0 max | 0 | the same run |
+| model_agreement | chan.model_agreement_pct | -1 to 1 | 0.046, 0.230, 0.063 (typical, slow, fast) | the same run |
+| nonlinearity | model.nonlinearity_pct | 0.5 max | 0.070, 0.044, 0.099 | the same run |
+
+With csel[1] forced to 0 in a copy of kf_ctrl.sv the logic bench gives failures = 6, all from the qsel 2 and qsel 7 checks. With the planted fault tests/faults/injector_vcm_switch_long.patch the same run gave nonlinearity_pct 39.7%, 22.7% and 44.3% at typical, slow and fast, and packet gains of 0.999, 0.996 and 0.998 at 50 ns.
 
 ## Parameters from the block runs
 
