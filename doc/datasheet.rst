@@ -109,131 +109,131 @@ Figures
      - 0.164%
      - 0.149%
      - 0.081%
-     - extracted core, CI of 7b026da
+     - extracted core, CI of 072d798
    * - Rate error at +1 uA, 40 up strobes (chan)
      - -0.074%
      - -0.218%
      - -0.120%
-     - extracted core, CI of 7b026da
+     - extracted core, CI of 072d798
    * - Rate error at -1 uA, down strobes (chan)
      - 0.080%
      - 0.218%
      - 0.204%
-     - extracted core, CI of 7b026da
+     - extracted core, CI of 072d798
    * - Rate error at 2 uA, 40 MHz (rate40, end of overrange)
      - -0.141%
      - -0.028%
      - -0.401%
-     - extracted core; typical CI of 7b026da, slow and fast make modes-corners at 5bb9e52 (its own deck then)
+     - extracted core; typical CI of 072d798, slow and fast make modes-corners at 5bb9e52 (its own deck then)
    * - Wake-up, en to the first valid count (chan)
      - 1.159 us
      - 1.200 us
      - 1.129 us
-     - extracted core, CI of 7b026da
+     - extracted core, CI of 072d798
    * - Active supply current at 20 MHz (chan)
      - 0.767 mA
      - 
      - 
-     - extracted core, CI of 7b026da
+     - extracted core, CI of 072d798
    * - Power-down current, vdd and reference pins (chan)
      - 15.4 nA
      - 3.6 nA
      - 142.1 nA
-     - extracted core, CI of 7b026da
+     - extracted core, CI of 072d798
    * - Packet charge, code 1 up and down (chan_qc)
      - 50.04 fC, 50.01 fC
      - 54.88 fC, 54.90 fC
      - 45.17 fC, 45.17 fC
-     - extracted core, CI of 7b026da
+     - extracted core, CI of 072d798
    * - Asymmetry at code 1 (asym)
      - 0.177%
      - 0.068%
      - 0.339%
-     - extracted core, CI of 7b026da
+     - extracted core, CI of 072d798
    * - Asymmetry, 10 mismatch samples a corner (asym)
      - -0.87% to 0.67% over the 30 samples
      - 
      - 
-     - extracted core, CI of 7b026da
+     - extracted core, CI of 072d798
    * - Worst packet charge, codes 1 to 7 (qc)
      - -0.84%
      - -1.07%
      - -0.79%
-     - extracted core, CI of 7b026da
+     - extracted core, CI of 072d798
    * - Phase margin, integrator loop (pm)
      - 64.4 deg
      - 68.6 deg
      - 62.4 deg
-     - extracted core, CI of 7b026da
+     - extracted core, CI of 072d798
    * - Phase margin, reset loop (pm)
      - 63.0 deg
      - 67.2 deg
      - 60.0 deg
-     - extracted core, CI of 7b026da
+     - extracted core, CI of 072d798
    * - Least OTA gain over 0.5 V to 0.9 V (ota)
      - 80.2 dB
      - 79.6 dB
      - 68.9 dB
-     - kf_ota and Cint, CI of 7b026da
+     - kf_ota and Cint, CI of 072d798
    * - Bias start from zero current (startup)
      - 0.089 us
      - 0.097 us
      - 0.086 us
-     - kf_bias, CI of 7b026da
+     - kf_bias, CI of 072d798
    * - Model against transistors at +1 uA, 40 up strobes (chan)
      - 0.046%
-     - 0.230%
-     - 0.063%
-     - model and extracted core, CI of 7b026da
+     - 0.231%
+     - 0.062%
+     - model and extracted core, CI of 072d798
    * - Model nonlinearity, 10 nA to 1 uA, residue corrected, worse sign (model)
      - 0.070%
-     - 0.044%
-     - 0.099%
-     - model, CI of 7b026da
+     - 0.035%
+     - 0.104%
+     - model, CI of 072d798
    * - Packet gain 20 ns and 50 ns after the previous packet (model)
      - 0.99994, 0.99993
-     - 0.936, 1.00005
-     - 1.00011, 1.00010
-     - extracted core, CI of 7b026da
+     - 0.936, 1.00004
+     - 1.00012, 1.00011
+     - extracted core, CI of 072d798
    * - Summing-node leakage, mean over the window (model_leak)
      - 68 pA
      - 33 pA
      - 463 pA
-     - extracted core, CI of 7b026da
+     - extracted core, CI of 072d798
    * - Core area (make layout)
      - 31,395 um2
      - 
      - 
-     - drawn core, CI of 7b026da
+     - drawn core, CI of 072d798
 
 The packet charge of a code-7 up packet at slow misses its 1% limit and stands in ``signoff/pending``, with the best figure of its attempts in doc/notes/injector-extracted-timing.md. The mode decks are described under Overrange and mode changes below.
 
 .. image:: plots/qc_codes.png
 
-The packet charge error of the qc bench at codes 1, 2, 4 and 7, up and down, against 50 fC a unit scaled by the corner's cap_cmim, with the 1% limits. scripts/plot_qc.py drew it (``make plots``) from the qc bench of the CI run of commit 7b026da.
+The packet charge error of the qc bench at codes 1, 2, 4 and 7, up and down, against 50 fC a unit scaled by the corner's cap_cmim, with the 1% limits. scripts/plot_qc.py drew it (``make plots``) from the qc bench of the CI run of commit 072d798.
 
 .. image:: plots/loop_gain.png
 
-The loop gain of the pm bench at each corner, with the integrator loop in the dump (solid) and precharge (dashed) configurations and the reset loop (dotted). The phase is drawn plus 180 deg, so it reads as margin, and the dots mark the unity-gain frequency and phase margin that the deck prints. scripts/plot_loop.py drew it (``make plots``) from the pm bench of the CI run of commit 7b026da.
+The loop gain of the pm bench at each corner, with the integrator loop in the dump (solid) and precharge (dashed) configurations and the reset loop (dotted). The phase is drawn plus 180 deg, so it reads as margin, and the dots mark the unity-gain frequency and phase margin that the deck prints. scripts/plot_loop.py drew it (``make plots``) from the pm bench of the CI run of commit 072d798.
 
 The rate error is f Qc / I - 1 over the last 40 up strobes (or all down strobes after the first), with I measured in the coil branch and the input charge corrected by Cint times the change of vout over the same interval. Qc and Cint come from chan_qc, a kf_core of the same netlist beside each whole-channel deck, whose summing node is held at vcm by a metered source with vout held at the same level and its OTA powered. Qc is the mean of one up and one down packet. The count error is the signed strobe count times Qc against the signed coil charge from the first to the last strobe, corrected the same way, over the gross coil charge. The power-down figure is the sum of the magnitudes of the currents into vdd and every reference pin with en low, no input and the clock running, averaged over 200 ns of a run that starts from the power-down operating point, which is the state a long power-down settles to. Wake-up is the time from en rising to the first strobe whose interval to the next lies within one clock period of Qc/I.
 
-The model's agreement is its residue-corrected rate error over the 40 up strobes of chan_run at +1 uA less that of the transistor channel, both against the Qc and Cint of chan_qc. chan runs the model's block decks beside chan_run and runs the model on the same input, enable time and clock phase up to the reversal. The sweep runs both signs, each with its own code-1 Qc, and its points are corrected by the integrator residue in the same way. The row takes the worse of the two signs. The model gives each packet a gain by its spacing from the one before, read by model_int against a packet with no predecessor in 1 us. The summing-node leakage sets the fitted offset of the model (about -10 kHz for up and +10 kHz for down at fast, 4.6% of the reading at 10 nA), which the gain-and-offset fit takes out of the nonlinearity. doc/notes/model-design.md gives the model's equations and where each parameter comes from.
+The model's agreement is its residue-corrected rate error over the 40 up strobes of chan_run at +1 uA less that of the transistor channel, both against the Qc and Cint of chan_qc. chan runs the model's block decks beside chan_run and runs the model on the same input, enable time and clock phase up to the reversal. The sweep runs both signs, each with its own code-1 Qc, and its points are corrected by the integrator residue in the same way. The row takes the worse of the two signs. The model gives each packet a gain by its spacing from the one before, read by model_int and model_int_groups against a packet with no predecessor in 1 us. The summing-node leakage sets the fitted offset of the model (about -10 kHz for up and +10 kHz for down at fast, 4.6% of the reading at 10 nA), which the gain-and-offset fit takes out of the nonlinearity. doc/notes/model-design.md gives the model's equations and where each parameter comes from.
 
 .. image:: plots/rate_sweep.png
 
-The model's up count rate against the input from 10 nA to 1 uA at each corner, and the deviation of each point of both signs from its sign's fitted gain and offset in % of reading. scripts/plot_rate.py drew it (``make plots``) from the model bench of the CI run of commit 7b026da. The fitted offset takes out the summing-node leakage. The largest deviations are at 10 nA, where the fitted offset weighs most: 0.07% above the fit at typical and 0.10% under it at fast. They follow from deviations of about 1e-4 of the packet gains at 50 ns and 100 ns, the resolution of model_int (doc/runs.rst), since the 1 uA point has the most leverage on the fit.
+The model's up count rate against the input from 10 nA to 1 uA at each corner, and the deviation of each point of both signs from its sign's fitted gain and offset in % of reading. scripts/plot_rate.py drew it (``make plots``) from the model bench of the CI run of commit 072d798. The fitted offset takes out the summing-node leakage. The largest deviations are at 10 nA, where the fitted offset weighs most: 0.07% above the fit at typical and 0.10% under it at fast. They follow from deviations of about 1e-4 of the packet gains at 50 ns and 100 ns, the resolution of model_int (doc/runs.rst), since the 1 uA point has the most leverage on the fit.
 
 .. image:: plots/chan_typical.png
 
-The plot shows vout of chan_run at the typical corner on the extracted core, with the window thresholds and the strobes: power-down, the reset after en rises, 48 up strobes at +1 uA, the last at the reversal, which the up rate leaves out, and 13 down strobes after the input reverses to -1 uA at 3.6 us. scripts/plot_chan.py drew it from chan at the typical corner of the CI run of commit 7b026da.
+The plot shows vout of chan_run at the typical corner on the extracted core, with the window thresholds and the strobes: power-down, the reset after en rises, 48 up strobes at +1 uA, the last at the reversal, which the up rate leaves out, and 13 down strobes after the input reverses to -1 uA at 3.6 us. scripts/plot_chan.py drew it from chan at the typical corner of the CI run of commit 072d798.
 
 Overrange and mode changes
 --------------------------
 
 Above full scale the channel fires a packet on every second clock, 50 MHz, and vout runs outside the window while the excess charge is held on Cint. Once the input falls back in range, the held charge is counted out at up to 50 MHz, so no packet is lost in the residue-corrected count. en is sampled by a synchroniser that needs two equal samples, so a pulse of en shorter than a clock, high or low, changes nothing. When en falls during a dump the dump and its strobe end normally, no strobe follows while en is low, and the next wake-up is a full one. qsel is read at wake-up only, and qsel = 0 counts as code 1.
 
-The figures are from the overrange and enable decks of the rate40 bench on the whole channel with the extracted core: typical in the CI run of commit 7b026da, slow and fast in ``make modes-corners`` at commit 5bb9e52, outside CI, when the 2 uA rate had a deck of its own and overrange ended at 2.5 us. The code figures are the residue-corrected packet charge over 50 fC, so they follow the corner's cap_cmim.
+The figures are from the overrange and enable decks of the rate40 bench on the whole channel with the extracted core: typical in the CI run of commit 072d798, slow and fast in ``make modes-corners`` at commit 5bb9e52, outside CI, when the 2 uA rate had a deck of its own and overrange ended at 2.5 us. The code figures are the residue-corrected packet charge over 50 fC, so they follow the corner's cap_cmim.
 
 .. list-table::
    :header-rows: 1
@@ -330,7 +330,7 @@ The drawn core (layout/kf_core.py, picture from scripts/plot_layout.py): decoupl
 Conversion control
 ------------------
 
-kf_ctrl passes every check of the logic bench around the real-number model and leaves no output unknown after eight clocks with en low (CI of 7b026da). It runs at 100 MHz through the kit's stock OpenROAD flow with no routing or antenna violation, 3.235 ns of setup slack and 0.125 ns of hold slack over the slow and fast Liberty with a 5% derate (same run). doc/notes/model-design.md lists the checks.
+kf_ctrl passes every check of the logic bench around the real-number model and leaves no output unknown after eight clocks with en low (CI of 072d798). It runs at 100 MHz through the kit's stock OpenROAD flow with no routing or antenna violation, 3.235 ns of setup slack and 0.125 ns of hold slack over the slow and fast Liberty with a 5% derate (same run). doc/notes/model-design.md lists the checks.
 
 Not yet shown
 -------------

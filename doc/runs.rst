@@ -250,6 +250,64 @@ The clean-clone CI run of commit 7b026da (``CI=true`` with an empty HOME, nothin
 
 Every deck took 20% to 35% more CPU than in the runs of commit 31355aa above, where at most ten processes shared the machine, so the load, and not the decks, sets the difference. chan_run held about 70% of a core over the first twenty minutes and set the length of the spec check. From commit cd938df, ``.ci/run`` runs signoff at niceness 19 and the benches return chan_run, overrange and enable to niceness 0, so that these five decks keep a core each while the other runs share the remaining three.
 
+The clean-clone CI run of commit cd938df, with that change, passed in 1,986 s of wall time and 11,615 s (194 CPU minutes), with every figure of the run of commit 7b026da to the printed digits. The spec check took 1,385 s, and the five lead decks held a core each (chan_run 1,193 s, 1,183 s and 1,222 s, overrange 1,076 s, enable 845 s). The faults took 583 s: signoff gives each of the three planted faults its cores over the number of faults, two here, so the model fault ran its three corners two at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck (CI of cd938df)
+     - typical
+     - slow
+     - fast
+   * - chan: chan_run
+     - 1,193 s
+     - 1,183 s
+     - 1,222 s
+   * - chan: model_int, model_cmp, model_qc, model_leak, ota, chan_qc, chan_pd
+     - 288 s, 26 s, 43 s, 12 s, 7 s, 8 s, 68 s
+     - 281 s, 28 s, 43 s, 11 s, 7 s, 8 s, 62 s
+     - 311 s, 27 s, 44 s, 11 s, 6 s, 7 s, 67 s
+   * - model: model_int, model_cmp, model_qc, model_leak, chan_qc, ota
+     - 288 s, 27 s, 43 s, 12 s, 8 s, 8 s
+     - 281 s, 30 s, 41 s, 12 s, 8 s, 7 s
+     - 301 s, 27 s, 45 s, 11 s, 8 s, 5 s
+   * - rate40: overrange, enable, chan_qc (typical only)
+     - 1,076 s, 845 s, 8 s
+     - 
+     - 
+
+From commit 072d798 model_int is two decks that run side by side, its single packets (3.0 us) and its groups (2.3 us, model_int_groups), so the model bench takes about 220 s a corner, and ``.ci/run`` gives signoff one core more than nproc, so the model fault gets three cores and runs its corners at once.
+
+The clean-clone CI run of commit 072d798 passed in 1,744 s of wall time, within the 1,800 s aim, and 13,136 s (219 CPU minutes), over the 180-minute aim. The spec check took 1,485 s and the three planted faults 242 s, the model fault's three corners at once. Every figure but the model's came out as in the run of commit 7b026da to the printed digits. model_agreement_pct is 0.046%, 0.231% and 0.062% and nonlinearity_pct 0.070%, 0.035% and 0.104% (typical, slow, fast). The ninth run that signoff keeps going loads the machine more, and the lead decks took about 10% more CPU than in the run of commit cd938df:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck (CI of 072d798)
+     - typical
+     - slow
+     - fast
+   * - chan: chan_run
+     - 1,327 s
+     - 1,330 s
+     - 1,346 s
+   * - chan: model_int, model_int_groups, model_cmp, model_qc, model_leak, ota, chan_qc, chan_pd
+     - 171 s, 158 s, 33 s, 52 s, 14 s, 9 s, 10 s, 85 s
+     - 166 s, 153 s, 34 s, 50 s, 14 s, 8 s, 9 s, 80 s
+     - 184 s, 172 s, 34 s, 53 s, 13 s, 8 s, 10 s, 79 s
+   * - model: model_int, model_int_groups, model_cmp, model_qc, model_leak, chan_qc, ota
+     - 184 s, 167 s, 32 s, 48 s, 12 s, 7 s, 9 s
+     - 183 s, 169 s, 37 s, 47 s, 11 s, 9 s, 7 s
+     - 197 s, 181 s, 32 s, 53 s, 13 s, 10 s, 8 s
+   * - rate40: overrange, enable, chan_qc (typical only)
+     - 1,195 s, 910 s, 8 s
+     - 
+     - 
+
+The CPU time stays over its aim. The three chan_run decks and the two mode decks take about 6,000 s of CPU at a quiet machine and 20% more in a loaded run, model_int runs nine times (chan, the model bench and its fault at three corners, about 330 s each with its groups), and the 33 asym runs take about 1,000 s. The decks themselves hold no slack that was found: in single runs of the 5 us model_int at slow a 1 ns step limit took 251 s against 256 s at 0.5 ns and KLU saved 3%, KLU saved nothing on model_qc at typical, and a 0.5 ns limit with KLU moved the fast figure of asym by 0.011% (0.338% to 0.328%), so asym keeps its deck. ``ci-time`` stays in ``signoff/pending`` for the CPU time.
+
+The packet gains of this run are within 5e-5 of those of one deck of 5 us (commit 31355aa, above) but for 20 ns at slow (0.93619 against 0.93614) and 30 ns at slow (1.00011 against 1.00007). ``make gains-tight`` was run on the single deck at commit 31355aa and not again on the two decks.
+
 Packet gain against spacing
 ---------------------------
 

@@ -23,37 +23,37 @@ Both packet signs use one binary-weighted cap_cmim Cinj array and one reference 
 
 kf_core (kf_ota, Cint, the reset switch and kf_injector) is drawn by layout/kf_core.py, is DRC and LVS clean, and every bench that holds it simulates its extracted netlist (signoff/kaoflux.toml lists it with its layout). kf_bias, kf_comparator, kf_io and the synthesised kf_ctrl are simulated from their schematics with junction areas and estimated wire loads, as the kit's transistors, in ngspice 45. The model rows come from the real-number model model/kf_channel.sv, run in Icarus (chan) and Verilator (the model bench's sweep) on parameters that each bench takes from its own block runs at the same corner. The column "netlist, run" says what each figure saw.
 
-Every figure below is from the clean-clone CI run of commit 7b026da (`CI=true` with an empty HOME, 2,387 s, SIGNOFF OPEN), read from its run folders, unless the row names another run. The slow and fast figures of the mode rows and of count_rate_2uA are from `make modes-corners` at commit 5bb9e52, outside CI, when the 2 uA rate had a deck of its own. A row marked pending is in `signoff/pending`.
+Every figure below is from the clean-clone CI run of commit 072d798 (`CI=true` with an empty HOME, 1,744 s, SIGNOFF OPEN), read from its run folders, unless the row names another run. The slow and fast figures of the mode rows and of count_rate_2uA are from `make modes-corners` at commit 5bb9e52, outside CI, when the 2 uA rate had a deck of its own. A row marked pending is in `signoff/pending`.
 
 | row | figure (bench) | limit | typical | slow | fast | netlist, run |
 |---|---|---|---|---|---|---|
-| function_typical, function_corners | count error over 47 up and 13 down strobes at typical, % (chan) | -1 to 1 | 0.164 | 0.149 | 0.081 | extracted core, CI of 7b026da |
-| count_rate_1uA | rate error over 40 up strobes at 1 uA, % (chan) | -1 to 1 | -0.074 | -0.218 | -0.120 | extracted core, CI of 7b026da |
-| count_rate_down, count_rate_sign_difference | down rate error, down less up, % (chan) | -1 to 1 | 0.080, 0.155 | 0.218, 0.437 | 0.204, 0.324 | extracted core, CI of 7b026da |
-| wake_up | en to the first valid count, us (chan) | 2 max | 1.159 | 1.200 | 1.129 | extracted core, CI of 7b026da |
-| active_current | vdd while counting at 20 MHz, mA (chan) | 0.9 max, typical | 0.767 | | | extracted core, CI of 7b026da |
-| powerdown_current | vdd and reference pins, en low, settled, nA (chan) | 200 max, fast | 15.4 | 3.6 | 142.1 | extracted core, CI of 7b026da |
-| powerdown_vdda_off (own row) | vdda over the power-down run, mV (chan) | 50 max | 6.1 | **92.9** | 3.5 | extracted core, CI of 7b026da; slow pending |
-| mode rows (overrange, enable) | no input 0 strobes; 50.0 MHz above full scale; count error after it, %; code at qsel 0, code held while counting, code 2 at the next wake-up; strobe when en falls, ns; no strobe while en is low; no wake on a 5 ns pulse; wake-up again, us; no reset on a 5 ns low pulse (rate40) | see signoff/kaoflux.toml | all met: 0, 50.0, 0.169, 1.001, 1.001, 1.999, 10.08, 0, 0, 1.152, 0 | **count error 1.646** (pending), others met: 0, 50.0, 1.100, 1.100, 2.200, 10.12, 0, 0, 1.193, 0 | all met: 0, 50.0, 0.069, 0.904, 0.904, 1.805, 10.06, 0, 0, 1.122, 0 | extracted core; typical CI of 7b026da, slow and fast `make modes-corners` at 5bb9e52 |
-| asymmetry | up against down packet at code 1, % (asym) | -1 to 1 | 0.177 | 0.068 | 0.339 | extracted core, CI of 7b026da |
-| asymmetry_mismatch | the same, 10 fixed-seed samples at each corner, % (asym) | -1 to 1 | -0.87 to 0.67 over the 30 samples | | | extracted core, CI of 7b026da |
-| packet_charge_code1_up to _code7_down | packet charge against 50 fC times the code, worst of eight, % (qc) | -1 to 1 | -0.836 | **-1.067** (code 7 up) | -0.787 | extracted core, CI of 7b026da; code 7 up at slow is pending |
-| phase_margin | integrator loop, dump and precharge, deg (pm) | 55 min | 64.4 | 68.6 | 62.4 | extracted core, CI of 7b026da |
-| phase_margin_reset | OTA in the wake-up reset, deg (pm) | 45 min | 63.0 | 67.2 | 60.0 | extracted core, CI of 7b026da |
-| phase_margin (core configuration) | the drawn core alone, bias at 0.85 to 1.15 times kf_bias's, deg (pm_core) | 55 min | met at every corner | | | extracted core, CI of 7b026da (`signoff run signoff/core.toml`) |
-| ota_gain_window and three crossing rows | least OTA gain over vout 0.5 V to 0.9 V, dB (ota) | 60 min | 80.2 | 79.6 | 68.9 | kf_ota and Cint, CI of 7b026da; 73.0, 64.4 and 82.3 dB at the crossings |
-| bias_startup | start from zero current, and after release, us (startup) | 1 max | 0.089 | 0.097 | 0.086 | schematic (kf_bias), CI of 7b026da |
+| function_typical, function_corners | count error over 47 up and 13 down strobes at typical, % (chan) | -1 to 1 | 0.164 | 0.149 | 0.081 | extracted core, CI of 072d798 |
+| count_rate_1uA | rate error over 40 up strobes at 1 uA, % (chan) | -1 to 1 | -0.074 | -0.218 | -0.120 | extracted core, CI of 072d798 |
+| count_rate_down, count_rate_sign_difference | down rate error, down less up, % (chan) | -1 to 1 | 0.080, 0.155 | 0.218, 0.437 | 0.204, 0.324 | extracted core, CI of 072d798 |
+| wake_up | en to the first valid count, us (chan) | 2 max | 1.159 | 1.200 | 1.129 | extracted core, CI of 072d798 |
+| active_current | vdd while counting at 20 MHz, mA (chan) | 0.9 max, typical | 0.767 | | | extracted core, CI of 072d798 |
+| powerdown_current | vdd and reference pins, en low, settled, nA (chan) | 200 max, fast | 15.4 | 3.6 | 142.1 | extracted core, CI of 072d798 |
+| powerdown_vdda_off (own row) | vdda over the power-down run, mV (chan) | 50 max | 6.1 | **92.9** | 3.5 | extracted core, CI of 072d798; slow pending |
+| mode rows (overrange, enable) | no input 0 strobes; 50.0 MHz above full scale; count error after it, %; code at qsel 0, code held while counting, code 2 at the next wake-up; strobe when en falls, ns; no strobe while en is low; no wake on a 5 ns pulse; wake-up again, us; no reset on a 5 ns low pulse (rate40) | see signoff/kaoflux.toml | all met: 0, 50.0, 0.169, 1.001, 1.001, 1.999, 10.08, 0, 0, 1.152, 0 | **count error 1.646** (pending), others met: 0, 50.0, 1.100, 1.100, 2.200, 10.12, 0, 0, 1.193, 0 | all met: 0, 50.0, 0.069, 0.904, 0.904, 1.805, 10.06, 0, 0, 1.122, 0 | extracted core; typical CI of 072d798, slow and fast `make modes-corners` at 5bb9e52 |
+| asymmetry | up against down packet at code 1, % (asym) | -1 to 1 | 0.177 | 0.068 | 0.339 | extracted core, CI of 072d798 |
+| asymmetry_mismatch | the same, 10 fixed-seed samples at each corner, % (asym) | -1 to 1 | -0.87 to 0.67 over the 30 samples | | | extracted core, CI of 072d798 |
+| packet_charge_code1_up to _code7_down | packet charge against 50 fC times the code, worst of eight, % (qc) | -1 to 1 | -0.836 | **-1.067** (code 7 up) | -0.787 | extracted core, CI of 072d798; code 7 up at slow is pending |
+| phase_margin | integrator loop, dump and precharge, deg (pm) | 55 min | 64.4 | 68.6 | 62.4 | extracted core, CI of 072d798 |
+| phase_margin_reset | OTA in the wake-up reset, deg (pm) | 45 min | 63.0 | 67.2 | 60.0 | extracted core, CI of 072d798 |
+| phase_margin (core configuration) | the drawn core alone, bias at 0.85 to 1.15 times kf_bias's, deg (pm_core) | 55 min | met at every corner | | | extracted core, CI of 072d798 (`signoff run signoff/core.toml`) |
+| ota_gain_window and three crossing rows | least OTA gain over vout 0.5 V to 0.9 V, dB (ota) | 60 min | 80.2 | 79.6 | 68.9 | kf_ota and Cint, CI of 072d798; 73.0, 64.4 and 82.3 dB at the crossings |
+| bias_startup | start from zero current, and after release, us (startup) | 1 max | 0.089 | 0.097 | 0.086 | schematic (kf_bias), CI of 072d798 |
 | bias_start_during_ramp | core enabled during a 100 us ramp settles (startup) | 1 | 1 | 1 | 1 | as above |
-| count_rate_2uA (stretch) | rate error at 2 uA, 40 MHz, % (rate40, the last 40 strobes of overrange) | -1 to 1 | -0.141 | -0.028 | -0.401 | extracted core; typical CI of 7b026da, slow and fast `make modes-corners` at 5bb9e52 (its own deck) |
-| model_agreement | model rate error less transistor rate error at +1 uA over the 40 up strobes of chan_run, % (chan) | -1 to 1 | 0.046 | 0.230 | 0.063 | model on chan's block runs of the extracted core, against chan_run, CI of 7b026da |
-| nonlinearity | largest deviation from a fitted gain and offset, 10 nA to 1 uA, residue corrected, worse of the two signs, % of reading (model) | 0.5 max | 0.070 | 0.044 | 0.099 | model, CI of 7b026da; fitted Qc 50.04 / 50.01, 54.88 / 54.90 and 45.18 / 45.18 fC (up / down), offset -1.5 / 1.2, -0.5 / 0.7 and -10.0 / 10.5 kHz |
-| packet gain (model, no row) | charge of a code-1 packet 20 ns and 50 ns after the one before, against an isolated packet (model) | | 0.99994, 0.99993 | **0.936**, 1.00005 | 1.00011, 1.00010 | model_int on the extracted core, CI of 7b026da; the 20 ns figure at slow is review case D2 in `signoff/pending` |
-| logic_bench | failed checks of the logic bench around the model (logic) | 0 max | 0 | | | kf_ctrl RTL in Verilator, CI of 7b026da |
-| logic_reset | kf_ctrl outputs still unknown after 8 clocks with en low (logic) | 0 max | 0 | | | kf_ctrl RTL in Icarus, CI of 7b026da |
-| flow_violations | routing and antenna violations of kf_ctrl after the stock OpenROAD flow (flow) | 0 max | 0 | | | CI of 7b026da |
-| flow_setup_slack, flow_hold_slack | worst slack at 100 MHz with a 5% derate over the slow and fast Liberty, ns (flow) | 0 min | 3.235, 0.125 | | | CI of 7b026da |
+| count_rate_2uA (stretch) | rate error at 2 uA, 40 MHz, % (rate40, the last 40 strobes of overrange) | -1 to 1 | -0.141 | -0.028 | -0.401 | extracted core; typical CI of 072d798, slow and fast `make modes-corners` at 5bb9e52 (its own deck) |
+| model_agreement | model rate error less transistor rate error at +1 uA over the 40 up strobes of chan_run, % (chan) | -1 to 1 | 0.046 | 0.231 | 0.062 | model on chan's block runs of the extracted core, against chan_run, CI of 072d798 |
+| nonlinearity | largest deviation from a fitted gain and offset, 10 nA to 1 uA, residue corrected, worse of the two signs, % of reading (model) | 0.5 max | 0.070 | 0.035 | 0.104 | model, CI of 072d798; fitted Qc 50.04 / 50.01, 54.88 / 54.90 and 45.18 / 45.18 fC (up / down), offset -1.5 / 1.2, -0.5 / 0.7 and -10.0 / 10.5 kHz |
+| packet gain (model, no row) | charge of a code-1 packet 20 ns and 50 ns after the one before, against an isolated packet (model) | | 0.99994, 0.99993 | **0.936**, 1.00004 | 1.00012, 1.00011 | model_int and model_int_groups on the extracted core, CI of 072d798; the 20 ns figure at slow is review case D2 in `signoff/pending` |
+| logic_bench | failed checks of the logic bench around the model (logic) | 0 max | 0 | | | kf_ctrl RTL in Verilator, CI of 072d798 |
+| logic_reset | kf_ctrl outputs still unknown after 8 clocks with en low (logic) | 0 max | 0 | | | kf_ctrl RTL in Icarus, CI of 072d798 |
+| flow_violations | routing and antenna violations of kf_ctrl after the stock OpenROAD flow (flow) | 0 max | 0 | | | CI of 072d798 |
+| flow_setup_slack, flow_hold_slack | worst slack at 100 MHz with a 5% derate over the slow and fast Liberty, ns (flow) | 0 min | 3.235, 0.125 | | | CI of 072d798 |
 | noise (estimate, no row) | input current noise at 1 MHz, pA/rtHz; rms from 10 Hz to 10 MHz, nA; kT/C noise of a code-1 packet, e rms (noise) | none | 0.39, 6.7, 142 | 0.38, 6.7, 137 | 0.41, 6.9, 147 | an estimate from .noise on the extracted core held in precharge, since ngspice has no periodic noise analysis; `signoff sim signoff/kaoflux.toml noise` at commit 83167f8 (doc/runs.rst) |
-| core_area (reported) | bounding box of the drawn core, um2 | | 31,395 | | | `make layout`, CI of 7b026da |
+| core_area (reported) | bounding box of the drawn core, um2 | | 31,395 | | | `make layout`, CI of 072d798 |
 
 The planted faults tests/faults/no_bias_startup.patch (bias_startup), tests/faults/up_dn_swapped.patch (logic_bench), tests/faults/injector_vcm_switch_long.patch (nonlinearity, a vcm switch of bit 0 drawn 2.4 um long) and, in the core configuration, tests/faults/cinj_unit_wrong_bit.patch (LVS) were each caught in the same run. The noise estimate from .noise is in doc/datasheet.rst.
 
@@ -106,7 +106,7 @@ The project needs ngspice 45, Yosys with read_slang, Magic, Netgen, Icarus Veril
 | `make logic` | runs the logic bench around the model and the reset test of kf_ctrl |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges |
 | `make modes-corners` | runs rate40 (overrange, which ends on 40 strobes at 2 uA, and enable) at the slow and fast corners |
-| `make gains-tight` | runs model_int at reltol 1e-4 at every corner and prints the packet gains |
+| `make gains-tight` | runs model_int and model_int_groups at reltol 1e-4 at every corner and prints the packet gains |
 | `make plots RUN=...` | draws the datasheet's plots from the spec folder of a signoff run (needs matplotlib) |
 | `make converge` | runs chan at typical at the default tolerance and at reltol 1e-4 |
 | `make flow` | takes kf_ctrl through the stock OpenROAD flow at the slow and fast corners and prints its violations and worst slacks |

@@ -106,12 +106,12 @@ scripts/logic_bench.py builds and runs both in its work folder and prints `failu
 
 | row | figure | limit | value | run |
 |---|---|---|---|---|
-| logic_bench | logic.failures | 0 max | 0 | CI run of commit 7b026da |
+| logic_bench | logic.failures | 0 max | 0 | CI run of commit 072d798 |
 | logic_reset | logic.unknown_outputs | 0 max | 0 | the same run |
-| model_agreement | chan.model_agreement_pct | -1 to 1 | 0.046, 0.230, 0.063 (typical, slow, fast) | the same run |
-| nonlinearity | model.nonlinearity_pct | 0.5 max | 0.070, 0.044, 0.099 | the same run |
+| model_agreement | chan.model_agreement_pct | -1 to 1 | 0.046, 0.231, 0.062 (typical, slow, fast) | the same run |
+| nonlinearity | model.nonlinearity_pct | 0.5 max | 0.070, 0.035, 0.104 | the same run |
 
-With csel[1] forced to 0 in a copy of kf_ctrl.sv the logic bench gives failures = 6, all from the qsel 2 and qsel 7 checks. With the planted fault tests/faults/injector_vcm_switch_long.patch the same run gave nonlinearity_pct 39.7%, 22.7% and 44.3% at typical, slow and fast, and packet gains of 0.999, 0.996 and 0.998 at 50 ns.
+With csel[1] forced to 0 in a copy of kf_ctrl.sv the logic bench gives failures = 6, all from the qsel 2 and qsel 7 checks. With the planted fault tests/faults/injector_vcm_switch_long.patch the same run gave nonlinearity_pct 39.7%, 22.7% and 44.4% at typical, slow and fast, and packet gains of 0.998, 0.996 and 0.999 at 50 ns.
 
 ## Parameters from the block runs
 
@@ -121,7 +121,7 @@ The model bench (`model`, scripts/model_bench.py) and chan (scripts/chan_bench.p
 |---|---|---|
 | qc_up_N, qc_dn_N | benches/model_qc.sp | one packet of each sign at each code on a kf_core whose summing node is held by a metered source |
 | cint | benches/chan_qc.sp | charge of Cint at a 0.8 V step |
-| packet_spacing_k, packet_gain_k | benches/model_int.sp | per-packet charge at 20, 30, 50, 100, 200 and 500 ns from the packet before, against an isolated packet, both signs averaged (below); packet_settled is 1 us |
+| packet_spacing_k, packet_gain_k | benches/model_int.sp, benches/model_int_groups.sp | per-packet charge at 20, 30, 50, 100, 200 and 500 ns from the packet before, against an isolated packet, both signs averaged (below); packet_settled is 1 us |
 | reset_offset | benches/model_int.sp | vout 90 ns after the reset ends, less vcm |
 | i_leak | benches/model_leak.sp | current that holds the summing node at vcm with vout held at 0.55 V, 0.7 V and 0.85 V, the mean of the three |
 | gain_a | benches/ota.sp | open-loop gain at vout = 0.7 V (gain_mid_db), schematic kf_ota |
@@ -133,11 +133,11 @@ model_cmp.sp measures the offset on inp, where the high comparator has vout, so 
 
 ## Packet gain against spacing
 
-model_int.sp fires code-1 packets on kf_core with the window comparators on vout and reads vout with `find at=` 10 ns before a packet and 90 ns after it. Each sign first gets a packet with no predecessor in 1 us, the reference, and then packets 500, 200 and 100 ns after the one before, each read alone, so their gains are their steps over the reference step. At 50, 30 and 20 ns a packet cannot be read alone, so each sign gets a group: a packet, a lead packet 100 ns after it, and four more at the spacing, read from before the lead to 90 ns after the last. With g100 from the single packets, the per-packet gain at spacing s is
+model_int.sp and model_int_groups.sp fire code-1 packets on kf_core with the window comparators on vout and read vout with `find at=` 10 ns before a packet and 90 ns after it. In model_int.sp each sign first gets a packet with no predecessor in 1 us, the reference, with its sign set 300 ns or more before it, since a change of sign moves the bottom plates as a precharge does. Packets 500, 200 and 100 ns after the one before follow, each read alone, so their gains are their steps over the reference step. At 50, 30 and 20 ns a packet cannot be read alone, so model_int_groups.sp gives each sign a group: a packet, a lead packet 100 ns after it, and four more at the spacing, read from before the lead to 90 ns after the last. With g100 from the single packets, the per-packet gain at spacing s is
 
     g(s) = (group step / reference step - g100) / 4
 
-Signs alternate between groups so that vout stays between 0.63 V and 0.80 V. The model applies g to every packet by its spacing from the one before, which is what the deck measures. The deck runs 5 us at a 0.5 ns step limit. At typical it gave the same gains to 7e-5 at a 0.2 ns limit, and `make gains-tight` runs it at reltol 1e-4 at every corner (doc/runs.rst).
+Both decks start from the same reset, and signs alternate between groups so that vout stays between 0.63 V and 0.80 V, as it does over the single packets. The two decks run side by side, so the model bench takes about half as long as with one deck of 5 us. The model applies g to every packet by its spacing from the one before, which is what the decks measure. They run at a 0.5 ns step limit. At typical one deck of the same packets gave the same gains to 7e-5 at a 0.2 ns limit, and `make gains-tight` runs both decks at reltol 1e-4 at every corner (doc/runs.rst).
 
 ## Figures
 
