@@ -137,7 +137,7 @@ model_int.sp and model_int_groups.sp fire code-1 packets on kf_core with the win
 
     g(s) = (group step / reference step - g100) / 4
 
-Both decks start from the same reset, and signs alternate between groups so that vout stays between 0.63 V and 0.80 V, as it does over the single packets. The two decks run side by side, so the model bench takes about half as long as with one deck of 5 us. The model applies g to every packet by its spacing from the one before, which is what the decks measure. They run at a 0.5 ns step limit. At typical one deck of the same packets gave the same gains to 7e-5 at a 0.2 ns limit, and `make gains-tight` runs both decks at reltol 1e-4 at every corner (doc/runs.rst).
+Both decks start from the same reset, and signs alternate between groups so that vout stays between 0.63 V and 0.80 V, as it does over the single packets. The two decks run side by side, so the model bench takes about half as long as with one deck of 5 us. The model applies g to every packet by its spacing from the one before, which is what the decks measure. They run at a 0.5 ns step limit. At typical one deck of the same packets gave the same gains to 7e-5 at a 0.2 ns limit, and `make gains-tight` runs both decks at reltol 1e-4 at every corner (doc/runs.rst). doc/notes/model-int-reference.md gives the reason for the reference's timing and the deck split.
 
 ## Figures
 
