@@ -42,9 +42,10 @@ vrst rst_s 0 pwl(0 {dvdd} 200n {dvdd} 200.1n 0)
 rrst rst_s rst_r 50
 xbrst int_rst rst_r dvdd 0 sg13g2_buf_2
 
-* Groups of each sign at 50, 30 and 20 ns: a packet, a lead packet 100 ns after it, and four more at
-* the spacing, read from before the lead to 90 ns after the last. The lead's gain and the isolated
-* packet come from model_int.sp. Signs alternate between groups so that vout stays inside the window.
+* Groups of each sign at 50, 30 and 20 ns: a packet, an opening packet 100 ns after it, and four more
+* at the spacing, read from before the opening packet to 90 ns after the last. The gain of the opening
+* packet and the isolated packet come from model_int.sp. Signs alternate between groups so that vout
+* stays inside the window.
 vsign sign_s 0 pwl(0 {dvdd} 292n {dvdd} 292.1n 0 692n 0 692.1n {dvdd} 1092n {dvdd} 1092.1n 0 1412n 0 1412.1n {dvdd} 1732n {dvdd} 1732.1n 0 2012n 0 2012.1n {dvdd})
 rsign sign_s sign_r 50
 xbsign sign sign_r dvdd 0 sg13g2_buf_2
@@ -72,7 +73,7 @@ ccmp_lo cmp_lo 0 10f
 save v(vout)
 tran 0.05n 2300n 0 0.5n
 
-* lead packet 100 ns after one of its sign, then four at the spacing
+* opening packet 100 ns after one of its sign, then four at the spacing
 meas tran burst_dn_50ns_0 find v(vout) at=390n
 meas tran burst_dn_50ns_1 find v(vout) at=690n
 let burst_dn_50ns_mv = (burst_dn_50ns_1-burst_dn_50ns_0)*1e3

@@ -110,7 +110,7 @@ Each fault in this table was found in the plan before design work, shown with a 
    * - D6
      - The nonlinearity row depended only on the packet-gain table, and the model's tests passed with the table removed. The table was a four-packet burst ratio applied to every packet, so it understated a per-packet deficit by a quarter. It was taken on the up sweep only, while the agreement ran the down path, and it stopped at 100 ns.
      - The model row could pass for the wrong reason
-     - benches/model_int.sp reads each packet against one with no predecessor in 1 us, at 500, 200 and 100 ns one packet at a time, and benches/model_int_groups.sp at 50, 30 and 20 ns as four packets behind a lead packet of known gain, for both signs (scripts/model_bench.py, ``packet_gains``). The sweep runs both signs with their own Qc, and the worse of the two is the figure. The low comparator's offset enters with its sign, and the reset level is named as such (``reset_offset``).
+     - benches/model_int.sp reads each packet against one with no predecessor in 1 us, at 500, 200 and 100 ns one packet at a time, and benches/model_int_groups.sp at 50, 30 and 20 ns as four packets behind an opening packet of known gain, for both signs (scripts/model_bench.py, ``packet_gains``). The sweep runs both signs with their own Qc, and the worse of the two is the figure. The low comparator's offset enters with its sign, and the reset level is named as such (``reset_offset``).
      - Tests ``test_spacing_gain`` and ``test_each_sign_has_its_own_charge`` of the model, ``PacketGains`` of the bench; row nonlinearity on both signs with ``model.packet_gain_50ns`` printed; the planted fault below
    * - D7
      - The model bench ran its own whole channel (about 1,000 CPU seconds a corner), so a planted fault on a model row would have added about 18 minutes to CI, and no fault moved a model figure.

@@ -250,7 +250,7 @@ The clean-clone CI run of commit 7b026da (``CI=true`` with an empty HOME, nothin
 
 Every deck took 20% to 35% more CPU than in the runs of commit 31355aa above, where at most ten processes shared the machine, so the load, and not the decks, sets the difference. chan_run held about 70% of a core over the first twenty minutes and set the length of the spec check. From commit cd938df, ``.ci/run`` runs signoff at niceness 19 and the benches return chan_run, overrange and enable to niceness 0, so that these five decks keep a core each while the other runs share the remaining three.
 
-The clean-clone CI run of commit cd938df, with that change, passed in 1,986 s of wall time and 11,615 s (194 CPU minutes), with every figure of the run of commit 7b026da to the printed digits. The spec check took 1,385 s, and the five lead decks held a core each (chan_run 1,193 s, 1,183 s and 1,222 s, overrange 1,076 s, enable 845 s). The faults took 583 s: signoff gives each of the three planted faults its cores over the number of faults, two here, so the model fault ran its three corners two at a time.
+The clean-clone CI run of commit cd938df, with that change, passed in 1,986 s of wall time and 11,615 s (194 CPU minutes), with every figure of the run of commit 7b026da to the printed digits. The spec check took 1,385 s, and the five long decks held a core each (chan_run 1,193 s, 1,183 s and 1,222 s, overrange 1,076 s, enable 845 s). The faults took 583 s: signoff gives each of the three planted faults its cores over the number of faults, two here, so the model fault ran its three corners two at a time.
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +278,7 @@ The clean-clone CI run of commit cd938df, with that change, passed in 1,986 s of
 
 From commit 072d798 model_int is two decks that run side by side, its single packets (3.0 us) and its groups (2.3 us, model_int_groups), so the model bench takes about 220 s a corner, and ``.ci/run`` gives signoff one core more than nproc, so the model fault gets three cores and runs its corners at once.
 
-The clean-clone CI run of commit 072d798 passed in 1,744 s of wall time, within the 1,800 s aim, and 13,136 s (219 CPU minutes), over the 180-minute aim. The spec check took 1,485 s and the three planted faults 242 s, the model fault's three corners at once. Every figure but the model's came out as in the run of commit 7b026da to the printed digits. model_agreement_pct is 0.046%, 0.231% and 0.062% and nonlinearity_pct 0.070%, 0.035% and 0.104% (typical, slow, fast). The ninth run that signoff keeps going loads the machine more, and the lead decks took about 10% more CPU than in the run of commit cd938df:
+The clean-clone CI run of commit 072d798 passed in 1,744 s of wall time, within the 1,800 s aim, and 13,136 s (219 CPU minutes), over the 180-minute aim. The spec check took 1,485 s and the three planted faults 242 s, the model fault's three corners at once. Every figure but the model's came out as in the run of commit 7b026da to the printed digits. model_agreement_pct is 0.046%, 0.231% and 0.062% and nonlinearity_pct 0.070%, 0.035% and 0.104% (typical, slow, fast). The ninth run that signoff keeps going loads the machine more, and the long decks took about 10% more CPU than in the run of commit cd938df:
 
 .. list-table::
    :header-rows: 1

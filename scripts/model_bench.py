@@ -7,8 +7,8 @@ import os
 import subprocess
 import sys
 
-import chan_bench
 import chanmeas
+import decks
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = ("model_int", "model_int_groups", "model_cmp", "model_qc", "model_leak", "chan_qc", "ota")
@@ -64,20 +64,25 @@ def packet_gains(steps):
     """Charge of one packet against an isolated one, by its spacing from the one before, both signs averaged.
 
     model_int reads packets 500, 200 and 100 ns apart one by one. At 50, 30 and 20 ns model_int_groups
-    reads a group: a lead packet 100 ns after one of its sign, then BURST_PACKETS more at the spacing.
+    reads a group: an opening packet 100 ns after one of its sign, then BURST_PACKETS more at the spacing.
     """
-    figures = {"model_int": steps}
+    def step(name):
+        value = steps.get(name)
+        if value is None or not math.isfinite(value):
+            raise ModelError(f"model_int and model_int_groups gave no {name}")
+        return value
+
     gains = {spacing: [] for spacing in SINGLE_NS + BURST_NS}
     for sign in ("up", "dn"):
-        isolated = need(figures, "model_int", f"step_{sign}_iso_mv")
+        isolated = step(f"step_{sign}_iso_mv")
         if abs(isolated) < 1.0:
             raise ModelError(f"model_int: isolated {sign} packet of {isolated:.3g} mV")
         single = {}
         for spacing in SINGLE_NS:
-            single[spacing] = need(figures, "model_int", f"step_{sign}_{spacing}ns_mv") / isolated
+            single[spacing] = step(f"step_{sign}_{spacing}ns_mv") / isolated
             gains[spacing].append(single[spacing])
         for spacing in BURST_NS:
-            group = need(figures, "model_int", f"burst_{sign}_{spacing}ns_mv") / isolated
+            group = step(f"burst_{sign}_{spacing}ns_mv") / isolated
             gains[spacing].append((group - single[100]) / BURST_PACKETS)
     averaged = {}
     for spacing, values in gains.items():
@@ -237,7 +242,7 @@ def model_rate_error(image, params, qc, cint, current, stop, en_at, clock_start)
 
 
 def block_figures(logs):
-    return {part: chan_bench.printed(logs[part]) for part in BLOCKS}
+    return {part: decks.printed(logs[part]) for part in BLOCKS}
 
 
 def main(argv=None):
@@ -252,9 +257,9 @@ def main(argv=None):
             steps = {}
             for path in args.gains_of:
                 with open(path) as handle:
-                    steps.update(chan_bench.printed(handle.read()))
+                    steps.update(decks.printed(handle.read()))
             gains = packet_gains(steps)
-        except (ModelError, chan_bench.BenchError, OSError) as error:
+        except (ModelError, decks.BenchError, OSError) as error:
             print(f"model_bench: {error}", file=sys.stderr)
             return 1
         for spacing, gain in sorted(gains.items()):
@@ -267,14 +272,14 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
         image = compile_fast(args.dir)
         if not args.measure_only:
-            logs = chan_bench.simulate(args.dir, kit, BLOCKS)
+            logs = decks.simulate(args.dir, kit, BLOCKS)
         else:
-            logs = chan_bench.read_logs(args.dir, BLOCKS)
+            logs = decks.read_logs(args.dir, BLOCKS)
         values = parameters(block_figures(logs), vdd)
         params = os.path.join(os.path.abspath(args.dir), "kf_channel.params")
         write_parameters(params, values)
         fits = {kind: sweep(image, params, values, kind) for kind in ("up", "dn")}
-    except (ModelError, chan_bench.BenchError, chanmeas.MeasureError, OSError, ValueError) as error:
+    except (ModelError, decks.BenchError, chanmeas.MeasureError, OSError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 

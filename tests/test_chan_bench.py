@@ -5,7 +5,7 @@ import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
-import chan_bench  # noqa: E402
+import decks  # noqa: E402
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -68,7 +68,7 @@ class Pool(unittest.TestCase):
             os.environ["KAOFLUX_WORKERS"] = limit
             if os.path.exists(os.environ["FAKE_LOG"]):
                 os.remove(os.environ["FAKE_LOG"])
-            logs = chan_bench.simulate(os.path.join(self.folder.name, "run" + limit), KIT, parts)
+            logs = decks.simulate(os.path.join(self.folder.name, "run" + limit), KIT, parts)
             most, started = self.most_at_once()
             self.assertEqual(started, 4)
             self.assertEqual(most, int(limit))
@@ -77,15 +77,14 @@ class Pool(unittest.TestCase):
     def test_failed_deck_fails_the_bench(self):
         os.environ["KAOFLUX_WORKERS"] = "2"
         os.environ["FAKE_FAIL"] = "ota.cir"
-        with self.assertRaises(chan_bench.BenchError):
-            chan_bench.simulate(os.path.join(self.folder.name, "run"), KIT, ("chan_qc", "ota"))
+        with self.assertRaises(decks.BenchError):
+            decks.simulate(os.path.join(self.folder.name, "run"), KIT, ("chan_qc", "ota"))
 
-    def test_lead_decks_leave_the_inherited_niceness(self):
-        # the bench runs at niceness 5; a lead deck goes back to 0 where the system allows it
+    def test_long_decks_leave_the_inherited_niceness(self):
+        # the bench runs at niceness 5; a long deck goes back to 0 where the system allows it
         os.environ["KAOFLUX_WORKERS"] = "2"
-        script = ("import os, sys; sys.path.insert(0, 'scripts'); import chan_bench; os.nice(5); "
-                  "chan_bench.LEADS = ('ota',); "
-                  f"chan_bench.simulate({os.path.join(self.folder.name, 'run')!r}, {KIT!r}, ('chan_qc', 'ota'))")
+        script = ("import os, sys; sys.path.insert(0, 'scripts'); import decks; os.nice(5); "
+                  f"decks.simulate({os.path.join(self.folder.name, 'run')!r}, {KIT!r}, ('chan_qc', 'ota'), ('ota',))")
         subprocess.run([sys.executable, "-c", script], cwd=ROOT, check=True, capture_output=True)
         with open(os.environ["FAKE_LOG"] + ".nice") as handle:
             niceness = dict(line.split() for line in handle)
@@ -95,10 +94,10 @@ class Pool(unittest.TestCase):
     def test_bad_worker_count_fails(self):
         for given in ("0", "two", "-1"):
             os.environ["KAOFLUX_WORKERS"] = given
-            with self.assertRaises(chan_bench.BenchError):
-                chan_bench.workers()
+            with self.assertRaises(decks.BenchError):
+                decks.workers()
         os.environ.pop("KAOFLUX_WORKERS")
-        self.assertGreaterEqual(chan_bench.workers(), 1)
+        self.assertGreaterEqual(decks.workers(), 1)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import chanmeas  # noqa: E402
 import chan_bench  # noqa: E402
+import decks  # noqa: E402
 
 QC = 50e-15
 CINT = 2e-12
@@ -68,7 +69,7 @@ def measure(rows, bench="chan", scalars=None):
     if bench != "chan":
         return chanmeas.figures(run, bench)
     figures = chanmeas.figures(run, "chan_run")
-    figures["rate_sign_diff_pct"] = chan_bench.combine(figures, figures)
+    figures["rate_sign_diff_pct"] = chan_bench.sign_difference(figures)
     return figures
 
 
@@ -218,13 +219,13 @@ class BadInput(unittest.TestCase):
 
 class TwoDecks(unittest.TestCase):
     def test_sign_difference_is_down_less_up(self):
-        self.assertAlmostEqual(chan_bench.combine({"rate_error_pct": 0.2}, {"rate_error_dn_pct": -0.3}), -0.5)
-        self.assertAlmostEqual(chan_bench.combine({"rate_error_pct": -0.3}, {"rate_error_dn_pct": 0.2}), 0.5)
+        self.assertAlmostEqual(chan_bench.sign_difference({"rate_error_pct": 0.2, "rate_error_dn_pct": -0.3}), -0.5)
+        self.assertAlmostEqual(chan_bench.sign_difference({"rate_error_pct": -0.3, "rate_error_dn_pct": 0.2}), 0.5)
 
     def test_sign_difference_needs_both(self):
-        missing = chan_bench.combine({"rate_error_pct": chanmeas.MeasureError("x")}, {"rate_error_dn_pct": 0.1})
+        missing = chan_bench.sign_difference({"rate_error_pct": chanmeas.MeasureError("x"), "rate_error_dn_pct": 0.1})
         self.assertIsInstance(missing, chanmeas.MeasureError)
-        self.assertIsInstance(chan_bench.combine({"rate_error_pct": 0.1}, {}), chanmeas.MeasureError)
+        self.assertIsInstance(chan_bench.sign_difference({"rate_error_pct": 0.1}), chanmeas.MeasureError)
 
     @staticmethod
     def write_parts(folder, rows, parts=("chan_run",), qc=QC, cint=CINT, own=None):
@@ -360,17 +361,17 @@ class TwoDecks(unittest.TestCase):
                 chan_bench.measure(folder, "chan")
 
     def test_printed_figures(self):
-        self.assertEqual(chan_bench.printed("x\nidd_pd_na = 13.1\n rate = 1e-3 \n"), {"idd_pd_na": 13.1, "rate": 1e-3})
-        with self.assertRaises(chan_bench.BenchError):
-            chan_bench.printed("idd_pd_na = 1.3.1\n")
+        self.assertEqual(decks.printed("x\nidd_pd_na = 13.1\n rate = 1e-3 \n"), {"idd_pd_na": 13.1, "rate": 1e-3})
+        with self.assertRaises(decks.BenchError):
+            decks.printed("idd_pd_na = 1.3.1\n")
 
     def test_given_subcircuits_dropped(self):
         text = ".subckt kf_a x\nr1 x 0 1k\n.ends kf_a\n.subckt kf_b y\nr2 y 0 2k\n.ENDS\nv1 x 0 1\n"
-        kept = chan_bench.without(text, {"kf_a"})
+        kept = decks.without(text, {"kf_a"})
         self.assertNotIn("r1", kept)
         self.assertIn("r2 y 0 2k", kept)
         self.assertIn("v1 x 0 1", kept)
-        self.assertEqual(chan_bench.subcircuits(kept), {"kf_b"})
+        self.assertEqual(decks.subcircuits(kept), {"kf_b"})
 
     def test_includes_read_in(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -378,12 +379,12 @@ class TwoDecks(unittest.TestCase):
                 handle.write(".subckt kf_a x\nr1 x 0 1k\n.ends\nc1 x 0 1p\n")
             with open(os.path.join(folder, "top.sp"), "w") as handle:
                 handle.write("title\n.include inner.inc\nv1 x 0 1\n")
-            text = chan_bench.expand(os.path.join(folder, "top.sp"), {"kf_a"})
+            text = decks.expand(os.path.join(folder, "top.sp"), {"kf_a"})
             self.assertEqual(text.splitlines(), ["title", "c1 x 0 1p", "v1 x 0 1"])
             with open(os.path.join(folder, "top.sp"), "a") as handle:
                 handle.write(".include missing.inc\n")
-            with self.assertRaises(chan_bench.BenchError):
-                chan_bench.expand(os.path.join(folder, "top.sp"), set())
+            with self.assertRaises(decks.BenchError):
+                decks.expand(os.path.join(folder, "top.sp"), set())
 
     def test_simulation_without_signoff_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -77,24 +77,24 @@ class Parsing(unittest.TestCase):
             model_bench.model_table("", 1e-6, 1e-7)
 
 
-def steps(gains, lead=1.0, isolated=25.0):
+def steps(gains, opening=1.0, isolated=25.0):
     """model_int figures for packets whose charge is gains[spacing] of an isolated one, for both signs."""
     figures = {}
     for sign, polarity in (("up", 1.0), ("dn", -1.0)):
         figures[f"step_{sign}_iso_mv"] = polarity * isolated
         for spacing in (500, 200):
             figures[f"step_{sign}_{spacing}ns_mv"] = polarity * isolated * gains.get((sign, spacing), 1.0)
-        figures[f"step_{sign}_100ns_mv"] = polarity * isolated * lead
+        figures[f"step_{sign}_100ns_mv"] = polarity * isolated * opening
         for spacing in (50, 30, 20):
             per_packet = gains.get((sign, spacing), 1.0)
-            figures[f"burst_{sign}_{spacing}ns_mv"] = polarity * isolated * (lead + 4 * per_packet)
+            figures[f"burst_{sign}_{spacing}ns_mv"] = polarity * isolated * (opening + 4 * per_packet)
     return figures
 
 
 class PacketGains(unittest.TestCase):
     def test_per_packet_gain_of_a_group(self):
-        # four packets 20 ns apart at 0.9 behind a lead packet at 0.99: the group is 4.59 packets
-        gains = model_bench.packet_gains(steps({("up", 20): 0.9, ("dn", 20): 0.9}, lead=0.99))
+        # four packets 20 ns apart at 0.9 behind an opening packet at 0.99: the group is 4.59 packets
+        gains = model_bench.packet_gains(steps({("up", 20): 0.9, ("dn", 20): 0.9}, opening=0.99))
         self.assertAlmostEqual(gains[20], 0.9, places=9)
         self.assertAlmostEqual(gains[100], 0.99, places=9)
         self.assertAlmostEqual(gains[50], 1.0, places=9)

@@ -133,7 +133,7 @@ model_cmp.sp measures the offset on inp, where the high comparator has vout, so 
 
 ## Packet gain against spacing
 
-model_int.sp and model_int_groups.sp fire code-1 packets on kf_core with the window comparators on vout and read vout with `find at=` 10 ns before a packet and 90 ns after it. In model_int.sp each sign first gets a packet with no predecessor in 1 us, the reference, with its sign set 300 ns or more before it, since a change of sign moves the bottom plates as a precharge does. Packets 500, 200 and 100 ns after the one before follow, each read alone, so their gains are their steps over the reference step. At 50, 30 and 20 ns a packet cannot be read alone, so model_int_groups.sp gives each sign a group: a packet, a lead packet 100 ns after it, and four more at the spacing, read from before the lead to 90 ns after the last. With g100 from the single packets, the per-packet gain at spacing s is
+model_int.sp and model_int_groups.sp fire code-1 packets on kf_core with the window comparators on vout and read vout with `find at=` 10 ns before a packet and 90 ns after it. In model_int.sp each sign first gets a packet with no predecessor in 1 us, the reference, with its sign set 300 ns or more before it, since a change of sign moves the bottom plates as a precharge does. Packets 500, 200 and 100 ns after the one before follow, each read alone, so their gains are their steps over the reference step. At 50, 30 and 20 ns a packet cannot be read alone, so model_int_groups.sp gives each sign a group: a packet, an opening packet 100 ns after it, and four more at the spacing, read from before the opening packet to 90 ns after the last. With g100 from the single packets, the per-packet gain at spacing s is
 
     g(s) = (group step / reference step - g100) / 4
 
