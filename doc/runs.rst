@@ -4,7 +4,7 @@ Recorded runs
 Run time of the whole-channel benches
 -------------------------------------
 
-chan is a command bench (scripts/chan_bench.py) that runs its decks a few at a time, each on one ngspice thread. chan_run wakes the channel at +1 uA, runs 40 up strobes, reverses the input to -1 uA at 3.6 us and runs ten down strobes (4.8 us in all), and gives wake_us, rate_error_pct, idd_ma, rate_error_dn_pct, count_error_pct and rate_sign_diff_pct. chan_pd runs the channel for 300 ns from its power-down operating point and gives idd_pd_na. chan_qc meters Qc and Cint on a kf_core of the same netlist, and they scale the counts of the other decks. chan also runs the model's block decks (model_int, model_cmp, model_qc, model_leak, ota) and runs the model on chan_run's input up to the reversal for model_agreement_pct. rate40 runs overrange, which ends on 40 strobes at 2 uA for the count_rate_2uA figure, and enable, with chan_qc beside them. Up to commit 06fdc13 the up strobes and the down strobes were two decks, chan_up (3.6 us) and chan_down (2.8 us, reversing at 1.6 us), and the 2 uA rate had a deck of its own (rate40, 2.4 us); the tables below name the decks of their run.
+chan is a command bench (scripts/chan_bench.py) that runs its decks a few at a time, each on one ngspice thread, through the deck runner that it shares with the model bench (scripts/decks.py). chan_run wakes the channel at +1 uA, runs 40 up strobes, reverses the input to -1 uA at 3.6 us and runs ten down strobes (4.8 us in all), and gives wake_us, rate_error_pct, idd_ma, rate_error_dn_pct, count_error_pct and rate_sign_diff_pct. chan_pd runs the channel for 300 ns from its power-down operating point and gives idd_pd_na. chan_qc meters Qc and Cint on a kf_core of the same netlist, and they scale the counts of the other decks. chan also runs the model's block decks (model_int, model_cmp, model_qc, model_leak, ota) and runs the model on chan_run's input up to the reversal for model_agreement_pct. rate40 runs overrange, which ends on 40 strobes at 2 uA for the count_rate_2uA figure, and enable, with chan_qc beside them. Up to commit 06fdc13 the up strobes and the down strobes were two decks, chan_up (3.6 us) and chan_down (2.8 us, reversing at 1.6 us), and the 2 uA rate had a deck of its own (rate40, 2.4 us); the tables below name the decks of their run.
 
 The whole channel holds 866 transistors in kf_ctrl (the synchronised enable added two flip-flops and their logic) and the extracted core with about 1,700 wiring capacitors. Its decks once carried a whole kf_core as the Qc replica and a 0.2 ns step limit, which kept the fast corner off a collapsing time step (chan_up at fast stopped at 1.272 us without any limit). Each bench prints or records its CPU time as below.
 
@@ -305,6 +305,8 @@ The clean-clone CI run of commit 072d798 passed in 1,744 s of wall time, within 
      - 
 
 The CPU time stays over its aim. The three chan_run decks and the two mode decks take about 6,000 s of CPU at a quiet machine and 20% more in a loaded run, model_int runs nine times (chan, the model bench and its fault at three corners, about 330 s each with its groups), and the 33 asym runs take about 1,000 s. The decks themselves hold no slack that was found: in single runs of the 5 us model_int at slow a 1 ns step limit took 251 s against 256 s at 0.5 ns and KLU saved 3%, KLU saved nothing on model_qc at typical, and a 0.5 ns limit with KLU moved the fast figure of asym by 0.011% (0.338% to 0.328%), so asym keeps its deck. ``ci-time`` stays in ``signoff/pending`` for the CPU time.
+
+The clean-clone CI run of commit 6fb7f0c, which moves the deck runner of chan and the model bench into scripts/decks.py and changes no deck, passed in 1,799 s and 13,578 s (226 CPU minutes), with every figure of the run of commit 072d798 to the printed digits. Its spec check took 1,526 s and the faults 255 s, and chan_run took 1,386 s to 1,417 s, overrange 1,262 s and enable 965 s. The wall time thus sits at its 1,800 s aim with no margin: the two runs differ by 55 s with the same decks.
 
 The packet gains of this run are within 5e-5 of those of one deck of 5 us (commit 31355aa, above) but for 20 ns at slow (0.93619 against 0.93614) and 30 ns at slow (1.00011 against 1.00007). ``make gains-tight`` was run on the single deck at commit 31355aa and not again on the two decks.
 

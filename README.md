@@ -23,7 +23,7 @@ Both packet signs use one binary-weighted cap_cmim Cinj array and one reference 
 
 kf_core (kf_ota, Cint, the reset switch and kf_injector) is drawn by layout/kf_core.py, is DRC and LVS clean, and every bench that holds it simulates its extracted netlist (signoff/kaoflux.toml lists it with its layout). kf_bias, kf_comparator, kf_io and the synthesised kf_ctrl are simulated from their schematics with junction areas and estimated wire loads, as the kit's transistors, in ngspice 45. The model rows come from the real-number model model/kf_channel.sv, run in Icarus (chan) and Verilator (the model bench's sweep) on parameters that each bench takes from its own block runs at the same corner. The column "netlist, run" says what each figure saw.
 
-Every figure below is from the clean-clone CI run of commit 072d798 (`CI=true` with an empty HOME, 1,744 s, SIGNOFF OPEN), read from its run folders, unless the row names another run. The slow and fast figures of the mode rows and of count_rate_2uA are from `make modes-corners` at commit 5bb9e52, outside CI, when the 2 uA rate had a deck of its own. A row marked pending is in `signoff/pending`.
+Every figure below is from the clean-clone CI run of commit 072d798 (`CI=true` with an empty HOME, 1,744 s, SIGNOFF OPEN), read from its run folders, unless the row names another run. The CI run of commit 6fb7f0c (1,799 s) gave the same figures to the printed digits. The slow and fast figures of the mode rows and of count_rate_2uA are from `make modes-corners` at commit 5bb9e52, outside CI, when the 2 uA rate had a deck of its own. A row marked pending is in `signoff/pending`.
 
 | row | figure (bench) | limit | typical | slow | fast | netlist, run |
 |---|---|---|---|---|---|---|
